@@ -1,0 +1,51 @@
+# Read access of one column: RWL 50% to Q 50% on reads where Q changes
+set here [file dirname [file normalize [info script]]]
+foreach library {bench measure sequence column} {
+    source [file join $here lib $library.tcl]
+}
+
+set vdd [bench::setting VDD]
+set half [format %.4f [expr {$vdd / 2.0}]]
+set code [bench::trim_code [bench::setting PROCESS]]
+
+# '1' in row 0 and '0' in row 1, then alternating reads so Q changes each time
+set operations {idle {read 0} {write {0} 1} {write {1} 0} {read 0} {read 1} {read 0} {read 1}}
+set signals [column::schedule $operations]
+set starts [dict get $signals starts]
+set stop [dict get $signals end]
+
+# reads 5 to 7 follow a read of the other value, so their Q moves
+set measures {}
+set reads {}
+foreach index {5 6 7} {
+    set start [lindex $starts $index]
+    set row [lindex $operations $index 1]
+    lappend measures "meas tran rwl$index when v(rwl$row)=$half rise=1 td=${start}n"
+    lappend measures "meas tran q$index when v(q)=$half cross=1 td=${start}n"
+    lappend measures "echo RESULT rwl$index \$&rwl$index" "echo RESULT q$index \$&q$index"
+    lappend reads $index
+}
+
+set body [join [list \
+    ".param se_offset=6" \
+    [bench::fast_options column] \
+    [bench::vdum_source $code] \
+    [column::netlist $signals {xcol} {0 1}] \
+    ".save v(rwl0) v(rwl1) v(sen) v(q)" \
+    ".control" \
+    [column::place_se [lindex $starts 4] 0 $half] \
+    [bench::tran $stop] \
+    {*}$measures \
+    ".endc"] \n]
+
+set results [bench::simulate access {
+    design/column.spice
+    benches/vdum_ladder.spice
+} $body]
+
+set samples {}
+foreach index $reads {
+    lappend samples [list [expr {1e9 * [bench::get $results rwl$index]}] [expr {1e9 * [bench::get $results q$index]}] 1]
+}
+bench::figure access_ns [format %.3f [measure::access $samples]]
+bench::figure vdum_code $code

@@ -1,0 +1,205 @@
+# Column testbench: one column with its row drivers, driven as the control block drives it
+
+namespace eval column {
+    variable rows 16
+    # phase edges after each cycle's start, ns, as the control block makes them at tt
+    variable phase {
+        pre_fall 0.2   rsel_rise 0.6   rsel_fall 10.3
+        wle_rise 11.5  wsel_rise 11.8  wsel_fall 16.0  wle_fall 16.3
+        pre_rise 17.0  se_fall 18.0    strobe 9.5
+    }
+    # first cycle start and period, ns
+    variable start 20.0
+    variable period 20.0
+}
+
+proc column::edge {name} {
+    variable phase
+    return [dict get $phase $name]
+}
+
+# Operations, each one cycle unless said otherwise:
+#   idle
+#   read ROW            read with writeback
+#   look ROW            read without writeback
+#   write {ROWS} BIT    write BIT into the listed rows with one word-line pulse
+#   park BIT            load BIT into the write-driver latch, no word line
+#   hold NS             an idle stretch of NS nanoseconds
+# Returns a dict with the start time of every operation and the high intervals
+# of every bench-driven signal.
+proc column::schedule {operations} {
+    variable rows
+    variable start
+    variable period
+    set time $start
+    set signals [dict create]
+    foreach name {pre_low wb wle dl sen rseld} {
+        dict set signals $name {}
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        dict set signals rsel$row {}
+        dict set signals wsel$row {}
+    }
+    set starts {}
+    set dl_bit 0
+    foreach operation $operations {
+        lappend starts $time
+        set kind [lindex $operation 0]
+        set length $period
+        switch -- $kind {
+            idle {}
+            read - look {
+                set row [lindex $operation 1]
+                dict lappend signals pre_low [list [expr {$time + [edge pre_fall]}] [expr {$time + [edge pre_rise]}]]
+                dict lappend signals rsel$row [list [expr {$time + [edge rsel_rise]}] [expr {$time + [edge rsel_fall]}]]
+                dict lappend signals rseld [list [expr {$time + [edge rsel_rise]}] [expr {$time + [edge rsel_fall]}]]
+                dict lappend signals sen [list "SE$time" [expr {$time + [edge se_fall]}]]
+                dict lappend signals wb [list $time [expr {$time + $period}]]
+                if {$kind eq "read"} {
+                    dict lappend signals wle [list [expr {$time + [edge wle_rise]}] [expr {$time + [edge wle_fall]}]]
+                    dict lappend signals wsel$row [list [expr {$time + [edge wsel_rise]}] [expr {$time + [edge wsel_fall]}]]
+                }
+            }
+            write {
+                lassign $operation - targets bit
+                set dl_bit $bit
+                if {$bit} {
+                    dict lappend signals dl [list [expr {$time - 3.0}] [expr {$time + $period - 3.0}]]
+                }
+                dict lappend signals wle [list [expr {$time + [edge wle_rise]}] [expr {$time + [edge wle_fall]}]]
+                foreach row $targets {
+                    dict lappend signals wsel$row [list [expr {$time + [edge wsel_rise]}] [expr {$time + [edge wsel_fall]}]]
+                }
+            }
+            park {
+                set bit [lindex $operation 1]
+                if {$bit} {
+                    dict lappend signals dl [list [expr {$time - 3.0}] [expr {$time + $period - 3.0}]]
+                }
+                dict lappend signals wle [list [expr {$time + [edge wle_rise]}] [expr {$time + [edge wle_fall]}]]
+            }
+            hold {
+                set length [lindex $operation 1]
+            }
+            default {
+                error "unknown column operation '$operation'"
+            }
+        }
+        set time [expr {$time + $length}]
+    }
+    dict set signals end $time
+    dict set signals starts $starts
+    return $signals
+}
+
+# PWL text for a list of intervals; a start written SE<t> is the sense edge of
+# the cycle that starts at t, placed by the parameter se_offset.
+proc column::pwl {intervals} {
+    set points {0 0}
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval rise fall
+        if {[string match SE* $rise]} {
+            set cycle [string range $rise 2 end]
+            set rise "\{${cycle}n+se_offset*1n\}"
+            set rise_end "\{${cycle}n+se_offset*1n+0.1n\}"
+        } else {
+            set rise_end [format %.4fn [expr {$rise + 0.1}]]
+            set rise [format %.4fn $rise]
+        }
+        lappend points $rise 0 $rise_end "\{vdd\}" [format %.4fn $fall] "\{vdd\}" [format %.4fn [expr {$fall + 0.1}]] 0
+    }
+    return "pwl([join $points { }])"
+}
+
+# The bench netlist around one column (or two, for the retention bench).
+# Rows carry their wire and the gates of the fifteen other columns, lumped as
+# one m=15 load cell whose storage node is empty, so they draw no read current.
+# Row selects come from PWL sources behind 2 kOhm, about a kit gate's output
+# resistance, which saves 33 buffers in every run.
+proc column::netlist {signals {columns {xcol}} {active all}} {
+    variable rows
+    set lines {}
+    lappend lines "vdd vdd 0 \{vdd\}" "vwh vwh 0 \{vwh\}" "vbench vbench 0 \{vdd\}"
+
+    # row drivers and row loads
+    # Rows that a bench never selects are held low through 1 kOhm, about an idle
+    # driver's pull-down, to save their drivers' devices.
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$active ne "all" && $row ni $active} {
+            lappend lines "rrwlidle${row} rwl$row 0 1k"
+            lappend lines "rwwlidle${row} wwl$row 0 1k"
+            lappend lines "xrwlwire${row} rwl$row 0 cparasitic c=9f"
+            lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=9f"
+            continue
+        }
+        lappend lines "vrsel${row} rsel${row}_src 0 [pwl [sequence::merge [dict get $signals rsel$row]]]"
+        lappend lines "rrsel${row} rsel${row}_src rsel$row 2k"
+        lappend lines "xrwl${row} rsel$row rwl$row vdd 0 rwl_driver"
+        lappend lines "vwsel${row} wsel${row}_src 0 [pwl [sequence::merge [dict get $signals wsel$row]]]"
+        lappend lines "rwsel${row} wsel${row}_src wsel$row 2k"
+        lappend lines "xwwl${row} wsel$row wwl$row vdd vwh 0 wwl_driver"
+        lappend lines "xrwlwire${row} rwl$row 0 cparasitic c=9f"
+        lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=9f"
+        lappend lines "xrowload${row} wwl$row 0 rwl$row 0 0 gc3t_cell m=15"
+    }
+    lappend lines "vrseld rseld_src 0 [pwl [sequence::merge [dict get $signals rseld]]]"
+    lappend lines "rrseld rseld_src rseld 2k"
+    lappend lines "xrwld rseld rwld vdd 0 rwl_driver"
+    lappend lines "xrwldwire rwld 0 cparasitic c=9f"
+
+    # column controls, buffered as in the control block
+    lappend lines "vpre pre_n_src 0 [pwl [sequence::merge [dict get $signals pre_low]]]"
+    lappend lines "xprebuf pre pre_n_src vbench 0 sg13g2_inv_4"
+    foreach name {wb wle sen} {
+        set intervals [dict get $signals $name]
+        if {$name ne "sen"} {
+            set intervals [sequence::merge $intervals]
+        }
+        lappend lines "v$name ${name}_src 0 [pwl $intervals]"
+        lappend lines "x${name}buf $name ${name}_src vbench 0 sg13g2_buf_4"
+    }
+    lappend lines "vdl dl_src 0 [pwl [sequence::merge [dict get $signals dl]]]"
+    lappend lines "xdlbuf dl dl_src vbench 0 sg13g2_buf_1"
+
+    # columns, each Q loaded by an output buffer and its wire
+    set rwl_ports {}
+    set wwl_ports {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend rwl_ports rwl$row
+        lappend wwl_ports wwl$row
+    }
+    foreach instance $columns {
+        set q ${instance}_q
+        if {$instance eq "xcol"} {
+            set q q
+        }
+        lappend lines "$instance [join $rwl_ports] [join $wwl_ports] rwld pre sen wb [column::data_node $instance] wle $q vdum vdd 0 column"
+        lappend lines "x${instance}_qload ${q}_out $q vbench 0 sg13g2_buf_1"
+        lappend lines "x${instance}_qwire $q 0 cparasitic c=10f"
+    }
+    return [join $lines \n]
+}
+
+# A second column can take its own write data, named dl_INSTANCE.
+proc column::data_node {instance} {
+    if {$instance eq "xcol"} {
+        return dl
+    }
+    return dl_$instance
+}
+
+# Control lines that place SE 5.0 ns after the RWL 50% point of the first read,
+# measured by a short pre-run of the same netlist.
+proc column::place_se {first_read_start first_read_row half} {
+    set stop [expr {$first_read_start + 9.0}]
+    return [join [list \
+        "alterparam se_offset = 6" \
+        "reset" \
+        [bench::tran $stop] \
+        "meas tran pre_rwl when v(rwl$first_read_row)=$half rise=1 td=${first_read_start}n" \
+        "meas tran pre_se when v(sen)=$half rise=1 td=${first_read_start}n" \
+        "let se_new = 6 + (pre_rwl + 5e-9 - pre_se) * 1e9" \
+        "echo RESULT se_offset_ns \$&se_new" \
+        "alterparam se_offset = \$&se_new" \
+        "reset"] \n]
+}

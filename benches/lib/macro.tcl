@@ -1,0 +1,156 @@
+# Macro testbench: the whole ascgaincellbuffer driven through its pins
+
+namespace eval macro {
+    variable rows 16
+    variable bits 16
+    # Q is strobed before the write phase of a read cycle, ns after the rising edge
+    variable strobe 9.5
+}
+
+# Operations, one clock cycle each:
+#   idle
+#   read ROW
+#   write ROW DATA        WE alone
+#   write_re ROW DATA     RE and WE together, which is a write
+# DATA is a 16-bit integer, bit i on D[i].
+proc macro::inputs {operations} {
+    variable bits
+    set levels [dict create]
+    foreach name {a0 a1 a2 a3 re we} {
+        dict set levels $name {}
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        dict set levels d$bit {}
+    }
+    set last_data 0
+    foreach operation $operations {
+        lassign $operation kind row data
+        set re 0
+        set we 0
+        switch -- $kind {
+            idle { set row 0 }
+            read { set re 1 }
+            write { set we 1 }
+            write_re { set re 1; set we 1 }
+            default { error "unknown macro operation '$operation'" }
+        }
+        if {$row < 0 || $row > 15} {
+            error "row $row is outside 0 to 15"
+        }
+        if {$kind in {write write_re}} {
+            set last_data $data
+        }
+        for {set bit 0} {$bit < 4} {incr bit} {
+            dict lappend levels a$bit [expr {($row >> $bit) & 1}]
+        }
+        dict lappend levels re $re
+        dict lappend levels we $we
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            dict lappend levels d$bit [expr {($last_data >> $bit) & 1}]
+        }
+    }
+    return $levels
+}
+
+# The expected Q of every read, as a list of {cycle bit expected}, from a model of
+# the array that the writes fill in.
+proc macro::expected_reads {operations} {
+    variable bits
+    set memory [dict create]
+    set checks {}
+    set cycle 0
+    foreach operation $operations {
+        lassign $operation kind row data
+        switch -- $kind {
+            write - write_re { dict set memory $row $data }
+            read {
+                if {[dict exists $memory $row]} {
+                    set word [dict get $memory $row]
+                    for {set bit 0} {$bit < $bits} {incr bit} {
+                        lappend checks [list $cycle $bit [expr {($word >> $bit) & 1}]]
+                    }
+                }
+            }
+        }
+        incr cycle
+    }
+    return $checks
+}
+
+proc macro::netlist {operations code} {
+    variable rows
+    variable bits
+    set levels [inputs $operations]
+    set cycles [llength $operations]
+    set lines {}
+
+    # Supplies ramp up together in 15 ns from an all-zero start, because the operating
+    # point of the whole macro takes longer to find than many cycles of transient.
+    # The idle cycles that follow settle every latch.
+    lappend lines "vdd vdd 0 pwl(0 0 15n \{vdd\})" "vwh vwh 0 pwl(0 0 15n \{vwh\})" "vbench vbench 0 pwl(0 0 15n \{vdd\})"
+    lappend lines [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"]
+
+    # clock, 50% duty, through a kit buffer
+    set high {}
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set rise [sequence::edge_time $cycle]
+        lappend high [list $rise [expr {$rise + 10.0}]]
+    }
+    lappend lines [sequence::driven_input clk $high sg13g2_buf_4]
+
+    # registered inputs
+    foreach name [dict keys $levels] {
+        lappend lines [sequence::driven_input $name [sequence::data_intervals [dict get $levels $name]]]
+    }
+    lappend lines [sequence::se_source se $cycles]
+
+    # macro and its output loads
+    set pins [list clk a0 a1 a2 a3 re we]
+    for {set bit 0} {$bit < $bits} {incr bit} { lappend pins d$bit }
+    lappend pins se vdum
+    for {set bit 0} {$bit < $bits} {incr bit} { lappend pins q$bit }
+    lappend pins vwh vdd 0
+    lappend lines "xtop [join $pins] ascgaincellbuffer"
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend lines "xqload$bit q${bit}_out q$bit vbench 0 sg13g2_buf_1"
+        lappend lines "xqwire$bit q$bit 0 cparasitic c=10f"
+    }
+    return [join $lines \n]
+}
+
+# Pre-run that places SE 5.0 ns after the RWL 50% point of the read in cycle
+# read_cycle of row read_row, then resets for the full run.
+proc macro::place_se {read_cycle read_row half} {
+    set edge [sequence::edge_time $read_cycle]
+    set stop [expr {$edge + 9.0}]
+    return [join [list \
+        "alterparam se_offset = 6" \
+        "reset" \
+        [bench::tran $stop 1 uic] \
+        "meas tran pre_rwl when v(xtop.rwl$read_row)=$half rise=1 td=${edge}n" \
+        "meas tran pre_se when v(se)=$half rise=1 td=${edge}n" \
+        "let se_new = 6 + (pre_rwl + 5e-9 - pre_se) * 1e9" \
+        "echo RESULT se_offset_ns \$&se_new" \
+        "alterparam se_offset = \$&se_new" \
+        "reset"] \n]
+}
+
+# meas lines that sample every Q at the strobe of each read cycle
+proc macro::strobe_measures {checks} {
+    variable strobe
+    set lines {}
+    foreach check $checks {
+        lassign $check cycle bit
+        set time [expr {[sequence::edge_time $cycle] + $strobe}]
+        lappend lines "meas tran q${cycle}_$bit find v(q$bit) at=${time}n"
+        lappend lines "echo RESULT q${cycle}_$bit \$&q${cycle}_$bit"
+    }
+    return [join $lines \n]
+}
+
+proc macro::save_lines {extra} {
+    variable bits
+    set nodes {v(se) v(clk)}
+    for {set bit 0} {$bit < $bits} {incr bit} { lappend nodes v(q$bit) v(xtop.rwl$bit) }
+    return ".save [join [concat $nodes $extra]]"
+}

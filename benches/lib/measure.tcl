@@ -1,0 +1,133 @@
+# Measurements of the benches: bit checks, margins, access, retention and trim
+
+namespace eval measure {}
+
+proc measure::number {value what} {
+    if {![string is double -strict $value]} {
+        error "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+# A read is correct when Q sits within 10% of the expected rail at the strobe.
+proc measure::read_correct {q expected vdd} {
+    number $q "Q sample"
+    number $vdd "supply"
+    if {$vdd <= 0} {
+        error "supply $vdd is not positive"
+    }
+    if {$expected ni {0 1}} {
+        error "expected bit '$expected' is not 0 or 1"
+    }
+    if {$expected} {
+        return [expr {$q >= 0.9 * $vdd}]
+    }
+    return [expr {$q <= 0.1 * $vdd}]
+}
+
+# samples: list of {q expected}
+proc measure::count_correct {samples vdd} {
+    if {[llength $samples] == 0} {
+        error "no read samples"
+    }
+    set correct 0
+    foreach sample $samples {
+        if {[llength $sample] != 2} {
+            error "read sample '$sample' is not {q expected}"
+        }
+        incr correct [read_correct {*}$sample $vdd]
+    }
+    return $correct
+}
+
+# Worst bit-line margin in volts. ones and zeros are lists of {rbl rbld} at SE.
+# A '1' needs RBL above RBLD, a '0' needs it below.
+proc measure::worst_margin {ones zeros} {
+    if {[llength $ones] == 0 || [llength $zeros] == 0} {
+        error "margin needs reads of both data values"
+    }
+    set worst Inf
+    foreach pair $ones {
+        lassign $pair rbl rbld
+        set worst [expr {min($worst, [number $rbl RBL] - [number $rbld RBLD])}]
+    }
+    foreach pair $zeros {
+        lassign $pair rbl rbld
+        set worst [expr {min($worst, [number $rbld RBLD] - [number $rbl RBL])}]
+    }
+    return $worst
+}
+
+# Access time in ns from RWL 50% to Q 50%. reads: list of {t_rwl t_q changed};
+# only reads where Q changed count, and the slowest is returned.
+proc measure::access {reads} {
+    set worst ""
+    foreach read $reads {
+        if {[llength $read] != 3} {
+            error "access sample '$read' is not {t_rwl t_q changed}"
+        }
+        lassign $read t_rwl t_q changed
+        if {!$changed} {
+            continue
+        }
+        set delay [expr {[number $t_q "Q time"] - [number $t_rwl "RWL time"]}]
+        if {$delay <= 0} {
+            error "Q moved before RWL: $delay ns"
+        }
+        if {$worst eq "" || $delay > $worst} {
+            set worst $delay
+        }
+    }
+    if {$worst eq ""} {
+        error "no read changed Q, so access was not measured"
+    }
+    return $worst
+}
+
+# Retention from a hold sweep. points: list of {hold_us all_correct} in any order.
+# Returns {retention_us ended_without_failure}: the longest hold before the first
+# failing one, 0 when the shortest hold already fails.
+proc measure::retention {points} {
+    if {[llength $points] == 0} {
+        error "no retention points"
+    }
+    set last 0
+    foreach point [lsort -real -index 0 $points] {
+        if {[llength $point] != 2} {
+            error "retention point '$point' is not {hold_us all_correct}"
+        }
+        lassign $point hold correct
+        number $hold "hold time"
+        if {$correct ni {0 1}} {
+            error "retention point $hold us has verdict '$correct'"
+        }
+        if {!$correct} {
+            return [list $last 0]
+        }
+        set last $hold
+    }
+    return [list $last 1]
+}
+
+# Trim choice. margins: dict code -> {margin_one margin_zero} in volts.
+# The chosen code maximises the worse of the two; a tie goes to the lower code.
+proc measure::trim_choice {margins} {
+    if {[dict size $margins] == 0} {
+        error "no trim codes were simulated"
+    }
+    set best ""
+    set best_margin -Inf
+    foreach code [lsort -integer [dict keys $margins]] {
+        set pair [dict get $margins $code]
+        if {[llength $pair] != 2} {
+            error "trim code $code has margins '$pair'"
+        }
+        lassign $pair one zero
+        set worse [expr {min([number $one "margin"], [number $zero "margin"])}]
+        if {$worse > $best_margin} {
+            set best $code
+            set best_margin $worse
+        }
+    }
+    return [list $best $best_margin]
+}

@@ -1,0 +1,56 @@
+# Writes the VDUM trim table from the choices of a fresh trim search
+# usage: tclsh trim/write_table.tcl RUN_FOLDER TABLE
+lassign $argv folder table
+if {$folder eq "" || $table eq ""} {
+    puts stderr "usage: tclsh trim/write_table.tcl RUN_FOLDER TABLE"
+    exit 2
+}
+
+proc find_choices {folder} {
+    set found {}
+    foreach entry [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $entry]} {
+            lappend found {*}[find_choices $entry]
+        } elseif {[file tail $entry] eq "trim_choice.txt"} {
+            lappend found $entry
+        }
+    }
+    return $found
+}
+
+set codes [dict create]
+foreach file [find_choices $folder] {
+    set channel [open $file r]
+    set line [string trim [read $channel]]
+    close $channel
+    if {[llength $line] != 3} {
+        puts stderr "$file is garbled: $line"
+        exit 1
+    }
+    lassign $line process code margin
+    if {[dict exists $codes $process] && [lindex [dict get $codes $process] 0] != $code} {
+        puts stderr "process $process has two different choices"
+        exit 1
+    }
+    dict set codes $process [list $code $margin]
+}
+foreach process {tt ss ff sf fs} {
+    if {![dict exists $codes $process]} {
+        puts stderr "no trim choice for process $process under $folder"
+        exit 1
+    }
+}
+
+set channel [open $table w]
+puts $channel "# VDUM trim table, written by trim/write_table.tcl from a run of trim/trim_search.tcl"
+puts $channel "# at 27 C and each process corner's own supply"
+foreach process {tt ss ff sf fs} {
+    lassign [dict get $codes $process] code margin
+    puts $channel "# $process: worse read margin $margin mV"
+}
+puts $channel "# process code"
+foreach process {tt ss ff sf fs} {
+    puts $channel "$process [lindex [dict get $codes $process] 0]"
+}
+close $channel
+puts "wrote $table"
