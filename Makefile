@@ -6,7 +6,7 @@ CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 
 # whole 16x16 macro, checkerboard and inverse, at typical
 typical:
-	signoff sim $(CONFIG) pattern --corner tt --samples 0
+	signoff sim $(CONFIG) pattern --corner tt --at vdd=1.2 --samples 0
 
 # fresh trim search at every process corner's own supply and 27 C, written to trim/vdum_trim.txt
 # signoff sim exits 1 while the committed table differs from the search, so its status is
@@ -14,7 +14,7 @@ typical:
 trim:
 	rm -rf build/signoff/ascgaincellbuffer.sim.trim
 	-signoff sim $(CONFIG) trim --corner $(CORNERS) --at temp=27 --samples 0
-	tclsh trim/write_table.tcl build/signoff/ascgaincellbuffer.sim.trim/spec/values.csv trim/vdum_trim.txt
+	tclsh trim/write_table.tcl build/signoff/ascgaincellbuffer.sim.trim/spec trim/vdum_trim.txt
 
 # own tests, then the sign-off run of every configuration
 check: test signoff pending

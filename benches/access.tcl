@@ -4,9 +4,7 @@ foreach library {bench measure sequence column} {
     source [file join $here lib $library.tcl]
 }
 
-set vdd [bench::setting VDD]
-set half [format %.4f [expr {$vdd / 2.0}]]
-set code [bench::trim_code [bench::setting PROCESS]]
+lassign [bench::context] vdd half code
 
 # '1' in row 0 and '0' in row 1, then alternating reads so Q changes each time
 set operations {idle {read 0} {write {0} 1} {write {1} 0} {read 0} {read 1} {read 0} {read 1}}
@@ -28,13 +26,13 @@ foreach index {5 6 7} {
 
 set body [join [list \
     ".param se_offset=6" \
-    [bench::fast_options column] \
-    [bench::vdum_source $code] \
+    [bench::fast_options] \
+    [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
     [column::netlist $signals {xcol} {0 1}] \
     ".save v(rwl0) v(rwl1) v(sen) v(q)" \
     ".control" \
     [column::place_se [lindex $starts 4] 0 $half] \
-    [bench::tran $stop] \
+    [bench::tran $stop 1 uic] \
     {*}$measures \
     ".endc"] \n]
 

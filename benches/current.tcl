@@ -4,9 +4,7 @@ foreach library {bench measure sequence macro} {
     source [file join $here lib $library.tcl]
 }
 
-set vdd [bench::setting VDD]
-set half [format %.4f [expr {$vdd / 2.0}]]
-set code [bench::trim_code [bench::setting PROCESS]]
+lassign [bench::context] vdd half code
 
 # checkerboard in four rows, then eight reads with writeback
 set operations {idle idle {read 0}}
@@ -22,7 +20,7 @@ set to [sequence::edge_time [llength $operations]]
 set checks [macro::expected_reads $operations]
 set body [join [list \
     ".param se_offset=6" \
-    [bench::fast_options column] \
+    [bench::fast_options] \
     [macro::netlist $operations $code] \
     [macro::save_lines {i(vdd) i(vwh)}] \
     ".control" \

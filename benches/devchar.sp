@@ -13,6 +13,9 @@ xmw sn 0 wbl 0 sg13_hv_nmos w=0.3u l=0.6u
 vsnl snl 0 {vdd}
 xmwl snl 0 wbl 0 sg13_lv_nmos w=0.3u l=0.6u
 
+* currents of a few pA need tolerances well below ngspice's 1 pA abstol
+.option abstol=1e-16 reltol=1e-5
+
 .control
 dc vgate 0.6 1.5 0.1
 * MS gate area 0.12 um2

@@ -4,9 +4,7 @@ foreach library {bench measure sequence column} {
     source [file join $here lib $library.tcl]
 }
 
-set vdd [bench::setting VDD]
-set half [format %.4f [expr {$vdd / 2.0}]]
-set code [bench::trim_code [bench::setting PROCESS]]
+lassign [bench::context] vdd half code
 set all_rows {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
 # idle, conditioning read, then each value written by one pulse and read row by row
@@ -39,13 +37,13 @@ foreach operation $operations start $starts {
 
 set body [join [list \
     ".param se_offset=6" \
-    [bench::fast_options column] \
-    [bench::vdum_source $code] \
+    [bench::fast_options] \
+    [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
     [column::netlist $signals] \
     ".save v(rwl0) v(sen) v(q) v(xcol.rbl) v(xcol.rbld)" \
     ".control" \
     [column::place_se [lindex $starts 2] 0 $half] \
-    [bench::tran $stop] \
+    [bench::tran $stop 1 uic] \
     {*}$measures \
     "rusage time tranpoints traniter" \
     ".endc"] \n]

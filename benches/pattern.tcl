@@ -1,13 +1,11 @@
-# Checkerboard and inverse through the whole macro, every bit checked at its
-# read and again after its writeback
+# Checkerboard and inverse through the whole macro: every bit is checked at its
+# read (Q at the strobe) and again after its writeback (its storage node)
 set here [file dirname [file normalize [info script]]]
 foreach library {bench measure sequence macro} {
     source [file join $here lib $library.tcl]
 }
 
-set vdd [bench::setting VDD]
-set half [format %.4f [expr {$vdd / 2.0}]]
-set code [bench::trim_code [bench::setting PROCESS]]
+lassign [bench::context] vdd half code
 
 proc checkerboard {row inverse} {
     set word [expr {$row % 2 ? 0xAAAA : 0x5555}]
@@ -22,29 +20,43 @@ proc write_op {row data} {
 # idle cycles and a conditioning read
 set operations {idle idle {read 0}}
 
-# checkerboard: write all rows, read all with writeback, read all again
+# checkerboard: write every row, then read every row with writeback
 for {set row 0} {$row < 16} {incr row} { lappend operations [write_op $row [checkerboard $row 0]] }
 for {set row 0} {$row < 16} {incr row} { lappend operations [list read $row] }
-for {set row 0} {$row < 16} {incr row} { lappend operations [list read $row] }
 
-# inverse: each row read right after the opposite data was written, then all read again
+# inverse: each row read right after the opposite data was written over it
 for {set row 0} {$row < 16} {incr row} {
     lappend operations [write_op $row [checkerboard $row 1]] [list read $row]
 }
-for {set row 0} {$row < 16} {incr row} { lappend operations [list read $row] }
 
 set checks [macro::expected_reads $operations]
 set stop [expr {[sequence::edge_time [llength $operations]] + 1.0}]
 
+# After the writeback, 19 ns into the read cycle, the storage node must hold a
+# freshly written level (measure::level_fresh).
+set written 19.0
+set storage {}
+set saves {}
+foreach check $checks {
+    lassign $check cycle bit
+    set row [lindex $operations $cycle 1]
+    set node xtop.xcol$bit.xc$row.sn
+    set time [expr {[sequence::edge_time $cycle] + $written}]
+    lappend storage "meas tran sn${cycle}_$bit find v($node) at=${time}n"
+    lappend storage "echo RESULT sn${cycle}_$bit \$&sn${cycle}_$bit"
+    lappend saves v($node)
+}
+
 set body [join [list \
     ".param se_offset=6" \
-    [bench::fast_options macro] \
+    [bench::fast_options] \
     [macro::netlist $operations $code] \
-    [macro::save_lines {}] \
+    [macro::save_lines [lsort -unique $saves]] \
     ".control" \
     [macro::place_se 2 0 $half] \
     [bench::tran $stop 1 uic] \
     [macro::strobe_measures $checks] \
+    {*}$storage \
     "rusage time tranpoints traniter" \
     ".endc"] \n]
 
@@ -55,11 +67,16 @@ set results [bench::simulate pattern {
     benches/vdum_ladder.spice
 } $body]
 
-set samples {}
+set reads {}
+set levels 0
 foreach check $checks {
     lassign $check cycle bit expected
-    lappend samples [list [bench::get $results q${cycle}_$bit] $expected]
+    lappend reads [list [bench::get $results q${cycle}_$bit] $expected]
+    incr levels [measure::level_fresh [bench::get $results sn${cycle}_$bit] $expected $vdd]
 }
-bench::figure bits_correct [measure::count_correct $samples $vdd]
-bench::figure bits_checked [llength $samples]
+set read_correct [measure::count_correct $reads $vdd]
+bench::figure bits_correct [expr {$read_correct + $levels}]
+bench::figure reads_correct $read_correct
+bench::figure writebacks_correct $levels
+bench::figure bits_checked [expr {2 * [llength $checks]}]
 bench::figure vdum_code $code

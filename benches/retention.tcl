@@ -5,18 +5,17 @@ foreach library {bench measure sequence column} {
     source [file join $here lib $library.tcl]
 }
 
-set vdd [bench::setting VDD]
-set half [format %.4f [expr {$vdd / 2.0}]]
-set code [bench::trim_code [bench::setting PROCESS]]
+lassign [bench::context] vdd half code
 set all_rows {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
 # hold points in us after the write; the last is past 200 us
 set holds {20 50 100 210}
 
 # xcol takes DL and xcol2 its inverse: the write stores '1' and '0', the parked
-# latch then holds each WBL at the opposite level
-set operations [list idle [list write $all_rows 1] [list park 0]]
-set written_at [expr {$column::start + $column::period}]
+# latch then holds each WBL at the opposite level. The first read conditions the
+# sense amplifiers and places SE.
+set operations [list idle {look 0} [list write $all_rows 1] [list park 0]]
+set written_at [expr {$column::start + 2 * $column::period}]
 set read_series {}
 set elapsed [expr {$written_at + 2 * $column::period}]
 foreach hold $holds {
@@ -48,14 +47,14 @@ dict for {hold series} $read_series {
 
 set body [join [list \
     ".param se_offset=6" \
-    [bench::fast_options column] \
-    [bench::vdum_source $code] \
+    [bench::fast_options] \
+    [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
     [column::netlist $signals {xcol xcol2}] \
     "xdl2buf dl_xcol2 dl_src vbench 0 sg13g2_inv_1" \
     ".save v(rwl0) v(sen) v(q) v(xcol2_q)" \
     ".control" \
-    [column::place_se [lindex [dict get $read_series [lindex $holds 0]] 0] 0 $half] \
-    [bench::tran $stop 20] \
+    [column::place_se [lindex $starts 1] 0 $half] \
+    [bench::tran $stop 20 uic] \
     {*}$measures \
     ".endc"] \n]
 

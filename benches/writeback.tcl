@@ -5,19 +5,15 @@ foreach library {bench measure sequence macro} {
     source [file join $here lib $library.tcl]
 }
 
-set vdd [bench::setting VDD]
-set half [format %.4f [expr {$vdd / 2.0}]]
-set code [bench::trim_code [bench::setting PROCESS]]
+lassign [bench::context] vdd half code
 
 # Row 5 starts drooped: '1' cells are preset to VDD - 0.3 V and settle near VDD - 0.4 V
 # once the storage gate has taken its share of the charge, '0' cells sit at 0.2 V.
-# A fresh write leaves a '1' above VDD - 0.15 V and a '0' below 0.1 V.
+# After the read cycle they must hold freshly written levels (measure::level_fresh).
 set row 5
 set word 0x5555
 set drooped_one [expr {$vdd - 0.3}]
 set drooped_zero 0.2
-set fresh_one [expr {$vdd - 0.15}]
-set fresh_zero 0.1
 
 set operations [list idle idle {read 4} [list read $row] idle]
 set read_cycle 3
@@ -46,7 +42,7 @@ for {set bit 0} {$bit < 16} {incr bit} { lappend saves v(xtop.xcol$bit.xc$row.sn
 
 set body [join [list \
     ".param se_offset=6" \
-    [bench::fast_options macro] \
+    [bench::fast_options] \
     [macro::netlist $operations $code] \
     ".ic [join $presets]" \
     [macro::save_lines $saves] \
@@ -68,9 +64,7 @@ set reads {}
 set bit 0
 foreach one $expected {
     set level [bench::get $results sn$bit]
-    if {($one && $level >= $fresh_one) || (!$one && $level <= $fresh_zero)} {
-        incr restored
-    }
+    incr restored [measure::level_fresh $level $one $vdd]
     lappend reads [list [bench::get $results q$bit] $one]
     bench::figure sn${bit}_v [format %.3f $level]
     incr bit

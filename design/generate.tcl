@@ -36,10 +36,9 @@ lappend lines "* reference line"
 lappend lines "XD RWLD VDUM RBLD VSS gc3t_dummy"
 lappend lines "* idle read devices on RBLD"
 lappend lines "* Fifteen MR devices with their gates low give RBLD the junction and overlap load of the"
-lappend lines "* unselected cells on RBL. Their drains sit at VSS like the X node of an idle cell."
-for {set row 1} {$row < $rows} {incr row} {
-    lappend lines "XL$row VSS VSS RBLD VSS sg13_lv_nmos w=0.5u l=0.3u"
-}
+lappend lines "* unselected cells on RBL. Their drains sit at VSS like the X node of an idle cell. They"
+lappend lines "* only load the line, so one m=15 instance stands for them and saves 14 devices a column."
+lappend lines "XL VSS VSS RBLD VSS sg13_lv_nmos w=0.5u l=0.3u m=15"
 lappend lines ""
 
 lappend lines "* periphery"

@@ -33,6 +33,17 @@ test count-2 "no samples is an error, never a zero" -body {
     measure::count_correct {} 1.2
 } -returnCodes error -match glob -result "*no read samples*"
 
+# storage levels
+test level-1 "a '1' 0.1 V under VDD is fresh, 0.2 V under is not" {
+    list [measure::level_fresh 1.10 1 1.2] [measure::level_fresh 1.00 1 1.2]
+} {1 0}
+test level-2 "a '0' at 0.05 V is fresh, at 0.15 V not, and a swapped bit fails" {
+    list [measure::level_fresh 0.05 0 1.2] [measure::level_fresh 0.15 0 1.2] [measure::level_fresh 1.15 0 1.2]
+} {1 0 0}
+test level-3 "a garbled level is an error" -body {
+    measure::level_fresh {} 1 1.2
+} -returnCodes error -match glob -result "*not a number*"
+
 # margins
 proc mv {volts} {format %.1f [expr {1000.0 * $volts}]}
 test margin-1 "worst margin picks the smaller side, in both orders" {

@@ -9,15 +9,15 @@ set half [format %.4f [expr {$vdd / 2.0}]]
 set process [bench::setting PROCESS]
 set committed [bench::trim_code $process]
 
-# a '1' in row 0 and a '0' in row 1, each read once
-set operations {idle {write {0} 1} {write {1} 0} {read 0} {read 1}}
+# a conditioning read, then a '1' in row 0 and a '0' in row 1, each read once
+set operations {idle {look 0} {write {0} 1} {write {1} 0} {read 0} {read 1}}
 set signals [column::schedule $operations]
 set starts [dict get $signals starts]
 set stop [dict get $signals end]
 set netlist [column::netlist $signals {xcol} {0 1}]
 
 set measures {}
-foreach index {3 4} {
+foreach index {4 5} {
     set start [lindex $starts $index]
     lappend measures "meas tran rbl$index find v(xcol.rbl) when v(sen)=$half rise=1 td=${start}n"
     lappend measures "meas tran rbld$index find v(xcol.rbld) when v(sen)=$half rise=1 td=${start}n"
@@ -27,17 +27,17 @@ foreach index {3 4} {
 # The SE placement does not depend on the code, so the first run measures it
 # and the others reuse it.
 set margins [dict create]
-set placement [column::place_se [lindex $starts 3] 0 $half]
+set placement [column::place_se [lindex $starts 1] 0 $half]
 for {set code 0} {$code < 8} {incr code} {
     set body [join [list \
         ".param se_offset=6" \
-        [bench::fast_options column] \
-        [bench::vdum_source $code] \
+        [bench::fast_options] \
+        [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
         $netlist \
         ".save v(rwl0) v(sen) v(xcol.rbl) v(xcol.rbld)" \
         ".control" \
         $placement \
-        [bench::tran $stop] \
+        [bench::tran $stop 1 uic] \
         {*}$measures \
         ".endc"] \n]
     set results [bench::simulate trim_code$code {
@@ -48,8 +48,8 @@ for {set code 0} {$code < 8} {incr code} {
         set offset [bench::get $results se_offset_ns]
         set placement "alterparam se_offset = $offset\nreset"
     }
-    set one [expr {[bench::get $results rbl3] - [bench::get $results rbld3]}]
-    set zero [expr {[bench::get $results rbld4] - [bench::get $results rbl4]}]
+    set one [expr {[bench::get $results rbl4] - [bench::get $results rbld4]}]
+    set zero [expr {[bench::get $results rbld5] - [bench::get $results rbl5]}]
     dict set margins $code [list $one $zero]
     bench::figure margin_one_code${code}_mv [format %.1f [expr {1000.0 * $one}]]
     bench::figure margin_zero_code${code}_mv [format %.1f [expr {1000.0 * $zero}]]

@@ -183,6 +183,30 @@ proc bench::get {results key} {
     return [dict get $results $key]
 }
 
+# SE placement
+# A pre-run of the same netlist up to 9 ns after the read that starts at start_ns
+# measures the RWL 50% point and the SE pin, then moves SE to 5.0 ns after RWL and
+# resets for the full run, keeping the sample's mismatch.
+proc bench::place_se {rwl_node se_node start_ns half} {
+    set stop [expr {$start_ns + 9.0}]
+    return [join [list \
+        "alterparam se_offset = 6" \
+        "reset" \
+        [tran $stop 1 uic] \
+        "meas tran pre_rwl when v($rwl_node)=$half rise=1 td=${start_ns}n" \
+        "meas tran pre_se when v($se_node)=$half rise=1 td=${start_ns}n" \
+        "let se_new = 6 + (pre_rwl + 5e-9 - pre_se) * 1e9" \
+        "echo RESULT se_offset_ns \$&se_new" \
+        "alterparam se_offset = \$&se_new" \
+        "reset"] \n]
+}
+
+# corner context of a command bench: supply, half supply and trim code
+proc bench::context {} {
+    set vdd [setting VDD]
+    return [list $vdd [format %.4f [expr {$vdd / 2.0}]] [trim_code [setting PROCESS]]]
+}
+
 # figures for signoff
 proc bench::figure {name value} {
     puts "$name = $value"
@@ -196,16 +220,11 @@ proc bench::tran {stop {largest 1} {start {}}} {
 }
 
 # Speed settings of the long runs, which follow the header and so take precedence.
-# Loosened tolerances and trtol move RBL and RBLD at SE by about 1% on the column
-# (about 10 mV in 400 mV), so the column benches keep Gear. The macro benches judge
-# digital outcomes only (Q at a strobe, storage levels against 50 mV bands), and
-# trapezoidal steps halve their time there. Neither set is used where a current is
-# read at a fixed time: with it the boost bench's ratio moved by 15%.
-proc bench::fast_options {kind} {
-    set common "klu reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=20"
-    switch -- $kind {
-        column { return ".option $common method=gear" }
-        macro { return ".option $common method=trap" }
-        default { error "no speed settings for '$kind'" }
-    }
+# Loosened tolerances and trtol=20 move RBL and RBLD at SE by about 1% on the column
+# (about 10 mV in 400 mV) and leave the write window of the control block as wide as
+# at ngspice's defaults. Trapezoidal steps, or reltol=3e-3 with trtol=30, shrank that
+# window from 4 ns to under 1 ns, so they are not used. Neither setting is used where
+# a current is read at a fixed time: with it the boost bench's ratio moved by 15%.
+proc bench::fast_options {} {
+    return ".option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=20 method=gear"
 }

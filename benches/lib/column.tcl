@@ -4,9 +4,9 @@ namespace eval column {
     variable rows 16
     # phase edges after each cycle's start, ns, as the control block makes them at tt
     variable phase {
-        pre_fall 0.2   rsel_rise 0.6   rsel_fall 10.3
-        wle_rise 11.5  wsel_rise 11.8  wsel_fall 16.0  wle_fall 16.3
-        pre_rise 17.0  se_fall 18.0    strobe 9.5
+        pre_fall 0.4   rsel_rise 0.9   rsel_fall 10.3
+        wle_rise 11.2  wsel_rise 11.3  wsel_fall 15.3  wle_fall 15.5
+        pre_rise 15.8  se_fall 18.0    strobe 9.5
     }
     # first cycle start and period, ns
     variable start 20.0
@@ -41,7 +41,6 @@ proc column::schedule {operations} {
         dict set signals wsel$row {}
     }
     set starts {}
-    set dl_bit 0
     foreach operation $operations {
         lappend starts $time
         set kind [lindex $operation 0]
@@ -62,7 +61,6 @@ proc column::schedule {operations} {
             }
             write {
                 lassign $operation - targets bit
-                set dl_bit $bit
                 if {$bit} {
                     dict lappend signals dl [list [expr {$time - 3.0}] [expr {$time + $period - 3.0}]]
                 }
@@ -119,7 +117,11 @@ proc column::pwl {intervals} {
 proc column::netlist {signals {columns {xcol}} {active all}} {
     variable rows
     set lines {}
-    lappend lines "vdd vdd 0 \{vdd\}" "vwh vwh 0 \{vwh\}" "vbench vbench 0 \{vdd\}"
+
+    # Supplies ramp up in 15 ns from an all-zero start, as in the macro benches: with the
+    # write devices off, a storage node has no DC path and the operating point fails at -40 C.
+    set ramp "pwl(0 0 15n \{vdd\})"
+    lappend lines "vdd vdd 0 $ramp" "vwh vwh 0 pwl(0 0 15n \{vwh\})" "vbench vbench 0 $ramp"
 
     # row drivers and row loads
     # Rows that a bench never selects are held low through 1 kOhm, about an idle
@@ -188,18 +190,7 @@ proc column::data_node {instance} {
     return dl_$instance
 }
 
-# Control lines that place SE 5.0 ns after the RWL 50% point of the first read,
-# measured by a short pre-run of the same netlist.
+# SE placement on the first read of row first_read_row
 proc column::place_se {first_read_start first_read_row half} {
-    set stop [expr {$first_read_start + 9.0}]
-    return [join [list \
-        "alterparam se_offset = 6" \
-        "reset" \
-        [bench::tran $stop] \
-        "meas tran pre_rwl when v(rwl$first_read_row)=$half rise=1 td=${first_read_start}n" \
-        "meas tran pre_se when v(sen)=$half rise=1 td=${first_read_start}n" \
-        "let se_new = 6 + (pre_rwl + 5e-9 - pre_se) * 1e9" \
-        "echo RESULT se_offset_ns \$&se_new" \
-        "alterparam se_offset = \$&se_new" \
-        "reset"] \n]
+    return [bench::place_se rwl$first_read_row sen $first_read_start $half]
 }

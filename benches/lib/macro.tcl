@@ -118,21 +118,9 @@ proc macro::netlist {operations code} {
     return [join $lines \n]
 }
 
-# Pre-run that places SE 5.0 ns after the RWL 50% point of the read in cycle
-# read_cycle of row read_row, then resets for the full run.
+# SE placement on the read of row read_row in cycle read_cycle
 proc macro::place_se {read_cycle read_row half} {
-    set edge [sequence::edge_time $read_cycle]
-    set stop [expr {$edge + 9.0}]
-    return [join [list \
-        "alterparam se_offset = 6" \
-        "reset" \
-        [bench::tran $stop 1 uic] \
-        "meas tran pre_rwl when v(xtop.rwl$read_row)=$half rise=1 td=${edge}n" \
-        "meas tran pre_se when v(se)=$half rise=1 td=${edge}n" \
-        "let se_new = 6 + (pre_rwl + 5e-9 - pre_se) * 1e9" \
-        "echo RESULT se_offset_ns \$&se_new" \
-        "alterparam se_offset = \$&se_new" \
-        "reset"] \n]
+    return [bench::place_se xtop.rwl$read_row se [sequence::edge_time $read_cycle] $half]
 }
 
 # meas lines that sample every Q at the strobe of each read cycle

@@ -131,3 +131,17 @@ proc measure::trim_choice {margins} {
     }
     return [list $best $best_margin]
 }
+
+# A storage node holds a freshly written level when a '1' sits at least at
+# VDD - 0.15 V and a '0' at most at 0.1 V.
+proc measure::level_fresh {level expected vdd} {
+    number $level "storage level"
+    number $vdd "supply"
+    if {$expected ni {0 1}} {
+        error "expected bit '$expected' is not 0 or 1"
+    }
+    if {$expected} {
+        return [expr {$level >= $vdd - 0.15}]
+    }
+    return [expr {$level <= 0.1}]
+}
