@@ -60,7 +60,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR10
      - MS gate tunnelling drains a '1' at ff_hot.
      - retention at risk
-     - The MS gate current was characterised first (3.0 nA/um2 at 1.2 V, ff_hot). A 6 fF MIM capacitor on SN keeps the MS gate near a third of the storage capacitance. The droop stays above its 300 mV budget (417 mV) because a smaller gate share fails boost_ratio.
+     - The MS gate current was characterised first (3.3 nA/um2 at 1.2 V, ff_hot). A 6 fF MIM capacitor on SN keeps the MS gate near a third of the storage capacitance. The droop stays above its 300 mV budget (416 mV) because a smaller gate share fails boost_ratio.
      - droop row (pending), retention
    * - DR11
      - A planted fault of MW at minimum length cannot fail retention.
@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR12
      - CI time far above the plan's estimate.
      - time-out risk
-     - Seconds per cycle were measured first (column and macro, doc/datasheet.md). Holds have an explicit largest step, only the needed nodes are saved, all cells of a column are written by one pulse, and the long runs use looser tolerances in their own decks. The macro pattern still takes far longer than 20 minutes a run.
-     - run times in doc/datasheet.md; the pending row ci-time
+     - Seconds per cycle were measured first (column and macro, README.md). Holds have an explicit largest step, only the needed nodes are saved, all cells of a column are written by one pulse, and the long runs use looser tolerances in their own decks. The macro pattern still takes far longer than 20 minutes a run.
+     - run times in README.md; the pending row ci-time
    * - WB1
      - A control slip that blocks the WWL pulse in read cycles passes the pattern row, because reading is non-destructive and the run is short.
      - refresh would restore nothing

@@ -125,25 +125,27 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results so far
 
-Schematic only, no mismatch unless a sample count is given.
+From the sign-off run of `make check` on a clean clone. Schematic only.
 
-| row | limit | figure | corner | bench |
+| row | limit | figure | corners | bench |
 |---|---|---|---|---|
-| pattern_typical | 1024 bits | pending the run in progress | tt | pattern |
+| pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all | pattern |
 | read_access | at most 8 ns | 5.64 ns | ss_cold | access |
-| differential | at least 40 mV | 358 mV, 262 mV | tt, ss_cold | differential |
+| retention | at least 20 us | 20 us (hold points 20, 50, 100 and 210 us; 4 of 8 samples lose every '1' at 50 us) | ff_hot, 8 samples | retention |
+| differential | at least 40 mV | 338, 236, 429, 252 and 300 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | differential |
+| sense_decisions (project) | no wrong decision | 0 in 80 samples | all | differential |
 | boost_ratio | at least 1.3 | 1.41 | tt | boost |
-| droop (project) | at most 300 mV | 417 mV, not met | ff_hot | droop |
-| sense amplifier offset | sigma at most 8 mV | about 6.6 mV over 16 samples | tt | sense_amp |
-| WWL power-up (project) | at most 0.3 V | 0.067 V worst | all five | wwl_powerup |
+| supply_current | at most 250 uA | 279 uA (267 from VDD, 13 from VWH), not met | tt | current |
+| trim_table (project) | fresh search equals the table | equal | all, at 27 C | trim |
+| droop (project) | at most 300 mV | 416 mV, not met | ff_hot | droop |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | writeback |
+| wwl_rise, wwl_fall (project) | at most 1.5 ns | 0.91 and 0.94 ns worst | all | wwl_driver |
+| wwl_powerup (project) | at most 0.3 V | 0.067 V worst | all | wwl_powerup |
+| sense_amp_decisions, sense_amp_resolve (project) | none, at most 1.5 ns | 0, 1.16 ns worst | all | sense_amp |
+| control rows (project) | see signoff/ascgaincellbuffer.toml | WSEL ends 2.28 ns before the clock at fs_hot, PRE leads RSEL by 0.21 ns at ff_hot | all | control_timing |
+
+The sense amplifier's offset, about 6.6 mV sigma at tt, comes from a 16-sample run of its own bench during design, not from the sign-off run.
 
 ## Run times
 
-One ngspice thread a run on this machine, with the run-time settings of bench::fast_options:
-
-| run | time |
-|---|---|
-| column bench, one 20 ns cycle | about 2.5 s |
-| whole macro, one 20 ns cycle | about 34 s |
-| differential, one sample (37 cycles and a pre-run) | 1.8 min |
-| pattern (99 cycles and a pre-run) | about 56 min |
+See README.md.

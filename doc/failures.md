@@ -4,7 +4,7 @@ Each note gives what failed, why, and what was done. Attempts at a limit that is
 
 ## Storage node on the gate alone droops too fast
 
-The first cell stored its bit on the MS gate alone. The characterisation of MS (benches/devchar.sp) gives a gate current of 3.0 nA/um2 at 1.2 V and ff_hot (1.07 nA/um2 at 1.0 V), which would pull a '1' down by more than 1 V in 20 us. A MIM capacitor (cap_cmim, 2 um x 2 um, about 6 fF) was added from SN to VSS, so the thin gate holds about a third of the storage capacitance.
+The first cell stored its bit on the MS gate alone. The characterisation of MS (benches/devchar.sp) gives a gate current of 3.3 nA/um2 at 1.2 V and ff_hot (1.2 nA/um2 at 1.0 V), which would pull a '1' down by more than 1 V in 20 us. A MIM capacitor (cap_cmim, 2 um x 2 um, about 6 fF) was added from SN to VSS, so the thin gate holds about a third of the storage capacitance.
 
 ## Droop at ff_hot above its 300 mV budget
 
@@ -12,12 +12,16 @@ The gate share that sets the boost also sets the tunnelling droop, so the two pu
 
 | attempt | MS (W/L, um) | MIM side | droop in 20 us | boost ratio |
 |---|---|---|---|---|
-| 1 | 0.3/0.4 | 2.0 um | 417 mV | 1.41 |
+| 1 | 0.3/0.4 | 2.0 um | 416 mV | 1.41 |
 | 2 | 0.3/0.4 | 2.2 um | 400 mV | 1.36 |
 | 3 | 0.3/0.4 | 2.5 um | 374 mV | 1.27 |
 | 4 | 0.3/0.3 | 2.5 um | 313 mV | 1.21 |
 
-Attempts 3 and 4 fail boost_ratio, a binding row. Attempt 2 meets it by 5% in a bare-cell sweep and would lose about 2% more to the bench's real WWL driver and buffers, which is too thin, so attempt 1 stands and the droop row stays pending with 417 mV. Attempt 1 is the committed cell under signoff (droop bench at ff_hot, boost bench at tt). Attempts 2 to 4 come from bare-cell sweeps in plain ngspice with the same devices, ideal drive and reltol=1e-4 (attempt 1 reads 1.44 there). Whether 417 mV still reads correctly after 20 us is the retention bench's question.
+Attempts 3 and 4 fail boost_ratio, a binding row. Attempt 2 meets it by 5% in a bare-cell sweep and would lose about 2% more to the bench's real WWL driver and buffers, which is too thin, so attempt 1 stands and the droop row stays pending with 416 mV. Attempt 1 is the committed cell under signoff (droop bench at ff_hot, boost bench at tt). Attempts 2 to 4 come from bare-cell sweeps in plain ngspice with the same devices, ideal drive and reltol=1e-4 (attempt 1 reads 1.44 there). The retention bench answers whether such a drooped '1' still reads: every sample reads right at 20 us, and half of them lose every '1' at 50 us.
+
+## Supply current above 250 uA
+
+Attempt 1, the committed design: the current bench (eight read-writeback cycles of checkerboard rows at 50 MHz, tt) draws 279 uA, 267 uA from VDD and 13 uA from VWH, against the specification's 250 uA and the plan's 150 uA budget. All 128 reads in the run were right. The current has not been broken down by block yet. The likely large parts are the control block, whose clock buffers, 22 registers and 22 delay cells toggle in every cycle, and the RWL drivers, whose last stage (24 um PMOS) was sized for 0.8 mA of read current. The row stays pending with 279 uA.
 
 ## RBL of a '0' above its 30 mV budget
 
@@ -29,7 +33,7 @@ With `tran 0.02n stop`, ngspice limits the step to the print step, and the colum
 
 ## Operating point of the whole macro
 
-The operating point of the macro took more than four minutes and needed gmin stepping. The macro benches now start from zero with all supplies ramped in 15 ns (`uic`), followed by idle cycles and a conditioning read. With a 5 ns ramp and presets on storage nodes, the run stopped with "timestep too small" at a ladder tap during the ramp, so the ramp was lengthened.
+The operating point of the macro took more than four minutes and needed gmin stepping, and the column's failed outright at ss_cold (-40 C), where a storage node behind an off write device has no usable DC path. Every macro and column bench now starts from zero with all supplies ramped in 15 ns (`uic`), followed by idle cycles and a conditioning read. With a 5 ns ramp and presets on storage nodes, the run stopped with "timestep too small" at a ladder tap during the ramp, so the ramp was lengthened. The boost and droop decks start the same way, because the operating point of a lone cell converged only through ngspice's transient fallback.
 
 ## Boost bench sensitive to the step size
 
@@ -47,6 +51,10 @@ At the 1.08 V corners the PMOS-input amplifier does not decide, or decides late,
 
 RSEL reaches 50% 1.54 ns after the clock at ss_cold, against about 1.2 ns in the plan. The CLKD delay that sets it is fixed by the PRE margin at ff_hot (0.24 ns). SE is placed from the measured RWL, so the sense timing is unaffected.
 
+## Trapezoidal steps shrank the write window
+
+To save time, the macro benches first ran with trapezoidal steps and trtol=20. The writeback bench then showed no restore at all: the storage nodes kept their drooped levels after the read cycle. A probe of the control block showed the write window (write_phase) only about 0.3 ns wide instead of 4 ns, because the end of the dlygate4sd3 chain followed its start almost at once. With Gear at the same tolerances, and at ngspice's defaults, the window is 92.0 to 95.9 ns in that cycle and every cell is restored. Gear with reltol=3e-3 and trtol=30 already shrank the window to 2.7 ns. All long benches now use Gear with reltol=2e-3 and trtol=20 (bench::fast_options), the loosest setting that kept the window as at the defaults.
+
 ## Run time of the macro
 
-A 20 ns cycle of the whole macro takes about 30 s of one core with the fast settings (trapezoidal steps, KLU, loosened tolerances) and more than 60 s with ngspice's defaults. The 99-cycle pattern therefore takes about 50 minutes a run, against the 20 minutes planned. See the run-time table in doc/datasheet.md.
+A 20 ns cycle of the whole macro takes about 45 s of one core with the run-time settings (Gear, KLU, loosened tolerances) on an idle machine, and about 60 s with all eight cores busy. The first pattern bench read every row twice (99 cycles), which would have taken about 100 minutes a run. The second check of every bit is now the storage node's level after the writeback, which needs no second read (67 cycles with the idle cycles and the conditioning read), so a pattern run takes about 65 minutes with all cores busy. That is still over the 20 minutes planned for one run. See the run-time table in README.md.
