@@ -21,7 +21,7 @@ Attempts 3 and 4 fail boost_ratio, a binding row. Attempt 2 meets it by 5% in a 
 
 ## Supply current above 250 uA
 
-Attempt 1, the committed design: the current bench (eight read-writeback cycles of checkerboard rows at 50 MHz, tt) draws 279 uA, 267 uA from VDD and 13 uA from VWH, against the specification's 250 uA and the plan's 150 uA budget. All 128 reads in the run were right. The current has not been broken down by block yet. The likely large parts are the control block, whose clock buffers, 22 registers and 22 delay cells toggle in every cycle, and the RWL drivers, whose last stage (24 um PMOS) was sized for 0.8 mA of read current. The row stays pending with 279 uA.
+Attempt 1, the committed design: the current bench (eight read-writeback cycles of checkerboard rows at 50 MHz, tt) draws 279 uA, 267 uA from VDD and 13 uA from VWH, against the specification's 250 uA and the plan's 150 uA budget. All 128 reads in the run were right. A copy of that run with the macro's VDD split by block through 0 V sources (a debug deck, not committed) gives the control block 103 uA, the sixteen columns 113 uA (about 7 uA each for sense amplifier, write driver and bit lines), the seventeen RWL drivers 49 uA and the WWL drivers' input stages 2 uA. The control block's clock buffers, 22 registers and 22 delay cells toggle in every cycle, and the RWL drivers' last stage (24 um PMOS) was sized for 0.8 mA of read current, so both are the first places to look. The row stays pending with 279 uA.
 
 ## RBL of a '0' above its 30 mV budget
 
