@@ -39,6 +39,8 @@ All figures are from the sign-off run of `make check` on a clean clone (commit "
 | supply_current | at most 250 uA | 279 uA (267 from VDD, 13 from VWH), not met | tt | current |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | droop |
 | writeback_restore (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | writeback |
+| pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | pattern |
+| retention_long (stretch) | at least 100 us | 20 us, not met | ff_hot | retention |
 
 The storage-node check after each writeback counts as the second check of a bit in the pattern bench (doc/datasheet.md, "How the benches measure").
 
@@ -67,7 +69,7 @@ Measured in the sign-off run of `make check` on a clean clone, on this machine w
 | trim (8 codes of a short column run) | 5 | 1.0 | 5 |
 | sense_amp, control_timing, wwl_driver, wwl_powerup, access, boost, droop | 22 | under 1, control_timing about 3 | about 20 |
 
-A 20 ns cycle of the whole macro costs about 45 s of one core on an idle machine and about 60 s with all cores busy, and a cycle of the column bench about 2.5 s. The whole `.ci/run` took CI_TIME on 8 cores, because the stretch run at 0.9 V is the last row of the locked limits and starts only when the five corner runs have finished. That is over the 20 minutes planned for the longest run, the 200 CPU-minutes planned for CI and CI's own 120 minutes, as signoff/pending records. The whole-macro simulation has to become about a third cheaper before CI fits.
+A 20 ns cycle of the whole macro costs about 45 s of one core on an idle machine and about 60 s with all cores busy, and a cycle of the column bench about 2.5 s. The whole `.ci/run` took 128 minutes on 8 cores (705 CPU-minutes), because the stretch run at 0.9 V is the last row of the locked limits and starts only when the five corner runs have finished. That is over the 20 minutes planned for the longest run, the 200 CPU-minutes planned for CI and CI's own 120 minutes, as signoff/pending records. The whole-macro simulation has to become about a third cheaper before CI fits.
 
 ## Layout of the repository
 

@@ -138,6 +138,8 @@ From the sign-off run of `make check` on a clean clone. Schematic only.
 | supply_current | at most 250 uA | 279 uA (267 from VDD, 13 from VWH), not met | tt | current |
 | trim_table (project) | fresh search equals the table | equal | all, at 27 C | trim |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | droop |
+| pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | pattern |
+| retention_long (stretch) | at least 100 us | 20 us, not met | ff_hot, 8 samples | retention |
 | writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | writeback |
 | wwl_rise, wwl_fall (project) | at most 1.5 ns | 0.91 and 0.94 ns worst | all | wwl_driver |
 | wwl_powerup (project) | at most 0.3 V | 0.067 V worst | all | wwl_powerup |
