@@ -71,7 +71,7 @@ The design follows "A Sub-0.9V Logic-compatible Embedded DRAM with Boosted 3T Ga
 
 ### Device characterisation
 
-Gate current of MS with drain, source and body at 0 V, per um2 of gate, and the off current of MW with its gate at 0 V and VDD across it (benches/devchar.sp):
+Gate current of MS with drain, source and body at 0 V, per um2 of gate, and the off current of MW with its gate at 0 V and VDD across it, from `signoff sim signoff/ascgaincellbuffer.toml devchar` at each corner on the device models. `signoff run` does not run this bench, because no row uses it.
 
 | corner | Ig at 0.8 V | Ig at 1.0 V | Ig at 1.2 V | Ig at 1.4 V | MW off | MW drawn as lv NMOS, off |
 |---|---|---|---|---|---|---|
@@ -84,6 +84,8 @@ Gate current of MS with drain, source and body at 0 V, per um2 of gate, and the 
 MS tunnelling dominates the loss of a '1' by three orders of magnitude over MW at ff_hot.
 
 ### Boost and droop
+
+From `signoff sim` of the boost bench at tt and the droop bench at ff_hot, cell schematic; the sign-off run gave the same ratio and a droop of 416 mV.
 
 | figure | value | bench |
 |---|---|---|
