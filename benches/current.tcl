@@ -20,12 +20,12 @@ set to [sequence::edge_time [llength $operations]]
 set checks [macro::expected_reads $operations]
 set body [join [list \
     ".param se_offset=6" \
-    [bench::fast_options] \
+    [macro::options] \
     [macro::netlist $operations $code] \
     [macro::save_lines {i(vdd) i(vwh)}] \
     ".control" \
     [macro::place_se 2 0 $half] \
-    [bench::tran $stop 1 uic] \
+    [macro::tran $stop] \
     "meas tran charge_vdd integ i(vdd) from=${from}n to=${to}n" \
     "meas tran charge_vwh integ i(vwh) from=${from}n to=${to}n" \
     "echo RESULT charge_vdd \$&charge_vdd" \

@@ -1,4 +1,4 @@
-# Bit-line differential at SE and sense decisions, one column, both data values
+# Bit-line differential at SE and sense decisions, two columns holding both data values
 set here [file dirname [file normalize [info script]]]
 foreach library {bench measure sequence column} {
     source [file join $here lib $library.tcl]
@@ -7,40 +7,43 @@ foreach library {bench measure sequence column} {
 lassign [bench::context] vdd half code
 set all_rows {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
-# idle, conditioning read, then each value written by one pulse and read row by row
+# Two columns, as in the array: xcol takes DL and stores '1' in every row, xcol2
+# takes its inverse and stores '0'. After idle cycles and a conditioning read, one
+# WWL pulse per row writes both, and each row is then read once, so every read
+# gives one '1' and one '0'. The reads skip the writeback, which comes after SE.
 set operations {idle idle {read 0}}
 lappend operations [list write $all_rows 1]
-foreach row $all_rows { lappend operations [list read $row] }
-lappend operations [list write $all_rows 0]
-foreach row $all_rows { lappend operations [list read $row] }
+foreach row $all_rows { lappend operations [list look $row] }
 
 set signals [column::schedule $operations]
 set starts [dict get $signals starts]
 set stop [dict get $signals end]
 
 set measures {}
-set checks {}
-set index 0
+set reads {}
 foreach operation $operations start $starts {
-    if {[lindex $operation 0] eq "read" && $index > 2} {
-        set expected [expr {$index < 20}]
-        lappend measures "meas tran rbl$index find v(xcol.rbl) when v(sen)=$half rise=1 td=${start}n"
-        lappend measures "meas tran rbld$index find v(xcol.rbld) when v(sen)=$half rise=1 td=${start}n"
-        lappend measures "meas tran q$index find v(q) at=[expr {$start + [column::edge strobe]}]n"
-        foreach name [list rbl$index rbld$index q$index] {
+    if {[lindex $operation 0] ne "look"} {
+        continue
+    }
+    set row [lindex $operation 1]
+    foreach {value column q} {one xcol q zero xcol2 xcol2_q} {
+        lappend measures "meas tran rbl_${value}$row find v($column.rbl) when v(sen)=$half rise=1 td=${start}n"
+        lappend measures "meas tran rbld_${value}$row find v($column.rbld) when v(sen)=$half rise=1 td=${start}n"
+        lappend measures "meas tran q_${value}$row find v($q) at=[expr {$start + [column::edge strobe]}]n"
+        foreach name [list rbl_${value}$row rbld_${value}$row q_${value}$row] {
             lappend measures "echo RESULT $name \$&$name"
         }
-        lappend checks [list $index $expected]
     }
-    incr index
+    lappend reads $row
 }
 
 set body [join [list \
     ".param se_offset=6" \
     [bench::fast_options] \
     [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
-    [column::netlist $signals] \
-    ".save v(rwl0) v(sen) v(q) v(xcol.rbl) v(xcol.rbld)" \
+    [column::netlist $signals {xcol xcol2}] \
+    "xdl2buf dl_xcol2 dl_src vbench 0 sg13g2_inv_1" \
+    ".save v(rwl0) v(sen) v(q) v(xcol2_q) v(xcol.rbl) v(xcol.rbld) v(xcol2.rbl) v(xcol2.rbld)" \
     ".control" \
     [column::place_se [lindex $starts 2] 0 $half] \
     [bench::tran $stop 1 uic] \
@@ -56,11 +59,10 @@ set results [bench::simulate differential {
 set ones {}
 set zeros {}
 set samples {}
-foreach check $checks {
-    lassign $check index expected
-    set pair [list [bench::get $results rbl$index] [bench::get $results rbld$index]]
-    if {$expected} { lappend ones $pair } else { lappend zeros $pair }
-    lappend samples [list [bench::get $results q$index] $expected]
+foreach row $reads {
+    lappend ones [list [bench::get $results rbl_one$row] [bench::get $results rbld_one$row]]
+    lappend zeros [list [bench::get $results rbl_zero$row] [bench::get $results rbld_zero$row]]
+    lappend samples [list [bench::get $results q_one$row] 1] [list [bench::get $results q_zero$row] 0]
 }
 set margin [measure::worst_margin $ones $zeros]
 set correct [measure::count_correct $samples $vdd]

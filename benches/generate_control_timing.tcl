@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 # cycle list: kind, row address, data word
 set cycles {
     {idle 0 0x0000} {idle 0 0xFFFF} {read 5 0x1234} {write 10 0xA5C3}
-    {read 10 0x5A3C} {read 5 0x0F0F} {idle 0 0x0000}
+    {read 10 0x5A3C} {write 5 0x3C5A} {read 5 0x0F0F} {idle 0 0x0000}
 }
 set count [llength $cycles]
 
@@ -360,8 +360,14 @@ for {set k 0} {$k < $count} {incr k} {
     strobe pre [expr {$start + $read_strobe}] [expr {!$reading}]
     strobe wb [expr {$start + $read_strobe}] $reading
     strobe sen [expr {$start + $sense_strobe}] $reading
-    for {set bit 0} {$bit < 16} {incr bit} {
-        strobe dl$bit [expr {$start + $read_strobe}] [expr {($word >> $bit) & 1}]
+    # DL takes D only in write cycles and holds it through reads and idle cycles
+    if {[lindex $kinds $k] eq "write"} {
+        set written $word
+    }
+    if {[info exists written]} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            strobe dl$bit [expr {$start + $read_strobe}] [expr {($written >> $bit) & 1}]
+        }
     }
     for {set line 0} {$line < 16} {incr line} {
         strobe wsel$line [expr {$start + $write_strobe}] [expr {$active && $line == $row}]

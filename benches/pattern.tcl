@@ -20,6 +20,15 @@ proc write_op {row data} {
 # idle cycles and a conditioning read
 set operations {idle idle {read 0}}
 
+# Row 0 starts drooped, so the conditioning read also checks the writeback. Its '1'
+# cells are preset to VDD - 0.3 V and settle near VDD - 0.4 V once the storage gate
+# has taken its share of the charge, its '0' cells sit at 0.2 V. After the read they
+# must hold freshly written levels.
+set drooped_cycle 2
+set drooped_word 0x5555
+set drooped_one [expr {$vdd - 0.3}]
+set drooped_zero 0.2
+
 # checkerboard: write every row, then read every row with writeback
 for {set row 0} {$row < 16} {incr row} { lappend operations [write_op $row [checkerboard $row 0]] }
 for {set row 0} {$row < 16} {incr row} { lappend operations [list read $row] }
@@ -47,16 +56,35 @@ foreach check $checks {
     lappend saves v($node)
 }
 
+set presets {}
+set drooped {}
+set drooped_time [expr {[sequence::edge_time $drooped_cycle] + $written}]
+for {set bit 0} {$bit < 16} {incr bit} {
+    set node xtop.xcol$bit.xc0.sn
+    set level [expr {($drooped_word >> $bit) & 1 ? $drooped_one : $drooped_zero}]
+    # the MIM's own plate node sits behind its 55 mOhm series resistor and needs the preset too
+    lappend presets "v($node)=$level" "v(xtop.xcol$bit.xc0.xcs.1)=$level"
+    lappend drooped "meas tran drooped_sn$bit find v($node) at=${drooped_time}n"
+    lappend drooped "echo RESULT drooped_sn$bit \$&drooped_sn$bit"
+    lappend saves v($node)
+}
+set drooped_reads [list]
+for {set bit 0} {$bit < 16} {incr bit} {
+    lappend drooped_reads [list $drooped_cycle $bit [expr {($drooped_word >> $bit) & 1}]]
+}
+
 set body [join [list \
     ".param se_offset=6" \
-    [bench::fast_options] \
+    [macro::options] \
     [macro::netlist $operations $code] \
+    ".ic [join $presets]" \
     [macro::save_lines [lsort -unique $saves]] \
     ".control" \
     [macro::place_se 2 0 $half] \
-    [bench::tran $stop 1 uic] \
-    [macro::strobe_measures $checks] \
+    [macro::tran $stop] \
+    [macro::strobe_measures [concat $drooped_reads $checks]] \
     {*}$storage \
+    {*}$drooped \
     "rusage time tranpoints traniter" \
     ".endc"] \n]
 
@@ -79,4 +107,14 @@ bench::figure bits_correct [expr {$read_correct + $levels}]
 bench::figure reads_correct $read_correct
 bench::figure writebacks_correct $levels
 bench::figure bits_checked [expr {2 * [llength $checks]}]
+
+set restored 0
+set reads {}
+foreach check $drooped_reads {
+    lassign $check cycle bit expected
+    incr restored [measure::level_fresh [bench::get $results drooped_sn$bit] $expected $vdd]
+    lappend reads [list [bench::get $results q${cycle}_$bit] $expected]
+}
+bench::figure writeback_restored $restored
+bench::figure writeback_read [measure::count_correct $reads $vdd]
 bench::figure vdum_code $code

@@ -54,7 +54,7 @@ set body [join [list \
     ".save v(rwl0) v(sen) v(q) v(xcol2_q)" \
     ".control" \
     [column::place_se [lindex $starts 1] 0 $half] \
-    [bench::tran $stop 20 uic] \
+    [bench::tran $stop 200 uic] \
     {*}$measures \
     ".endc"] \n]
 

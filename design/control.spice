@@ -10,8 +10,11 @@ xtie_high tie_high VDD VSS sg13g2_tiehi
 xtie_low tie_low VDD VSS sg13g2_tielo
 
 * clock buffers, buf_2 for six and for sixteen flop clock pins
+* The data registers are clocked in write cycles only, so DL keeps the last written word through
+* reads and the sixteen flops draw no clock power there. The gate latches the WE pin while CLK is low.
 xclock_addr clock_addr CLK VDD VSS sg13g2_buf_2
-xclock_data clock_data CLK VDD VSS sg13g2_buf_2
+xclock_gate clock_data_gated CLK WE VDD VSS sg13g2_lgcp_1
+xclock_data clock_data clock_data_gated VDD VSS sg13g2_buf_2
 xclock_bar clock_bar clock_addr VDD VSS sg13g2_inv_1
 
 * address and command registers
@@ -93,24 +96,17 @@ xrsel15 RSEL15 dec_n15 read_clock_n VDD VSS sg13g2_nor2_1
 xrsel_dummy RSELD tie_low read_clock_n VDD VSS sg13g2_nor2_1
 
 * write window
-* Both edges are fixed delays after the CLK fall. The dlygate4sd3 chain was chosen because its delay
-* spreads least over the corners, which keeps the window wide at ff_hot and early enough at fs_hot.
+* The start follows the CLK fall through three dlygate4sd3, which track the RWL fall over the corners.
+* The end is an RC delay from the start (40 kOhm rppd and 190 fF MIM, 4.0 ns to the buffer's
+* threshold at tt). It replaces twelve dlygate4sd3, whose chain kept the macro's transient in
+* short steps for 5 ns after each clock edge. rppd and MIM move by 10% each at the wcs and bcs
+* corners, so the width spans 3.5 ns (ff_hot) to 5.2 ns (ss_cold).
 xwrite_start_delay0 write_start_delay1 clock_bar VDD VSS sg13g2_dlygate4sd3_1
 xwrite_start_delay1 write_start_delay2 write_start_delay1 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_start_delay2 write_start_delay3 write_start_delay2 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_start_delay3 write_start write_start_delay3 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay0 write_end_delay1 write_start VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay1 write_end_delay2 write_end_delay1 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay2 write_end_delay3 write_end_delay2 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay3 write_end_delay4 write_end_delay3 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay4 write_end_delay5 write_end_delay4 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay5 write_end_delay6 write_end_delay5 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay6 write_end_delay7 write_end_delay6 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay7 write_end_delay8 write_end_delay7 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay8 write_end_delay9 write_end_delay8 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay9 write_end_delay10 write_end_delay9 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay10 write_end_delay11 write_end_delay10 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_delay11 write_end write_end_delay11 VDD VSS sg13g2_dlygate4sd3_1
+xwrite_start_delay2 write_start write_start_delay2 VDD VSS sg13g2_dlygate4sd3_1
+xwrite_end_r write_start write_end_rc VSS rppd w=0.5u l=77u
+xwrite_end_c write_end_rc VSS cap_cmim w=11.3u l=11.3u
+xwrite_end_buffer write_end write_end_rc VDD VSS sg13g2_buf_1
 xwrite_window write_phase write_end write_start VDD VSS sg13g2_nor2b_1
 xwrite_gate write_clock_n act write_phase VDD VSS sg13g2_nand2_2
 

@@ -70,10 +70,10 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR12
      - CI time far above the plan's estimate.
      - time-out risk
-     - Seconds per cycle were measured first (column and macro, README.md). Holds have an explicit largest step, only the needed nodes are saved, all cells of a column are written by one pulse, and the long runs use looser tolerances in their own decks. The macro pattern still takes far longer than 20 minutes a run.
+     - Seconds per cycle were measured first (column and macro, README.md). Holds have an explicit largest step, only the needed nodes are saved, all cells of a column are written by one pulse, and the long runs use looser tolerances in their own decks. The control block's twelve-cell delay chain was replaced by an RC delay, the writeback check was moved into the pattern run, and the differential reads skip the writeback. The macro pattern still takes longer than 20 minutes a run.
      - run times in README.md; the pending row ci-time
    * - WB1
      - A control slip that blocks the WWL pulse in read cycles passes the pattern row, because reading is non-destructive and the run is short.
      - refresh would restore nothing
-     - benches/writeback.tcl presets one row of the whole macro to drooped '1' (VDD - 0.4 V) and '0' (0.2 V) levels, runs one read cycle, and counts the cells that end above VDD - 0.15 V or below 0.1 V.
+     - The pattern bench presets row 0 of the whole macro to drooped '1' (VDD - 0.4 V) and '0' (0.2 V) levels before its conditioning read, and counts the cells of that row that end the read cycle above VDD - 0.15 V or below 0.1 V.
      - writeback_restore and writeback_read rows, every corner

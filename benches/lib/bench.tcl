@@ -219,12 +219,12 @@ proc bench::tran {stop {largest 1} {start {}}} {
     return [string trim "tran 0.1n ${stop}n 0 ${largest}n $start"]
 }
 
-# Speed settings of the long runs, which follow the header and so take precedence.
-# Loosened tolerances and trtol=20 move RBL and RBLD at SE by about 1% on the column
-# (about 10 mV in 400 mV) and leave the write window of the control block as wide as
-# at ngspice's defaults. Trapezoidal steps, or reltol=3e-3 with trtol=30, shrank that
-# window from 4 ns to under 1 ns, so they are not used. Neither setting is used where
-# a current is read at a fixed time: with it the boost bench's ratio moved by 15%.
+# Speed settings of the column benches, which follow the header and so take precedence.
+# Loosened tolerances and trtol=20 move RBL and RBLD at SE by about 1% (about 10 mV
+# in 400 mV). Every edge of a column bench is a PWL corner, where ngspice always cuts
+# its step. The macro, whose edges come from its own logic, does not use them
+# (macro::options). Nor does a bench that reads a current at a fixed time: with them
+# the boost bench's ratio moved by 15%.
 proc bench::fast_options {} {
     return ".option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=20 method=gear"
 }

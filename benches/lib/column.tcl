@@ -3,10 +3,11 @@
 namespace eval column {
     variable rows 16
     # phase edges after each cycle's start, ns, as the control block makes them at tt
+    # (50% points from the control_timing bench)
     variable phase {
-        pre_fall 0.4   rsel_rise 0.9   rsel_fall 10.3
-        wle_rise 11.2  wsel_rise 11.3  wsel_fall 15.3  wle_fall 15.5
-        pre_rise 15.8  se_fall 18.0    strobe 9.5
+        pre_fall 0.7   rsel_rise 1.1   rsel_fall 11.1
+        wle_rise 11.7  wsel_rise 11.8  wsel_fall 15.8  wle_fall 15.9
+        pre_rise 16.1  se_fall 10.0    strobe 9.5
     }
     # first cycle start and period, ns
     variable start 20.0
@@ -109,14 +110,16 @@ proc column::pwl {intervals} {
     return "pwl([join $points { }])"
 }
 
-# The bench netlist around one column (or two, for the retention bench).
-# Rows carry their wire and the gates of the fifteen other columns, lumped as
-# one m=15 load cell whose storage node is empty, so they draw no read current.
+# The bench netlist around one column, or two for the benches that hold or read
+# both data values at once. Rows carry their wire and the gates of the columns
+# not simulated, lumped as one load cell (m of 15 or 14) whose storage node is
+# empty, so they draw no read current.
 # Row selects come from PWL sources behind 2 kOhm, about a kit gate's output
 # resistance, which saves 33 buffers in every run.
 proc column::netlist {signals {columns {xcol}} {active all}} {
     variable rows
     set lines {}
+    set others [expr {16 - [llength $columns]}]
 
     # Supplies ramp up in 15 ns from an all-zero start, as in the macro benches: with the
     # write devices off, a storage node has no DC path and the operating point fails at -40 C.
@@ -142,7 +145,7 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
         lappend lines "xwwl${row} wsel$row wwl$row vdd vwh 0 wwl_driver"
         lappend lines "xrwlwire${row} rwl$row 0 cparasitic c=9f"
         lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=9f"
-        lappend lines "xrowload${row} wwl$row 0 rwl$row 0 0 gc3t_cell m=15"
+        lappend lines "xrowload${row} wwl$row 0 rwl$row 0 0 gc3t_cell m=$others"
     }
     lappend lines "vrseld rseld_src 0 [pwl [sequence::merge [dict get $signals rseld]]]"
     lappend lines "rrseld rseld_src rseld 2k"

@@ -123,6 +123,20 @@ proc macro::place_se {read_cycle read_row half} {
     return [bench::place_se xtop.rwl$read_row se [sequence::edge_time $read_cycle] $half]
 }
 
+proc macro::tran {stop} {
+    return [bench::tran $stop 1 uic]
+}
+
+# The macro runs at ngspice's default tolerances, with KLU. The column benches' looser
+# settings (bench::fast_options) let a 0.3 ns step cross the WLE edge in the macro, where
+# the write driver's latch then settled in the wrong state and wrote a '0' over a '1'.
+# They also ended the control block's RC write window 1.2 ns early. The defaults cost
+# about 10% more time than those settings and keep the window within 0.1 ns of a run at
+# reltol=1e-3 and chgtol=1e-16.
+proc macro::options {} {
+    return ".option klu"
+}
+
 # meas lines that sample every Q at the strobe of each read cycle
 proc macro::strobe_measures {checks} {
     variable strobe

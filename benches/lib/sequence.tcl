@@ -5,7 +5,9 @@ namespace eval sequence {
     variable period 20.0
     variable first_edge 20.0
     # input set-up before each rising edge, and the edge time of every bench source, ns
-    variable setup 3.0
+    # The inputs change 1 ns after the previous rising edge, as they would from upstream
+    # registers, which also puts their edges among the clock edge's own.
+    variable setup 19.0
     variable edge 0.1
 }
 
@@ -79,12 +81,12 @@ proc sequence::driven_input {node intervals {buffer sg13g2_buf_1}} {
 }
 
 # The bench's sense-enable edge, once a cycle, placed by the parameter se_offset
-# (ns after the rising clock edge). It falls 18 ns after the edge, once the write
-# phase is over.
+# (ns after the rising clock edge). It falls with the clock, once Q is held by the
+# sense amplifier's latch.
 proc sequence::se_source {node cycles} {
     variable period
     set start [expr {[edge_time 0]}]
     return [join [list \
-        "v${node}_src ${node}_src 0 pulse(0 \{vdd\} \{${start}n+se_offset*1n\} 0.1n 0.1n \{18n-se_offset*1n\} ${period}n $cycles)" \
+        "v${node}_src ${node}_src 0 pulse(0 \{vdd\} \{${start}n+se_offset*1n\} 0.1n 0.1n \{10n-se_offset*1n\} ${period}n $cycles)" \
         "x${node}_buf $node ${node}_src vbench 0 sg13g2_buf_4"] \n]
 }
