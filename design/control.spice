@@ -129,7 +129,12 @@ xwsel14 WSEL14 dec_n14 write_clock_n VDD VSS sg13g2_nor2_1
 xwsel15 WSEL15 dec_n15 write_clock_n VDD VSS sg13g2_nor2_1
 
 * write latch enable, own gate so WLE opens ahead of WSEL
-xenable_gate enable_n act write_phase VDD VSS sg13g2_nand2_2
+* WLE closes about 1 ns after the window, once WWL is low, so the latch's closing edge never
+* meets an open row.
+xlatch_end_delay0 latch_end_delay1 write_end_late VDD VSS sg13g2_dlygate4sd3_1
+xlatch_end_delay1 latch_end latch_end_delay1 VDD VSS sg13g2_dlygate4sd3_1
+xlatch_window latch_phase latch_end write_start VDD VSS sg13g2_nor2b_1
+xenable_gate enable_n act latch_phase VDD VSS sg13g2_nand2_2
 xenable_drive WLE enable_n VDD VSS sg13g2_inv_8
 
 * predischarge

@@ -187,12 +187,12 @@ proc bench::get {results key} {
 # A pre-run of the same netlist up to 9 ns after the read that starts at start_ns
 # measures the RWL 50% point and the SE pin, then moves SE to 5.0 ns after RWL and
 # resets for the full run, keeping the sample's mismatch.
-proc bench::place_se {rwl_node se_node start_ns half} {
+proc bench::place_se {rwl_node se_node start_ns half {largest 1}} {
     set stop [expr {$start_ns + 9.0}]
     return [join [list \
         "alterparam se_offset = 6" \
         "reset" \
-        [tran $stop 1 uic] \
+        [tran $stop $largest uic] \
         "meas tran pre_rwl when v($rwl_node)=$half rise=1 td=${start_ns}n" \
         "meas tran pre_se when v($se_node)=$half rise=1 td=${start_ns}n" \
         "let se_new = 6 + (pre_rwl + 5e-9 - pre_se) * 1e9" \
@@ -219,12 +219,10 @@ proc bench::tran {stop {largest 1} {start {}}} {
     return [string trim "tran 0.1n ${stop}n 0 ${largest}n $start"]
 }
 
-# Speed settings of the column benches, which follow the header and so take precedence.
+# Speed settings of the long runs, which follow the header and so take precedence.
 # Loosened tolerances and trtol=20 move RBL and RBLD at SE by about 1% (about 10 mV
-# in 400 mV). Every edge of a column bench is a PWL corner, where ngspice always cuts
-# its step. The macro, whose edges come from its own logic, does not use them
-# (macro::options). Nor does a bench that reads a current at a fixed time: with them
-# the boost bench's ratio moved by 15%.
+# in 400 mV). The macro adds a 0.3 ns largest step (macro::tran). Neither is used where
+# a current is read at a fixed time: with them the boost bench's ratio moved by 15%.
 proc bench::fast_options {} {
     return ".option klu reltol=2e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 trtol=20 method=gear"
 }

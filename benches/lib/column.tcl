@@ -6,7 +6,7 @@ namespace eval column {
     # (50% points from the control_timing bench)
     variable phase {
         pre_fall 0.7   rsel_rise 1.1   rsel_fall 11.1
-        wle_rise 11.7  wsel_rise 11.8  wsel_fall 15.8  wle_fall 15.9
+        wle_rise 11.7  wsel_rise 11.8  wsel_fall 15.8  wle_fall 17.0
         pre_rise 16.1  se_fall 10.0    strobe 9.5
     }
     # first cycle start and period, ns

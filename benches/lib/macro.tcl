@@ -120,21 +120,21 @@ proc macro::netlist {operations code} {
 
 # SE placement on the read of row read_row in cycle read_cycle
 proc macro::place_se {read_cycle read_row half} {
-    return [bench::place_se xtop.rwl$read_row se [sequence::edge_time $read_cycle] $half]
+    return [bench::place_se xtop.rwl$read_row se [sequence::edge_time $read_cycle] $half 0.3]
 }
 
+# The macro runs with the column benches' loose tolerances (bench::fast_options) and a
+# 0.3 ns largest step. With 1 ns steps they ended the control block's RC write window
+# 1.2 ns early, and 0.3 ns keeps it within 0.25 ns of a run at reltol=1e-3 and chgtol=1e-16.
+# Tighter settings did not serve: at ngspice's defaults the run at ss_cold stopped with
+# "timestep too small" in an input buffer, and with abstol=1e-10 and vntol=1e-5 at a
+# VDUM ladder tap during the power-up ramp.
 proc macro::tran {stop} {
-    return [bench::tran $stop 1 uic]
+    return [bench::tran $stop 0.3 uic]
 }
 
-# The macro runs at ngspice's default tolerances, with KLU. The column benches' looser
-# settings (bench::fast_options) let a 0.3 ns step cross the WLE edge in the macro, where
-# the write driver's latch then settled in the wrong state and wrote a '0' over a '1'.
-# They also ended the control block's RC write window 1.2 ns early. The defaults cost
-# about 10% more time than those settings and keep the window within 0.1 ns of a run at
-# reltol=1e-3 and chgtol=1e-16.
 proc macro::options {} {
-    return ".option klu"
+    return [bench::fast_options]
 }
 
 # meas lines that sample every Q at the strobe of each read cycle

@@ -21,7 +21,9 @@ Attempts 3 and 4 fail boost_ratio, a binding row. Attempt 2 meets it by 5% in a 
 
 ## Supply current above 250 uA
 
-Attempt 1, the committed design: the current bench (eight read-writeback cycles of checkerboard rows at 50 MHz, tt) draws 279 uA, 267 uA from VDD and 13 uA from VWH, against the specification's 250 uA and the plan's 150 uA budget. All 128 reads in the run were right. A copy of that run with the macro's VDD split by block through 0 V sources (a debug deck, not committed) gives the control block 103 uA, the sixteen columns 113 uA (about 7 uA each for sense amplifier, write driver and bit lines), the seventeen RWL drivers 49 uA and the WWL drivers' input stages 2 uA. The control block's clock buffers, 22 registers and 22 delay cells toggle in every cycle, and the RWL drivers' last stage (24 um PMOS) was sized for 0.8 mA of read current, so both are the first places to look. The row stays pending with 279 uA.
+Attempt 1, the committed design: the current bench (eight read-writeback cycles of checkerboard rows at 50 MHz, tt) draws 279 uA, 267 uA from VDD and 13 uA from VWH, against the specification's 250 uA and the plan's 150 uA budget. All 128 reads in the run were right. A copy of that run with the macro's VDD split by block through 0 V sources (a debug deck, not committed) gives the control block 103 uA, the sixteen columns 113 uA (about 7 uA each for sense amplifier, write driver and bit lines), the seventeen RWL drivers 49 uA and the WWL drivers' input stages 2 uA. The control block's clock buffers, 22 registers and 22 delay cells toggle in every cycle, and the RWL drivers' last stage (24 um PMOS) was sized for 0.8 mA of read current, so both are the first places to look. The row stayed pending with 279 uA.
+
+Attempt 2: the sixteen data registers are clocked through a kit clock gate (sg13g2_lgcp_1) only in write cycles, and twelve of the sixteen dlygate4sd3 cells of the write window gave way to one RC delay (see "Run time of the macro"). With the bench's old input timing (inputs 3 ns before the edge, SE falling 18 ns after it) the current bench drew 247.8 uA at tt, 235.1 uA from VDD and 12.7 uA from VWH, with all 128 reads right. With the inputs changing 1 ns after the edge and SE falling with the clock, as the benches now drive the macro, it drew 228.5 uA in a run whose loose tolerances lost one row's write (112 of 128 reads right), so that figure only shows the trend. With WLE closing after the window and the macro's final tolerances, the current bench draws 243.1 uA (230.0 uA from VDD, 13.1 uA from VWH) with all 128 reads right, which meets the limit by 7 uA. At ngspice's default tolerances, with WLE still closing with the window, the design drew 233 uA.
 
 ## RBL of a '0' above its 30 mV budget
 
@@ -41,7 +43,7 @@ At ngspice's default reltol of 1e-3 the boost ratio read 1.53, and with the loos
 
 ## Preset of a storage node
 
-An `.ic` on SN alone did not hold: the MIM's plate node sits behind the kit's 55 mOhm series resistor and started at 0 V, so SN fell to 17 mV at once. The writeback bench presets both nodes.
+An `.ic` on SN alone did not hold: the MIM's plate node sits behind the kit's 55 mOhm series resistor and started at 0 V, so SN fell to 17 mV at once. The pattern bench presets both nodes of its drooped row.
 
 ## Sense amplifier at 0.68 V common mode
 
@@ -49,7 +51,7 @@ At the 1.08 V corners the PMOS-input amplifier does not decide, or decides late,
 
 ## Read select late at ss_cold
 
-RSEL reaches 50% 1.54 ns after the clock at ss_cold, against about 1.2 ns in the plan. The CLKD delay that sets it is fixed by the PRE margin at ff_hot (0.24 ns). SE is placed from the measured RWL, so the sense timing is unaffected.
+RSEL reaches 50% 1.59 ns after the clock at ss_cold, against about 1.2 ns in the plan. The CLKD delay that sets it is fixed by the PRE margin at ff_hot (0.21 ns). SE is placed from the measured RWL, so the sense timing is unaffected.
 
 ## Trapezoidal steps shrank the write window
 
@@ -57,4 +59,12 @@ To save time, the macro benches first ran with trapezoidal steps and trtol=20. T
 
 ## Run time of the macro
 
-A 20 ns cycle of the whole macro takes about 45 s of one core with the run-time settings (Gear, KLU, loosened tolerances) on an idle machine, and about 60 s with all eight cores busy. The first pattern bench read every row twice (99 cycles), which would have taken about 100 minutes a run. The second check of every bit is now the storage node's level after the writeback, which needs no second read (67 cycles with the idle cycles and the conditioning read), so a pattern run takes about 65 minutes with all cores busy. That is still over the 20 minutes planned for one run. See the run-time table in README.md.
+A 20 ns cycle of the whole macro took about 45 s of one core with the first run-time settings (Gear, KLU, loosened tolerances) on an idle machine, and about 60 s with all eight cores busy. The first pattern bench read every row twice (99 cycles), which would have taken about 100 minutes a run. The second check of every bit is now the storage node's level after the writeback, which needs no second read (67 cycles with the idle cycles and the conditioning read), so a pattern run took about 65 minutes with all cores busy, and the whole sign-off run 128 minutes on 8 cores.
+
+A count of the transient's time points per nanosecond showed where the time went: about 12 points per ns for 5 ns after every clock edge, idle cycles included, while the sixteen dlygate4sd3 cells of the write window passed each edge along. Twelve of them now make way for one RC delay (rppd and MIM). The benches' inputs now change 1 ns after the rising edge, among the clock edge's own events, instead of 3 ns before it, and SE falls with the clock. A 121 ns run of the writeback deck (power-up and five cycles) took 7483 Newton iterations with the old control and the loose settings, and takes 4916 with the RC delay, the new input timing, the same settings and a 0.3 ns largest step. The pattern run also took over the writeback bench's drooped row, and the differential bench reads two columns at once. A pattern run is still over the 20 minutes planned for one run.
+
+## Loose tolerances in the macro
+
+The column benches' loose settings (reltol=2e-3, trtol=20, chgtol=1e-15) integrated the new RC of the write window badly: at tt the window closed after 3.0 ns instead of 4.2 ns. With the largest step cut to 0.3 ns it closed after 4.0 ns, but the runs then lost writes. In the current bench the write driver's latch of every '1' column fell to '0' in one write cycle, while WWL was still high: a single 0.3 ns step across the falling WLE edge settled the latch in the wrong state, although both its inputs stayed at '1'. The pattern run at tt lost 8 writebacks in the same way, and chgtol=1e-14 with trtol=20 wrote a '0' over a drooped '1'. The macro benches were then moved to ngspice's default tolerances (Gear, KLU), which keep the window within 0.1 ns of a tight run (reltol=1e-3, chgtol=1e-16). The sign-off run at those defaults failed in two ways. At ss_cold the pattern run stopped at 696 ns with "timestep too small" in the internal node of a bench input buffer, and with abstol=1e-10 and vntol=1e-5 added it stopped at 8.7 ns, at a VDUM ladder tap during the power-up ramp. At sf_cold the latch flip came back in one read cycle: Q read '1' in all eight '1' columns of row 2, and the writeback stored '0' in every one of them (1016 of 1024). The default chgtol of 10 fC is more than the whole charge of a latch node, so the step-size control does not see such a node jump. A run tight enough to see it (chgtol=1e-16) costs three to four times as long.
+
+So the design was changed instead: WLE now closes about 1 ns after the write window, once WWL is low (two more dlygate4sd3 after the window end), and the moment at which the latch closes no longer meets an open row. The macro benches went back to the loose settings, which had run the pattern at ss_cold with the earlier control, and keep the 0.3 ns largest step for the RC.
