@@ -3,7 +3,7 @@
 namespace eval column {
     variable rows 16
     # phase edges after each cycle's start, ns, as the control block makes them at tt
-    # (50% points from the control_timing bench)
+    # (50% points from the control_timing bench, wle_fall rounded up from 16.7)
     variable phase {
         pre_fall 0.7   rsel_rise 1.1   rsel_fall 11.1
         wle_rise 11.7  wsel_rise 11.8  wsel_fall 15.8  wle_fall 17.0

@@ -46,6 +46,8 @@ A write cycle is the same without RWL, SEN and PRE release, and with D in place 
 | WSEL falling to next CLK rise | 4.33 ns | 2.50 ns (ss_cold, least) |
 | WWL rise to 90% of VWH | 0.47 ns | 0.91 ns (ss_cold) |
 
+WLE falls 0.94 ns after WSEL at tt, 0.77 ns at ff_hot and 1.26 ns at ss_cold (control_timing runs with three added measures, not a row), which is 0.1 to 0.3 ns after WWL has fallen to 10% of VWH in the WWL-driver bench at the same corners. That margin is thin, and a later change to the control should keep it.
+
 The control figures come from benches/control_timing.sp and the WWL figure from benches/wwl_driver.sp, at the five corners.
 
 ## Cell

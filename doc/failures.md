@@ -55,7 +55,7 @@ RSEL reaches 50% 1.59 ns after the clock at ss_cold, against about 1.2 ns in the
 
 ## Trapezoidal steps shrank the write window
 
-To save time, the macro benches first ran with trapezoidal steps and trtol=20. The writeback bench then showed no restore at all: the storage nodes kept their drooped levels after the read cycle. A probe of the control block showed the write window (write_phase) only about 0.3 ns wide instead of 4 ns, because the end of the dlygate4sd3 chain followed its start almost at once. With Gear at the same tolerances, and at ngspice's defaults, the window is 92.0 to 95.9 ns in that cycle and every cell is restored. Gear with reltol=3e-3 and trtol=30 already shrank the window to 2.7 ns. All long benches now use Gear with reltol=2e-3 and trtol=20 (bench::fast_options), the loosest setting that kept the window as at the defaults.
+To save time, the macro benches first ran with trapezoidal steps and trtol=20. The writeback bench then showed no restore at all: the storage nodes kept their drooped levels after the read cycle. A probe of the control block showed the write window (write_phase) only about 0.3 ns wide instead of 4 ns, because the end of the dlygate4sd3 chain followed its start almost at once. With Gear at the same tolerances, and at ngspice's defaults, the window is 92.0 to 95.9 ns in that cycle and every cell is restored. Gear with reltol=3e-3 and trtol=30 already shrank the window to 2.7 ns. The long benches then moved to Gear with reltol=2e-3 and trtol=20 (bench::fast_options), the loosest setting that kept that window as at the defaults. The RC window that followed needed more (see "Loose tolerances in the macro").
 
 ## Run time of the macro
 
