@@ -37,7 +37,6 @@ set body [join [list \
     ".endc"] \n]
 
 set results [bench::simulate access {
-    design/column.spice
     benches/vdum_ladder.spice
 } $body]
 

@@ -36,7 +36,6 @@ set body [join [list \
 set results [bench::simulate current {
     design/ascgaincellbuffer.spice
     design/control.spice
-    design/column.spice
     benches/vdum_ladder.spice
 } $body]
 

@@ -52,7 +52,6 @@ set body [join [list \
     ".endc"] \n]
 
 set results [bench::simulate differential {
-    design/column.spice
     benches/vdum_ladder.spice
 } $body]
 

@@ -91,7 +91,6 @@ set body [join [list \
 set results [bench::simulate pattern {
     design/ascgaincellbuffer.spice
     design/control.spice
-    design/column.spice
     benches/vdum_ladder.spice
 } $body]
 

@@ -59,7 +59,6 @@ set body [join [list \
     ".endc"] \n]
 
 set results [bench::simulate retention {
-    design/column.spice
     benches/vdum_ladder.spice
 } $body]
 

@@ -41,7 +41,6 @@ for {set code 0} {$code < 8} {incr code} {
         {*}$measures \
         ".endc"] \n]
     set results [bench::simulate trim_code$code {
-        design/column.spice
         benches/vdum_ladder.spice
     } $body]
     if {$code == 0} {
