@@ -1,20 +1,43 @@
 # ascgaincellbuffer
 CONFIG := signoff/ascgaincellbuffer.toml
 CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+CROSSED := ss_hot,ff_cold,ff_hot_low,sf_hot,fs_cold,ss_cold_bcs,ff_hot_wcs
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+JOBS ?= 8
 
-.PHONY: typical trim check test signoff pending corners column retention model refresh clean
+.PHONY: typical trim check test signoff pending layout column corners crossed retention model refresh clean
 
 # whole 16x16 macro, checkerboard and inverse, at typical
-typical:
+typical: layout
 	signoff sim $(CONFIG) pattern --corner tt --at vdd=1.2 --samples 0
+
+# the drawn column; Magic exits 0 when its script fails, so a missing GDS is the failure
+layout:
+	@mkdir -p build
+	rm -f build/layout/column.gds
+	$(MAGIC) layout/column.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	@test -f build/layout/column.gds || { cat build/layout.log; echo "layout/column.tcl wrote no GDS" >&2; exit 1; }
+
+# DRC, LVS, extraction and read access on the extracted column
+column: layout
+	signoff run signoff/column.toml
 
 # fresh trim search at every process corner's own supply and 27 C, written to trim/vdum_trim.txt
 # signoff sim exits 1 while the committed table differs from the search, so its status is
 # left to write_table.tcl, which fails unless every process has a choice.
-trim:
+trim: layout
 	rm -rf build/signoff/ascgaincellbuffer.sim.trim
 	-signoff sim $(CONFIG) trim --corner $(CORNERS) --at temp=27 --samples 0
 	tclsh trim/write_table.tcl build/signoff/ascgaincellbuffer.sim.trim/spec trim/vdum_trim.txt
+
+# the pattern at every corner and at 0.9 V, and fixed-seed mismatch runs at tt and fs_hot
+corners: layout
+	signoff sim benches/corners.toml pattern -j $(JOBS) --out build/corners
+
+# each block's shortest bench once at the crossed corners
+crossed: layout
+	signoff sim benches/crossed_corners.toml sense_amp wwl_driver wwl_powerup droop boost access differential control_timing \
+		--corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
 # own tests, then the sign-off run of every configuration
 check: test signoff pending
@@ -22,7 +45,7 @@ check: test signoff pending
 test:
 	tclsh tests/all.tcl
 
-signoff:
+signoff: layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
@@ -33,7 +56,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-corners column retention model refresh:
+retention model refresh:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 

@@ -44,12 +44,13 @@ set stop [expr {[sequence::edge_time [llength $operations]] + 1.0}]
 # After the writeback, 19 ns into the read cycle, the storage node must hold a
 # freshly written level (measure::level_fresh).
 set written 19.0
+set netlist [bench::read_file [bench::setting NETLIST]]
 set storage {}
 set saves {}
 foreach check $checks {
     lassign $check cycle bit
     set row [lindex $operations $cycle 1]
-    set node xtop.xcol$bit.xc$row.sn
+    set node xtop.xcol$bit.[lindex [macro::cell_nodes $netlist $row] 0]
     set time [expr {[sequence::edge_time $cycle] + $written}]
     lappend storage "meas tran sn${cycle}_$bit find v($node) at=${time}n"
     lappend storage "echo RESULT sn${cycle}_$bit \$&sn${cycle}_$bit"
@@ -59,11 +60,12 @@ foreach check $checks {
 set presets {}
 set drooped {}
 set drooped_time [expr {[sequence::edge_time $drooped_cycle] + $written}]
+lassign [macro::cell_nodes $netlist 0] drooped_node drooped_plate
 for {set bit 0} {$bit < 16} {incr bit} {
-    set node xtop.xcol$bit.xc0.sn
+    set node xtop.xcol$bit.$drooped_node
     set level [expr {($drooped_word >> $bit) & 1 ? $drooped_one : $drooped_zero}]
     # the MIM's own plate node sits behind its 55 mOhm series resistor and needs the preset too
-    lappend presets "v($node)=$level" "v(xtop.xcol$bit.xc0.xcs.1)=$level"
+    lappend presets "v($node)=$level" "v(xtop.xcol$bit.$drooped_plate)=$level"
     lappend drooped "meas tran drooped_sn$bit find v($node) at=${drooped_time}n"
     lappend drooped "echo RESULT drooped_sn$bit \$&drooped_sn$bit"
     lappend saves v($node)

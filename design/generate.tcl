@@ -47,10 +47,6 @@ lappend lines "XS SEN RBL RBLD Q VDD VSS gc_sense_amp"
 lappend lines "XW WB DL Q WLE WBL VDD VSS write_driver"
 lappend lines ""
 
-lappend lines "* estimated wire, 16 cells at a 2.6 um pitch and 0.2 fF/um, plus the periphery stub"
-foreach net {RBL RBLD WBL} {
-    lappend lines "XW$net $net VSS cparasitic c=9f"
-}
 lappend lines ".ends column"
 
 write_lines [file join $here column.spice] $lines
@@ -87,12 +83,13 @@ for {set row 0} {$row < $rows} {incr row} {
 }
 lappend lines ""
 
-lappend lines "* estimated row wire, 16 cells at a 2.6 um pitch and 0.2 fF/um, plus the driver stub"
+# The row wire inside the columns comes with their extracted layout.
+lappend lines "* estimated driver stubs, about 10 um at 0.2 fF/um up to the first column"
 for {set row 0} {$row < $rows} {incr row} {
-    lappend lines "XWRWL$row RWL$row VSS cparasitic c=9f"
-    lappend lines "XWWWL$row WWL$row VSS cparasitic c=9f"
+    lappend lines "XWRWL$row RWL$row VSS cparasitic c=2f"
+    lappend lines "XWWWL$row WWL$row VSS cparasitic c=2f"
 }
-lappend lines "XWRWLD RWLD VSS cparasitic c=9f"
+lappend lines "XWRWLD RWLD VSS cparasitic c=2f"
 lappend lines ""
 
 lappend lines "* columns"

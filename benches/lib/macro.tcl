@@ -156,3 +156,32 @@ proc macro::save_lines {extra} {
     for {set bit 0} {$bit < $bits} {incr bit} { lappend nodes v(q$bit) v(xtop.rwl$bit) }
     return ".save [join [concat $nodes $extra]]"
 }
+
+# Storage node of a cell in row ROW of every column, and the MIM's inner plate node behind
+# the kit's series resistor, as {sn plate} below the column instance. The schematic keeps
+# the cell instances; the extracted column is flat (xc0.sn becomes xc0_sn) and its MIM
+# devices are numbered by Magic, so the plate is found from the MIM on that storage node.
+proc macro::cell_nodes {netlist row} {
+    set inside 0
+    foreach line [split $netlist \n] {
+        set words [split [string trim $line]]
+        if {[string match -nocase ".subckt column *" $line]} {
+            set inside 1
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[string match -nocase ".ends*" $line]} {
+            break
+        }
+        set instance [string tolower [lindex $words 0]]
+        if {$instance eq "xc$row" && [string tolower [lindex $words end]] eq "gc3t_cell"} {
+            return [list xc$row.sn xc$row.xcs.1]
+        }
+        if {[string tolower [lindex $words 1]] eq "xc${row}_sn" && [string tolower [lindex $words 3]] eq "cap_cmim"} {
+            return [list xc${row}_sn $instance.1]
+        }
+    }
+    error "the column netlist has no cell of row $row"
+}
