@@ -68,3 +68,21 @@ A count of the transient's time points per nanosecond showed where the time went
 The column benches' loose settings (reltol=2e-3, trtol=20, chgtol=1e-15) integrated the new RC of the write window badly: at tt the window closed after 3.0 ns instead of 4.2 ns. With the largest step cut to 0.3 ns it closed after 4.0 ns, but the runs then lost writes. In the current bench the write driver's latch of every '1' column fell to '0' in one write cycle, while WWL was still high: a single 0.3 ns step across the falling WLE edge settled the latch in the wrong state, although both its inputs stayed at '1'. The pattern run at tt lost 8 writebacks in the same way, and chgtol=1e-14 with trtol=20 wrote a '0' over a drooped '1'. The macro benches were then moved to ngspice's default tolerances (Gear, KLU), which keep the window within 0.1 ns of a tight run (reltol=1e-3, chgtol=1e-16). The sign-off run at those defaults failed in two ways. At ss_cold the pattern run stopped at 696 ns with "timestep too small" in the internal node of a bench input buffer, and with abstol=1e-10 and vntol=1e-5 added it stopped at 8.7 ns, at a VDUM ladder tap during the power-up ramp. At sf_cold the latch flip came back in one read cycle: Q read '1' in all eight '1' columns of row 2, and the writeback stored '0' in every one of them (1016 of 1024). The default chgtol of 10 fC is more than the whole charge of a latch node, so the step-size control does not see such a node jump. A run tight enough to see it (chgtol=1e-16) costs three to four times as long.
 
 So the design was changed instead: WLE now closes about 1 ns after the write window, once WWL is low (two more dlygate4sd3 after the window end), and the moment at which the latch closes no longer meets an open row. The macro benches went back to the loose settings, which had run the pattern at ss_cold with the earlier control, and keep the 0.3 ns largest step for the RC.
+
+## Drawing the column
+
+Each DRC or LVS failure below took more than one try while layout/column.tcl was written. The checks are signoff's (the kit's KLayout deck, Magic's extraction and netgen).
+
+| check | what failed | cause | fix |
+|---|---|---|---|
+| LVS | PMOS in tied wells came out as pnpMPA devices, and SEN and WB lost their gates | ties drawn with Magic's ptap and ntap types made its GDS add SUBCUT under every substrate tie and nBuLay over every well with a tie | ties are drawn as psubdiff and nsubdiff with their contacts |
+| LVS | RWL missed its MR gates and VDUM one MS gate | with viagate 0 the generator's gate pad reaches only 0.08 um around the contact, and straps that started 0.1 um away missed it | straps run through the pad, and the VDUM strap reaches the last gate |
+| LVS | floating wells | PMOS rows on either side of a routing channel got separate wells with no tie | one well covers each run of PMOS rows |
+| LVS | VDUM shorted to VSS | the reference row's substrate tie sat under the VDUM gate strap | that tie was removed; the bit rows tie the substrate every 3.4 um |
+| LVS | open nets in the periphery | a Tcl dict lappend given two keys built a flat list, so each track spanned only its net's last stub | tracks are keyed by channel and net together |
+| DRC V1.c, V1.c1 | 376 markers | 0.2 um wires leave only 5 nm of Metal1 around a 0.19 um Via1 cut | every Via1 gets a 0.21 x 0.29 um Metal1 landing |
+| DRC M1.b | about 60 notches | 5 nm steps between wires and landings, straps 20 nm from gate pads, the storage-node strap under MS's gate pad, and the WBL via 0.145 um from MW's wide gate pad | wires of 0.21 um, straps flush with the pads, the WBL via moved up 50 nm and the storage-node strap lowered |
+| DRC M2.b, V2.b | two Via2 65 nm apart | a gate stub and a contact stub of one net 0.255 um apart | the second stub joins the first with a Metal2 bar and no via, and bars run only from stub to stub so they keep their space to the next column |
+| DRC pSD.k, M1.d, M3.d | minimum areas | small ties, MW's source pad and short tracks | ties of 0.5 um, a pad on MW's source, contact drops of 0.28 um, tracks of at least 0.75 um |
+| DRC V2.c1 | via end cover | the bit-line lanes ended at their Via2 | the lanes run 0.145 um past it |
+| the script's own spacing check | stubs from opposite sides on adjacent tracks 0.16 um apart | 0.45 um track pitch | 0.5 um track pitch, and the two devices of the NMOS latch pair and of the output latch's NMOS pair swap places |
