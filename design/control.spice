@@ -48,23 +48,13 @@ xreg_d15 DL15 clock_data D15 tie_high VDD VSS sg13g2_dfrbpq_1
 xread rd re_n we_q VDD VSS sg13g2_nor2_2
 xactive act re_n we_n VDD VSS sg13g2_nand2_1
 
-* row decode, active low
-xdecode0 dec_n0 a0_n a1_n a2_n a3_n VDD VSS sg13g2_nand4_1
-xdecode1 dec_n1 a0_q a1_n a2_n a3_n VDD VSS sg13g2_nand4_1
-xdecode2 dec_n2 a0_n a1_q a2_n a3_n VDD VSS sg13g2_nand4_1
-xdecode3 dec_n3 a0_q a1_q a2_n a3_n VDD VSS sg13g2_nand4_1
-xdecode4 dec_n4 a0_n a1_n a2_q a3_n VDD VSS sg13g2_nand4_1
-xdecode5 dec_n5 a0_q a1_n a2_q a3_n VDD VSS sg13g2_nand4_1
-xdecode6 dec_n6 a0_n a1_q a2_q a3_n VDD VSS sg13g2_nand4_1
-xdecode7 dec_n7 a0_q a1_q a2_q a3_n VDD VSS sg13g2_nand4_1
-xdecode8 dec_n8 a0_n a1_n a2_n a3_q VDD VSS sg13g2_nand4_1
-xdecode9 dec_n9 a0_q a1_n a2_n a3_q VDD VSS sg13g2_nand4_1
-xdecode10 dec_n10 a0_n a1_q a2_n a3_q VDD VSS sg13g2_nand4_1
-xdecode11 dec_n11 a0_q a1_q a2_n a3_q VDD VSS sg13g2_nand4_1
-xdecode12 dec_n12 a0_n a1_n a2_q a3_q VDD VSS sg13g2_nand4_1
-xdecode13 dec_n13 a0_q a1_n a2_q a3_q VDD VSS sg13g2_nand4_1
-xdecode14 dec_n14 a0_n a1_q a2_q a3_q VDD VSS sg13g2_nand4_1
-xdecode15 dec_n15 a0_q a1_q a2_q a3_q VDD VSS sg13g2_nand4_1
+* row predecode
+* A1 and A0 pick a row within a group of four, A3 and A2 pick the group. The phase is gated into
+* the group lines alone, so a phase edge moves one group line and four selects, not sixteen.
+xpredecode0 row_n0 a0_n a1_n VDD VSS sg13g2_nand2_1
+xpredecode1 row_n1 a0_q a1_n VDD VSS sg13g2_nand2_1
+xpredecode2 row_n2 a0_n a1_q VDD VSS sg13g2_nand2_1
+xpredecode3 row_n3 a0_q a1_q VDD VSS sg13g2_nand2_1
 
 * read clock
 * CLKD trails clock-to-Q plus one gate, so rd and the decode are settled before it opens the selects.
@@ -74,80 +64,92 @@ xclock_delay2 clock_delay3 clock_delay2 VDD VSS sg13g2_dlygate4sd1_1
 xclock_delay3 clock_delay4 clock_delay3 VDD VSS sg13g2_dlygate4sd1_1
 xclock_delay4 clock_delay5 clock_delay4 VDD VSS sg13g2_buf_1
 xclock_delay5 clock_delayed clock_delay5 VDD VSS sg13g2_buf_1
-xread_gate read_clock_n rd clock_delayed VDD VSS sg13g2_nand2_2
+xread_group0 read_group_n0 clock_delayed rd a2_n a3_n VDD VSS sg13g2_nand4_1
+xread_group1 read_group_n1 clock_delayed rd a2_q a3_n VDD VSS sg13g2_nand4_1
+xread_group2 read_group_n2 clock_delayed rd a2_n a3_q VDD VSS sg13g2_nand4_1
+xread_group3 read_group_n3 clock_delayed rd a2_q a3_q VDD VSS sg13g2_nand4_1
+xread_dummy read_dummy_n clock_delayed rd tie_high tie_high VDD VSS sg13g2_nand4_1
 
 * read selects, nor2 to one RWL driver each
-xrsel0 RSEL0 dec_n0 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel1 RSEL1 dec_n1 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel2 RSEL2 dec_n2 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel3 RSEL3 dec_n3 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel4 RSEL4 dec_n4 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel5 RSEL5 dec_n5 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel6 RSEL6 dec_n6 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel7 RSEL7 dec_n7 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel8 RSEL8 dec_n8 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel9 RSEL9 dec_n9 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel10 RSEL10 dec_n10 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel11 RSEL11 dec_n11 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel12 RSEL12 dec_n12 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel13 RSEL13 dec_n13 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel14 RSEL14 dec_n14 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel15 RSEL15 dec_n15 read_clock_n VDD VSS sg13g2_nor2_1
-xrsel_dummy RSELD tie_low read_clock_n VDD VSS sg13g2_nor2_1
+xrsel0 RSEL0 row_n0 read_group_n0 VDD VSS sg13g2_nor2_1
+xrsel1 RSEL1 row_n1 read_group_n0 VDD VSS sg13g2_nor2_1
+xrsel2 RSEL2 row_n2 read_group_n0 VDD VSS sg13g2_nor2_1
+xrsel3 RSEL3 row_n3 read_group_n0 VDD VSS sg13g2_nor2_1
+xrsel4 RSEL4 row_n0 read_group_n1 VDD VSS sg13g2_nor2_1
+xrsel5 RSEL5 row_n1 read_group_n1 VDD VSS sg13g2_nor2_1
+xrsel6 RSEL6 row_n2 read_group_n1 VDD VSS sg13g2_nor2_1
+xrsel7 RSEL7 row_n3 read_group_n1 VDD VSS sg13g2_nor2_1
+xrsel8 RSEL8 row_n0 read_group_n2 VDD VSS sg13g2_nor2_1
+xrsel9 RSEL9 row_n1 read_group_n2 VDD VSS sg13g2_nor2_1
+xrsel10 RSEL10 row_n2 read_group_n2 VDD VSS sg13g2_nor2_1
+xrsel11 RSEL11 row_n3 read_group_n2 VDD VSS sg13g2_nor2_1
+xrsel12 RSEL12 row_n0 read_group_n3 VDD VSS sg13g2_nor2_1
+xrsel13 RSEL13 row_n1 read_group_n3 VDD VSS sg13g2_nor2_1
+xrsel14 RSEL14 row_n2 read_group_n3 VDD VSS sg13g2_nor2_1
+xrsel15 RSEL15 row_n3 read_group_n3 VDD VSS sg13g2_nor2_1
+xrsel_dummy RSELD tie_low read_dummy_n VDD VSS sg13g2_nor2_1
 
 * write window
-* The start follows the CLK fall through three dlygate4sd3, which track the RWL fall over the corners.
-* The end is an RC delay from the start (40 kOhm rppd and 190 fF MIM, 4.0 ns to the buffer's
-* threshold at tt). It replaces twelve dlygate4sd3, whose chain kept the macro's transient in
-* short steps for 5 ns after each clock edge. rppd and MIM move by 10% each at the wcs and bcs
-* corners, so the width spans 3.5 ns (ff_hot) to 5.2 ns (ss_cold).
-xwrite_start_delay0 write_start_delay1 clock_bar VDD VSS sg13g2_dlygate4sd3_1
-xwrite_start_delay1 write_start_delay2 write_start_delay1 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_start_delay2 write_start write_start_delay2 VDD VSS sg13g2_dlygate4sd3_1
-xwrite_end_r write_start write_end_rc VSS rppd w=0.5u l=77u
-xwrite_end_c write_end_rc VSS cap_cmim w=11.3u l=11.3u
-xwrite_end_buffer write_end write_end_rc VDD VSS sg13g2_buf_1
-xwrite_window write_phase write_end write_start VDD VSS sg13g2_nor2b_1
-xwrite_gate write_clock_n act write_phase VDD VSS sg13g2_nand2_2
+* The window opens a dlygate4sd1 after the read clock falls, so WSEL rises once RSEL is low and RWL
+* on its way down. It closes on a timer that starts at the CLK fall.
+xwrite_start_invert clock_delayed_n clock_delayed VDD VSS sg13g2_inv_1
+xwrite_start_delay write_start_delayed clock_delayed_n VDD VSS sg13g2_dlygate4sd1_1
+xwrite_start write_start_n clock_bar write_start_delayed VDD VSS sg13g2_nand2_1
+xwrite_window write_phase write_start_n write_end VDD VSS sg13g2_nor2_1
+
+* window end timer
+* The rppd charges the MIM from the CLK fall, and the NMOS empties it from the window's close to the
+* next CLK fall, so every window starts from 0 V, whatever the duty cycle or a clock stop before it.
+* The sense inverter is long and PMOS-heavy. Its threshold, near VDD - |VTP|, rises at the fast corners
+* and takes up part of the RC spread, and its small devices draw little current on the slow edge.
+xwrite_timer_r clock_bar write_timer VSS rppd w=0.5u l=200u
+xwrite_timer_c write_timer VSS cap_cmim w=4u l=4u
+xwrite_timer_reset write_timer timer_reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xtimer_reset timer_reset clock_bar write_start_n VDD VSS sg13g2_nor2b_1
+xwrite_sense_p write_end_n write_timer VDD VDD sg13_lv_pmos w=1.5u l=0.5u
+xwrite_sense_n write_end_n write_timer VSS VSS sg13_lv_nmos w=0.15u l=1u
+xwrite_end write_end write_end_n VDD VSS sg13g2_inv_1
 
 * write selects, nor2 to one WWL driver each
-xwsel0 WSEL0 dec_n0 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel1 WSEL1 dec_n1 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel2 WSEL2 dec_n2 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel3 WSEL3 dec_n3 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel4 WSEL4 dec_n4 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel5 WSEL5 dec_n5 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel6 WSEL6 dec_n6 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel7 WSEL7 dec_n7 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel8 WSEL8 dec_n8 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel9 WSEL9 dec_n9 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel10 WSEL10 dec_n10 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel11 WSEL11 dec_n11 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel12 WSEL12 dec_n12 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel13 WSEL13 dec_n13 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel14 WSEL14 dec_n14 write_clock_n VDD VSS sg13g2_nor2_1
-xwsel15 WSEL15 dec_n15 write_clock_n VDD VSS sg13g2_nor2_1
+xwrite_group0 write_group_n0 write_phase act a2_n a3_n VDD VSS sg13g2_nand4_1
+xwrite_group1 write_group_n1 write_phase act a2_q a3_n VDD VSS sg13g2_nand4_1
+xwrite_group2 write_group_n2 write_phase act a2_n a3_q VDD VSS sg13g2_nand4_1
+xwrite_group3 write_group_n3 write_phase act a2_q a3_q VDD VSS sg13g2_nand4_1
+xwsel0 WSEL0 row_n0 write_group_n0 VDD VSS sg13g2_nor2_1
+xwsel1 WSEL1 row_n1 write_group_n0 VDD VSS sg13g2_nor2_1
+xwsel2 WSEL2 row_n2 write_group_n0 VDD VSS sg13g2_nor2_1
+xwsel3 WSEL3 row_n3 write_group_n0 VDD VSS sg13g2_nor2_1
+xwsel4 WSEL4 row_n0 write_group_n1 VDD VSS sg13g2_nor2_1
+xwsel5 WSEL5 row_n1 write_group_n1 VDD VSS sg13g2_nor2_1
+xwsel6 WSEL6 row_n2 write_group_n1 VDD VSS sg13g2_nor2_1
+xwsel7 WSEL7 row_n3 write_group_n1 VDD VSS sg13g2_nor2_1
+xwsel8 WSEL8 row_n0 write_group_n2 VDD VSS sg13g2_nor2_1
+xwsel9 WSEL9 row_n1 write_group_n2 VDD VSS sg13g2_nor2_1
+xwsel10 WSEL10 row_n2 write_group_n2 VDD VSS sg13g2_nor2_1
+xwsel11 WSEL11 row_n3 write_group_n2 VDD VSS sg13g2_nor2_1
+xwsel12 WSEL12 row_n0 write_group_n3 VDD VSS sg13g2_nor2_1
+xwsel13 WSEL13 row_n1 write_group_n3 VDD VSS sg13g2_nor2_1
+xwsel14 WSEL14 row_n2 write_group_n3 VDD VSS sg13g2_nor2_1
+xwsel15 WSEL15 row_n3 write_group_n3 VDD VSS sg13g2_nor2_1
 
 * write latch enable, own gate so WLE opens ahead of WSEL
-* WLE closes about 1 ns after the window, once WWL is low, so the latch's closing edge never
+* WLE closes four delay cells after the window, once WWL is low, so the latch's closing edge never
 * meets an open row.
-xlatch_end_delay0 latch_end_delay1 write_end_late VDD VSS sg13g2_dlygate4sd3_1
-xlatch_end_delay1 latch_end latch_end_delay1 VDD VSS sg13g2_dlygate4sd3_1
-xlatch_window latch_phase latch_end write_start VDD VSS sg13g2_nor2b_1
-xenable_gate enable_n act latch_phase VDD VSS sg13g2_nand2_2
-xenable_drive WLE enable_n VDD VSS sg13g2_inv_8
+xlatch_end_delay0 latch_end_delay1 write_end VDD VSS sg13g2_dlygate4sd1_1
+xlatch_end_delay1 latch_end_delay2 latch_end_delay1 VDD VSS sg13g2_dlygate4sd1_1
+xlatch_end_delay2 latch_end_delay3 latch_end_delay2 VDD VSS sg13g2_dlygate4sd3_1
+xlatch_end_delay3 latch_end latch_end_delay3 VDD VSS sg13g2_dlygate4sd3_1
+xlatch_window latch_phase write_start_n latch_end VDD VSS sg13g2_nor2_1
+xenable_gate enable_n act latch_phase VDD VSS sg13g2_nand2_1
+xenable_drive WLE enable_n VDD VSS sg13g2_inv_4
 
 * predischarge
-* REL is taken from a later copy of the window end, so PRE stays low until the WWL has fallen.
-xwrite_end_late_delay0 write_end_late_delay1 write_end VDD VSS sg13g2_dlygate4sd1_1
-xwrite_end_late_delay1 write_end_late write_end_late_delay1 VDD VSS sg13g2_dlygate4sd1_1
-xrelease release_n clock_addr write_end_late VDD VSS sg13g2_nor2b_1
+* PRE is released at the rising edge and returns with the latch end, so it stays low until WWL is
+* low and WLE has closed.
+xrelease release_n clock_addr latch_end VDD VSS sg13g2_nor2b_1
 * PRE is decoded straight from the flops, one gate shorter than rd, to clear the columns before RSEL.
-* Two nor3_2 and inv_8 pairs in parallel act as one nor3_4 and inv_16 for the 80 fF.
-xpre_gate0 pre_enable re_n we_q release_n VDD VSS sg13g2_nor3_2
-xpre_gate1 pre_enable re_n we_q release_n VDD VSS sg13g2_nor3_2
-xpre_drive0 PRE pre_enable VDD VSS sg13g2_inv_8
-xpre_drive1 PRE pre_enable VDD VSS sg13g2_inv_8
+xpre_gate pre_enable re_n we_q release_n VDD VSS sg13g2_nor3_2
+xpre_drive PRE pre_enable VDD VSS sg13g2_inv_8
 
 * column controls, buf_4 for 60 to 80 fF
 xwriteback WB rd VDD VSS sg13g2_buf_4

@@ -1,0 +1,317 @@
+# Control block timing with its row drivers, at three duty cycles and after a clock stop
+set here [file dirname [file normalize [info script]]]
+foreach library {bench sequence macro} {
+    source [file join $here lib $library.tcl]
+}
+
+set vdd [bench::setting VDD]
+set vwh [bench::setting VWH]
+set half [format %.4f [expr {0.5 * $vdd}]]
+set low [format %.4f [expr {0.1 * $vdd}]]
+set wwl_low [format %.4f [expr {0.1 * $vwh}]]
+
+# cycles: case, CLK high time and period in ns, operation
+# The stop holds CLK high for 100 ns, and its low phase is the shortest of the duty range.
+set cycles {
+    {duty50 10 20 idle}
+    {duty50 10 20 idle}
+    {duty50 10 20 {read 5}}
+    {duty50 10 20 {write 10 0xA5C3}}
+    {duty50 10 20 {read 10}}
+    {duty50 10 20 {write_re 5 0x3C5A}}
+    {duty50 10 20 {read 5}}
+    {duty50 10 20 idle}
+    {duty45 9 20 {read 3}}
+    {duty45 9 20 {write 12 0x1234}}
+    {duty45 9 20 {read 12}}
+    {duty55 11 20 {read 3}}
+    {duty55 11 20 {write 6 0x5A5A}}
+    {duty55 11 20 {read 6}}
+    {duty55 11 20 {write_re 9 0x0F0F}}
+    {restart 100 109 {read 9}}
+    {duty55 11 20 {read 14}}
+    {duty50 10 20 idle}
+}
+set first_edge 20.0
+set read_strobe 5.0
+set sense_strobe 8.0
+set write_strobe 3.5
+
+set operations {}
+set rises {}
+set time $first_edge
+foreach cycle $cycles {
+    lassign $cycle case high period operation
+    lappend operations $operation
+    lappend rises $time
+    set time [expr {$time + $period}]
+}
+lappend rises $time
+if {[lindex $cycles end 3] ne "idle"} {
+    error "the last cycle must be idle, so every window has a next rising edge"
+}
+set stop [expr {$time + 1.0}]
+set count [llength $cycles]
+
+proc rise {k} { lindex $::rises $k }
+proc fall {k} { expr {[lindex $::rises $k] + [lindex $::cycles $k 1]} }
+proc kind {k} { lindex $::operations $k 0 }
+proc row {k} {
+    set operation [lindex $::operations $k]
+    expr {[llength $operation] > 1 ? [lindex $operation 1] : 0}
+}
+proc reading {k} { expr {[kind $k] eq "read"} }
+proc active {k} { expr {[kind $k] ne "idle"} }
+
+# inputs change 1 ns after the rising edge before their cycle
+proc level_intervals {bits} {
+    set intervals {}
+    set k 0
+    foreach bit $bits {
+        if {$bit} {
+            set start [expr {$k == 0 ? 1.0 : [rise [expr {$k - 1}]] + 1.0}]
+            lappend intervals [list $start [expr {[rise $k] + 1.0}]]
+        }
+        incr k
+    }
+    return [sequence::merge $intervals]
+}
+
+# sources
+set lines {}
+lappend lines "vdd vdd 0 pwl(0 0 5n \{vdd\})" "vbench vbench 0 pwl(0 0 5n \{vdd\})" "vwh vwh 0 pwl(0 0 5n \{vwh\})"
+set clock_high {}
+set sense_high {}
+for {set k 0} {$k < $count} {incr k} {
+    lappend clock_high [list [rise $k] [fall $k]]
+    lappend sense_high [list [expr {[rise $k] + 6.0}] [fall $k]]
+}
+lappend lines [sequence::driven_input clk $clock_high sg13g2_buf_4]
+set levels [macro::inputs $operations]
+foreach name [dict keys $levels] {
+    lappend lines [sequence::driven_input $name [level_intervals [dict get $levels $name]]]
+}
+lappend lines [sequence::driven_input se $sense_high sg13g2_buf_4]
+
+# control block
+set rows {}
+for {set row 0} {$row < 16} {incr row} { lappend rows $row }
+set pins [list clk a0 a1 a2 a3 re we {*}[lmap bit $rows {set bit d$bit}] se]
+lappend pins {*}[lmap row $rows {set row rsel$row}] rseld {*}[lmap row $rows {set row wsel$row}]
+lappend pins pre wb sen wle {*}[lmap bit $rows {set bit dl$bit}] vdd 0
+lappend lines "xctl [join $pins] control"
+
+# row drivers and row loads
+# Each row carries 9 fF of wire and the gates of its sixteen cells (MR on RWL, MW on WWL).
+foreach row [concat $rows d] {
+    lappend lines "xrwl_driver$row rsel$row rwl$row vdd 0 rwl_driver"
+    lappend lines "xrwl_wire$row rwl$row 0 cparasitic c=9f"
+    lappend lines "xrwl_cells$row 0 rwl$row 0 0 sg13_lv_nmos w=0.5u l=0.3u m=16"
+}
+foreach row $rows {
+    lappend lines "xwwl_driver$row wsel$row wwl$row vdd vwh 0 wwl_driver"
+    lappend lines "xwwl_wire$row wwl$row 0 cparasitic c=9f"
+    lappend lines "xwwl_cells$row 0 wwl$row 0 0 sg13_hv_nmos w=0.3u l=0.6u m=16"
+}
+
+# column control loads
+foreach {net load} {pre 80f wb 80f sen 60f wle 80f} {
+    lappend lines "xload_$net $net 0 cparasitic c=$load"
+}
+foreach bit $rows {
+    lappend lines "xload_dl$bit dl$bit 0 cparasitic c=5f"
+}
+
+# measures
+# Every crossing is an absolute time, and the differences are taken below.
+set measures {}
+proc measure {name text} {
+    lappend ::measures "meas tran $name $text" "echo RESULT $name \$&$name"
+}
+for {set k 0} {$k < $count} {incr k} {
+    measure clock_rise$k "when v(clk)=$half rise=1 td=[expr {[rise $k] - 1.0}]n"
+}
+for {set k 0} {$k < $count} {incr k} {
+    if {![active $k]} continue
+    set row [row $k]
+    set td [fall $k]n
+    measure wsel_rise$k "when v(wsel$row)=$half rise=1 td=$td"
+    measure wsel_fall$k "when v(wsel$row)=$half fall=1 td=$td"
+    measure wle_rise$k "when v(wle)=$half rise=1 td=$td"
+    measure wle_fall$k "when v(wle)=$half fall=1 td=$td"
+    measure wwl_rise$k "when v(wwl$row)=$wwl_low rise=1 td=$td"
+    measure wwl_fall$k "when v(wwl$row)=$wwl_low fall=1 td=$td"
+    if {[reading $k]} {
+        set td [expr {[rise $k] - 0.5}]n
+        measure rsel_rise$k "when v(rsel$row)=$half rise=1 td=$td"
+        measure pre_fall$k "when v(pre)=$low fall=1 td=$td"
+        measure rwl_fall$k "when v(rwl$row)=$low fall=1 td=[fall $k]n"
+        measure pre_rise$k "when v(pre)=$low rise=1 td=[fall $k]n"
+    }
+}
+
+# row selects outside their phase, from the first edge on
+proc allowed {node} {
+    set windows {}
+    for {set k 0} {$k < $::count} {incr k} {
+        if {[reading $k] && $node in [list rseld rsel[row $k]]} {
+            lappend windows [list [expr {[rise $k] - 0.2}] [expr {[fall $k] + 3.0}]]
+        } elseif {$node eq "wsel[row $k]" && [active $k]} {
+            lappend windows [list [expr {[fall $k] - 0.2}] [expr {[rise [expr {$k + 1}]] + 0.5}]]
+        }
+    }
+    return $windows
+}
+set glitch_windows {}
+foreach node [concat [lmap row $rows {set row rsel$row}] rseld [lmap row $rows {set row wsel$row}]] {
+    set start [expr {$first_edge + 1.0}]
+    foreach window [allowed $node] {
+        lassign $window on off
+        if {$on > $start} {
+            lappend glitch_windows [list $node $start $on]
+        }
+        set start $off
+    }
+    if {$start < $stop} {
+        lappend glitch_windows [list $node $start $stop]
+    }
+}
+set index 0
+foreach window $glitch_windows {
+    lassign $window node from to
+    measure glitch$index "max v($node) from=${from}n to=${to}n"
+    incr index
+}
+
+# strobes: node, time, expected level
+set strobes {}
+set written {}
+for {set k 0} {$k < $count} {incr k} {
+    set start [rise $k]
+    set read [reading $k]
+    foreach row $rows {
+        lappend strobes [list rsel$row [expr {$start + $read_strobe}] [expr {$read && $row == [row $k]}]]
+    }
+    lappend strobes [list rseld [expr {$start + $read_strobe}] $read]
+    lappend strobes [list pre [expr {$start + $read_strobe}] [expr {!$read}]]
+    lappend strobes [list wb [expr {$start + $read_strobe}] $read]
+    lappend strobes [list sen [expr {$start + $sense_strobe}] $read]
+    # DL takes D only in write cycles and holds it through the others
+    if {[kind $k] in {write write_re}} {
+        set written [lindex $operations $k 2]
+    }
+    if {$written ne ""} {
+        foreach bit $rows {
+            lappend strobes [list dl$bit [expr {$start + $read_strobe}] [expr {($written >> $bit) & 1}]]
+        }
+    }
+    set window [expr {[fall $k] + $write_strobe}]
+    foreach row $rows {
+        lappend strobes [list wsel$row $window [expr {[active $k] && $row == [row $k]}]]
+    }
+    lappend strobes [list wle $window [active $k]]
+    lappend strobes [list pre [expr {[rise [expr {$k + 1}]] - 0.5}] 1]
+}
+set index 0
+foreach strobe $strobes {
+    lassign $strobe node time
+    measure strobe$index "find v($node) at=${time}n"
+    incr index
+}
+
+set saves {v(clk) v(pre) v(wle) v(wb) v(sen) v(rseld)}
+foreach row $rows {
+    lappend saves v(rsel$row) v(wsel$row) v(rwl$row) v(wwl$row) v(dl$row)
+}
+
+set body [join [list \
+    ".option klu" \
+    {*}$lines \
+    ".save [join $saves]" \
+    ".control" \
+    [bench::tran $stop 0.1 uic] \
+    {*}$measures \
+    ".endc"] \n]
+set results [bench::simulate control_timing {design/control.spice} $body]
+
+proc result {name} { expr {1e9 * [bench::get $::results $name]} }
+
+# figures by case
+set cases {duty50 duty45 duty55 restart}
+foreach case $cases {
+    foreach name {end width pre wle} { set worst($case,$name) Inf }
+}
+set rsel_delay -Inf
+set rwl_to_wwl Inf
+set wle_lead Inf
+set wle_after_wwl Inf
+set pre_after_wwl Inf
+set wsel_rises {}
+set wsel_falls {}
+for {set k 0} {$k < $count} {incr k} {
+    if {![active $k]} continue
+    set case [lindex $cycles $k 0]
+    set next [expr {$k + 1}]
+    set rise_time [result wsel_rise$k]
+    set fall_time [result wsel_fall$k]
+    set worst($case,end) [expr {min($worst($case,end), [result clock_rise$next] - $fall_time)}]
+    set worst($case,width) [expr {min($worst($case,width), $fall_time - $rise_time)}]
+    set worst($case,wle) [expr {min($worst($case,wle), [result wle_fall$k] - $fall_time)}]
+    set wle_lead [expr {min($wle_lead, $rise_time - [result wle_rise$k])}]
+    set wle_after_wwl [expr {min($wle_after_wwl, [result wle_fall$k] - [result wwl_fall$k])}]
+    if {$case eq "duty50"} {
+        lappend wsel_rises [expr {$rise_time - [result clock_rise$k]}]
+        lappend wsel_falls [expr {$fall_time - [result clock_rise$k]}]
+    }
+    if {[reading $k]} {
+        set worst($case,pre) [expr {min($worst($case,pre), [result rsel_rise$k] - [result pre_fall$k])}]
+        set rsel_delay [expr {max($rsel_delay, [result rsel_rise$k] - [result clock_rise$k])}]
+        set rwl_to_wwl [expr {min($rwl_to_wwl, [result wwl_rise$k] - [result rwl_fall$k])}]
+        set pre_after_wwl [expr {min($pre_after_wwl, [result pre_rise$k] - [result wwl_fall$k])}]
+    }
+}
+
+set wrong 0
+set glitch 0.0
+for {set index 0} {$index < [llength $glitch_windows]} {incr index} {
+    set peak [bench::get $results glitch$index]
+    set glitch [expr {max($glitch, $peak)}]
+    incr wrong [expr {$peak > $half}]
+}
+set index 0
+foreach strobe $strobes {
+    set level [bench::get $results strobe$index]
+    set expected [lindex $strobe 2]
+    incr wrong [expr {$expected ? $level < $half : $level > $half}]
+    incr index
+}
+
+proc worst_of {name} {
+    set value Inf
+    foreach case $::cases {
+        set value [expr {min($value, $::worst($case,$name))}]
+    }
+    return $value
+}
+proc ns {value} { format %.3f $value }
+proc mean {values} { expr {[tcl::mathop::+ {*}$values] / [llength $values]} }
+
+bench::figure wwl_end_margin_ns [ns [worst_of end]]
+bench::figure wwl_width_ns [ns [worst_of width]]
+bench::figure pre_margin_ns [ns [worst_of pre]]
+bench::figure wle_after_wsel_ns [ns [worst_of wle]]
+bench::figure wrong_selects $wrong
+foreach case $cases {
+    bench::figure wwl_end_margin_${case}_ns [ns $worst($case,end)]
+    bench::figure wwl_width_${case}_ns [ns $worst($case,width)]
+    bench::figure pre_margin_${case}_ns [ns $worst($case,pre)]
+    bench::figure wle_after_wsel_${case}_ns [ns $worst($case,wle)]
+}
+bench::figure wsel_rise_ns [ns [mean $wsel_rises]]
+bench::figure wsel_fall_ns [ns [mean $wsel_falls]]
+bench::figure rsel_delay_ns [ns $rsel_delay]
+bench::figure rwl_to_wwl_ns [ns $rwl_to_wwl]
+bench::figure wle_lead_ns [ns $wle_lead]
+bench::figure wle_after_wwl_ns [ns $wle_after_wwl]
+bench::figure pre_after_wwl_ns [ns $pre_after_wwl]
+bench::figure select_glitch_v [format %.3f $glitch]
