@@ -25,6 +25,8 @@ Attempt 1, the committed design: the current bench (eight read-writeback cycles 
 
 Attempt 2: the sixteen data registers are clocked through a kit clock gate (sg13g2_lgcp_1) only in write cycles, and twelve of the sixteen dlygate4sd3 cells of the write window gave way to one RC delay (see "Run time of the macro"). With the bench's old input timing (inputs 3 ns before the edge, SE falling 18 ns after it) the current bench drew 247.8 uA at tt, 235.1 uA from VDD and 12.7 uA from VWH, with all 128 reads right. With the inputs changing 1 ns after the edge and SE falling with the clock, as the benches now drive the macro, it drew 228.5 uA in a run whose loose tolerances lost one row's write (112 of 128 reads right), so that figure only shows the trend. With WLE closing after the window and the macro's final tolerances, the current bench draws 243.1 uA (230.0 uA from VDD, 13.1 uA from VWH) with all 128 reads right, which meets the limit by 7 uA. At ngspice's default tolerances, with WLE still closing with the window, the design drew 233 uA.
 
+Attempt 3, on the drawn column: once every macro bench simulated the extracted column, the current bench drew 364.3 uA (108.9 uA in the control block), with all 128 reads right. The schematic had 9 fF of estimated wire on each of RBL, RBLD and WBL and none elsewhere in the column. The drawn column has about 420 fF of wiring on its signal nets, and much of it switches in every cycle: WLE and its inverse 41 fF, SEN and the two enable nodes of the sense amplifier 28 fF, WBL 33 fF, and the sense amplifier's and write driver's inner nodes. The control block was reworked in the same attempt (predecoded selects, one PRE driver, a smaller WLE driver and a write-window timer that no longer uses delay cells), which took its own current from 72.8 to 57.0 uA in a deck of the control alone. With that control the macro draws 215.6 uA on the schematic column and 350.7 uA on the extracted one (control 93.0, columns 180, RWL drivers 59 and VWH 16 uA), so the row stays pending.
+
 ## RBL of a '0' above its 30 mV budget
 
 RBL reads 34 to 76 mV at SE for a stored '0' across the corners, against 30 mV in the budget. The charge comes from MR's channel, which forms when RWL rises and draws its electrons from RBL. The reference line has the same read device and rises by the same amount, so the '0' margin is not reduced. No change was made.
