@@ -168,7 +168,8 @@ cut via1 [lane VSS_C] $read_y
 
 # lanes and word lines
 foreach {name x} $lane {
-    rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $pitch
+    set half [expr {$name eq "WBL" ? 0.1 : 0.15}]
+    rect metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $pitch
 }
 rect metal3 0 [expr {$wwl_y - 0.15}] $width [expr {$wwl_y + 0.15}]
 rect metal3 0 [expr {$rwl_y - 0.15}] $width [expr {$rwl_y + 0.15}]
@@ -235,7 +236,8 @@ stack 1.31 $rwl_y 1 3
 
 # lanes, plate and row lines as in the array
 foreach {name x} $lane {
-    rect metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $pitch
+    set half [expr {$name eq "WBL" ? 0.1 : 0.15}]
+    rect metal2 [expr {$x - $half}] 0 [expr {$x + $half}] $pitch
 }
 rect metal5 1.42 0 4.62 $pitch
 rect metal3 0 [expr {$wwl_y - 0.15}] $width [expr {$wwl_y + 0.15}]
@@ -254,12 +256,12 @@ for {set row 0} {$row < $rows} {incr row} {
 mark RWLD metal3 0.3 $rwl_y
 mark VDUM metal3 0.3 $wwl_y
 
-# lanes down to metal4 trunks; the three VSS lanes end on a metal3 strap
+# lanes down to their trunks; the three VSS lanes end on a metal3 strap
 set stack_y -0.4
 set strap_y -1.0
-foreach name {WBL RBL RBLD} {
-    rect metal2 [expr {[lane $name] - 0.15}] [expr {$stack_y - 0.145}] [expr {[lane $name] + 0.15}] 0
-    stack [lane $name] $stack_y 2 4
+foreach {name top} {WBL 5 RBL 4 RBLD 4} {
+    vwire metal2 [lane $name] $stack_y 0 [expr {$name eq "WBL" ? 0.1 : 0.15}]
+    stack [lane $name] $stack_y 2 $top
 }
 foreach name {VSS_A VSS_B VSS_C} {
     rect metal2 [expr {[lane $name] - 0.15}] [expr {$strap_y - 0.145}] [expr {[lane $name] + 0.15}] 0
@@ -275,36 +277,25 @@ set track_pitch 0.5
 set globals {PRE SEN WB WLE VDD VSS}
 
 set plan {
-    channel {PRE}
+    channel {PRE SEN}
     nmos {
+        {sg13_lv_nmos 1 0.13 1 SEN {ENB VSS}}
         {sg13_lv_nmos 0.5 0.13 1 PRE {RBL VSS}}
-        {sg13_lv_nmos 0.5 0.13 1 PRE {VSS RBLD}}
         {ptap VSS}
+        {sg13_lv_nmos 0.5 0.13 1 PRE {VSS RBLD}}
+        {sg13_lv_nmos 1 0.13 1 SEN {VSS ENBD}}
     }
-    channel {RBL VSS RBLD SEN WB WLE}
+    channel {VSS ENBD RBL RBLD ENB SEN}
     pmos {
         {sg13_lv_pmos 0.6 0.13 1 SEN {VDD ENB}}
-        {sg13_lv_pmos 0.6 0.13 1 SEN {ENBD VDD}}
-        {sg13_lv_pmos 0.6 0.13 1 WB {VDD WBB}}
-        {sg13_lv_pmos 0.6 0.13 1 WLE {WLEB VDD}}
         {ntap VDD}
-    }
-    channel {VDD ENB ENBD WBB WLEB SEN WB WLE}
-    nmos {
-        {sg13_lv_nmos 1 0.13 1 SEN {VSS ENB}}
-        {sg13_lv_nmos 1 0.13 1 SEN {ENBD VSS}}
-        {sg13_lv_nmos 0.3 0.13 1 WB {VSS WBB}}
-        {sg13_lv_nmos 0.3 0.13 1 WLE {WLEB VSS}}
-        {ptap VSS}
-    }
-    channel {VSS ENBD WBB WLEB ENB RBL RBLD}
-    pmos {
         {sg13_lv_pmos 3 0.2 2 RBL {ENBD ENBD ENBD}}
         {sg13_lv_pmos 3 0.13 1 ENB {VDD TAIL}}
         {sg13_lv_pmos 3 0.2 2 RBLD {ENBD ENBD ENBD}}
         {ntap VDD}
+        {sg13_lv_pmos 0.6 0.13 1 SEN {ENBD VDD}}
     }
-    channel {ENBD TAIL VDD RBL RBLD}
+    channel {ENBD ENB TAIL VDD RBL RBLD}
     pmos {
         {sg13_lv_pmos 2 0.2 1 VDD {VDD VDD}}
         {sg13_lv_pmos 2 0.2 4 RBL {TAIL XP TAIL XP TAIL}}
@@ -347,21 +338,25 @@ set plan {
     }
     channel {QB QI VSS Q WBB WB WLEB WLE}
     pmos {
-        {sg13_lv_pmos 0.3 0.13 1 WBB {Q M}}
-        {sg13_lv_pmos 0.3 0.13 1 WB {M DL}}
-        {sg13_lv_pmos 0.6 0.13 1 WLEB {M L}}
-        {sg13_lv_pmos 0.15 0.13 1 WLE {LK L}}
+        {sg13_lv_pmos 0.6 0.13 1 WLE {VDD WLEB}}
+        {sg13_lv_pmos 0.15 0.13 1 WLE {L LK}}
+        {sg13_lv_pmos 0.6 0.13 1 WLEB {L M}}
         {ntap VDD}
+        {sg13_lv_pmos 0.3 0.13 1 WB {DL M}}
+        {sg13_lv_pmos 0.3 0.13 1 WBB {M Q}}
+        {sg13_lv_pmos 0.6 0.13 1 WB {WBB VDD}}
     }
-    channel {Q M DL L LK VDD WB WBB WLE WLEB}
+    channel {Q M DL L LK VDD WBB WLEB WB WLE}
     nmos {
-        {sg13_lv_nmos 0.3 0.13 1 WB {Q M}}
-        {sg13_lv_nmos 0.3 0.13 1 WBB {M DL}}
-        {sg13_lv_nmos 0.6 0.13 1 WLE {M L}}
-        {sg13_lv_nmos 0.15 0.13 1 WLEB {LK L}}
         {ptap VSS}
+        {sg13_lv_nmos 0.3 0.13 1 WLE {VSS WLEB}}
+        {sg13_lv_nmos 0.15 0.13 1 WLEB {L LK}}
+        {sg13_lv_nmos 0.6 0.13 1 WLE {L M}}
+        {sg13_lv_nmos 0.3 0.13 1 WBB {DL M}}
+        {sg13_lv_nmos 0.3 0.13 1 WB {M Q}}
+        {sg13_lv_nmos 0.3 0.13 1 WB {WBB VSS}}
     }
-    channel {Q DL M LK VSS L LB}
+    channel {Q DL M LK VSS L LB WBB WLEB}
     pmos {
         {sg13_lv_pmos 0.6 0.13 1 L {VDD LB}}
         {sg13_lv_pmos 0.3 0.13 1 LB {LK VDD}}
@@ -380,10 +375,13 @@ set plan {
 
 # metal4 trunks: net and x; each runs between the outermost tracks of its net
 set trunk_x {
-    VDD 0.4 WB 0.85 WLE 1.3 WBL 1.88 VSS 2.58 RBL 3.28 ENBD 3.73 ENB 4.18 RBLD 4.68
-    SEN 5.13 WBB 5.58 WLEB 6.03 TAIL 6.48 XP 6.93 XN 7.38
-    OUTP 3.28 OUTN 4.68 QI 3.73 QB 4.18 Q 6.48 M 6.93 L 7.38 LK 5.13 LB 3.28 DL 4.68
+    VDD 0.4 VSS 7.6 RBL 3.28 RBLD 4.68 WBL 1.88 SEN 6.9 ENB 1.3 ENBD 6.2 TAIL 4.0
+    XP 2.3 XN 5.7 OUTP 3.28 OUTN 4.68 QI 2.3 QB 5.7 Q 6.6
+    WLE 1.1 WLEB 1.7 LK 2.45 L 3.05 M 3.9 DL 4.6 WB 5.3 WBB 5.95 LB 3.6
 }
+# The WBL trunk runs the height of the periphery on metal5, which only the array uses,
+# to keep it off the metal4 trunks and away from the metal3 tracks it crosses.
+set upper {WBL}
 # trunks that leave the column at its bottom edge, and those that come from the array
 set exits {Q DL}
 set from_array {WBL VSS RBL RBLD}
@@ -520,10 +518,12 @@ foreach stub $stubs {
 proc clash {segments what} {
     foreach first $segments {
         foreach second $segments {
-            lassign $first net_a x_a low_a high_a
-            lassign $second net_b x_b low_b high_b
+            lassign $first net_a x_a low_a high_a half_a
+            lassign $second net_b x_b low_b high_b half_b
             if {$net_a eq $net_b} continue
-            if {abs($x_a - $x_b) < 0.41 && $low_a < $high_b + 0.205 && $low_b < $high_a + 0.205} {
+            if {$half_a eq ""} { set half_a 0.1 }
+            if {$half_b eq ""} { set half_b 0.1 }
+            if {abs($x_a - $x_b) < $half_a + $half_b + 0.205 && $low_a < $high_b + 0.205 && $low_b < $high_a + 0.205} {
                 puts stderr "$what: $net_a at $x_a ($low_a..$high_a) against $net_b at $x_b ($low_b..$high_b)"
                 incr ::clashes
             }
@@ -542,6 +542,7 @@ dict for {channel nets} $tracks {
     }
 }
 set trunks {}
+set high_trunks {}
 dict for {net ys} $spans {
     set x [dict get $trunk_x $net]
     set high [tcl::mathfunc::max {*}$ys]
@@ -549,21 +550,35 @@ dict for {net ys} $spans {
     if {$net in $from_array} { set high [expr {$net eq "VSS" ? $strap_y : $stack_y}] }
     if {$net in $exits} { set low $bottom_y }
     if {$high == $low} continue
+    dict set trunk_span $net [list $low $high]
+    if {$net in $upper} {
+        vwire metal5 $x $low $high
+        lappend high_trunks [list $net $x [expr {$low - 0.145}] [expr {$high + 0.145}]]
+        foreach track_y $ys {
+            stack $x $track_y 3 5
+            lappend trunks [list $net $x [expr {$track_y - 0.19}] [expr {$track_y + 0.19}] 0.19]
+        }
+        continue
+    }
     vwire metal4 $x $low $high
     lappend trunks [list $net $x [expr {$low - 0.145}] [expr {$high + 0.145}]]
-    dict set trunk_span $net [list $low $high]
     foreach track_y $ys { cut via3 $x $track_y }
     if {$net eq "VSS"} { cut via3 $x $strap_y }
 }
 clash $trunks "metal4 trunk"
+clash $high_trunks "metal5 trunk"
 if {$clashes} { error "$clashes clashes" }
 
+# power gets a full-width track in every channel, the global inputs only in the first
+# channel that lists them, where their port is
+set crossed {}
 dict for {channel nets} $tracks {
     dict for {net track_y} $nets {
         set xs {}
         if {[dict exists $reach $channel,$net]} { set xs [dict get $reach $channel,$net] }
         if {[dict exists $trunk_span $net]} { lappend xs [dict get $trunk_x $net] }
-        if {$net in $globals} {
+        if {$net in {VDD VSS} || ($net in $globals && $net ni $crossed)} {
+            lappend crossed $net
             rect metal3 0 [expr {$track_y - 0.1}] $width [expr {$track_y + 0.1}]
         } elseif {[llength $xs]} {
             hwire metal3 $track_y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
@@ -581,7 +596,7 @@ foreach net {PRE SEN WB WLE VDD} {
     }
 }
 foreach net $exits {
-    mark $net metal4 [dict get $trunk_x $net] $bottom_y
+    mark $net [expr {$net in $upper ? "metal5" : "metal4"}] [dict get $trunk_x $net] $bottom_y
 }
 
 # write the GDS
