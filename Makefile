@@ -4,6 +4,8 @@ CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 CROSSED := ss_hot,ff_cold,ff_hot_low,sf_hot,fs_cold,ss_cold_bcs,ff_hot_wcs
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= 8
+TEMP := 85
+RETENTION_STEP := 4
 
 .PHONY: typical trim check test signoff pending layout column corners crossed retention model refresh clean
 
@@ -27,7 +29,7 @@ column: layout
 # left to write_table.tcl, which fails unless every process has a choice.
 trim: layout
 	rm -rf build/signoff/ascgaincellbuffer.sim.trim
-	-signoff sim $(CONFIG) trim --corner $(CORNERS) --at temp=27 --samples 0
+	-signoff sim $(CONFIG) trim --corner $(CORNERS) --at temp=27 --samples 0 -j $(JOBS)
 	tclsh trim/write_table.tcl build/signoff/ascgaincellbuffer.sim.trim/spec trim/vdum_trim.txt
 
 # the pattern at every corner and at 0.9 V, and fixed-seed mismatch runs at tt and fs_hot
@@ -38,6 +40,12 @@ corners: layout
 crossed: layout
 	signoff sim benches/crossed_corners.toml sense_amp wwl_driver wwl_powerup droop boost access differential control_timing \
 		--corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
+
+# finer retention sweep at ff_hot and TEMP: last passing and first failing hold of each sample
+retention: layout
+	@echo '$(TEMP)' | grep -Eq '^[+-]?[0-9]+([.][0-9]+)?$$' || { echo "make retention: TEMP='$(TEMP)' is not a temperature in C" >&2; exit 2; }
+	-RETENTION_STEP_US=$(RETENTION_STEP) signoff sim $(CONFIG) retention --corner ff_hot --at temp=$(TEMP) --samples 8 -j $(JOBS) --out build/retention
+	tclsh benches/retention.tcl --record build/retention build/retention/record.txt 8
 
 # own tests, then the sign-off run of every configuration
 check: test signoff pending
@@ -56,7 +64,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-retention model refresh:
+model refresh:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
 	@exit 1
 

@@ -61,6 +61,23 @@ test margin-4 "one data value missing is an error" -body {
     measure::worst_margin {{0.8 0.4}} {}
 } -returnCodes error -match glob -result "*both data values*"
 
+test margin-5 "a '1' margin is RBL minus RBLD, the worst over the cells, in either order" {
+    list [mv [measure::worst_one {{0.70 0.40} {0.55 0.40}}]] \
+         [mv [measure::worst_one {{0.55 0.40} {0.70 0.40}}]]
+} {150.0 150.0}
+test margin-6 "a '1' drooped below RBLD gives a negative '1' margin, and a '0' margin is RBLD minus RBL" {
+    list [mv [measure::worst_one {{0.35 0.40}}]] [mv [measure::worst_zero {{0.05 0.40} {0.10 0.40}}]]
+} {-50.0 300.0}
+test margin-7 "no reads, or a garbled read, is an error" -body {
+    measure::worst_one {}
+} -returnCodes error -match glob -result "*no '1' reads*"
+test margin-8 "a failed measure in a read is an error" -body {
+    measure::worst_one {{0.7 failed}}
+} -returnCodes error -match glob -result "*not a number*"
+test margin-9 "a read with one value is an error" -body {
+    measure::worst_zero {{0.05}}
+} -returnCodes error -match glob -result "*not {rbl rbld}*"
+
 # access
 test access-1 "access counts only reads where Q changed, and takes the slowest" {
     measure::access {{100.0 105.5 1} {120.0 130.0 0} {140.0 146.0 1}}
@@ -95,12 +112,53 @@ test retention-6 "no points is an error" -body {
     measure::retention {}
 } -returnCodes error -match glob -result "*no retention points*"
 
+test hold-1 "hold points grow by at most 25% from 20 us to past 200 us" {
+    measure::hold_points 20 200 1.25
+} {20 25 31 38 47 58 72 90 112 140 175 218}
+test hold-2 "no neighbouring hold points lie more than 25% apart" {
+    set points [measure::hold_points 20 200 1.25]
+    set widest 0
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        set widest [expr {max($widest, double($b) / $a)}]
+    }
+    list [expr {$widest <= 1.25}] [expr {[lindex $points end] > 200}]
+} {1 1}
+test hold-3 "a ratio that does not grow is an error" -body {
+    measure::hold_points 20 200 1.0
+} -returnCodes error -match glob -result "*ratio above 1*"
+test hold-4 "a garbled first hold is an error" -body {
+    measure::hold_points twenty 200 1.25
+} -returnCodes error -match glob -result "*not a number*"
+test edges-1 "edges of a sweep in any order, with a pass after the first failure counted" {
+    list [measure::sweep_edges {{20 1} {25 1} {31 0} {38 1} {47 0}}] \
+         [measure::sweep_edges {{47 0} {38 1} {31 0} {25 1} {20 1}}]
+} {{25 31 1} {25 31 1}}
+test edges-2 "no failure leaves the first failing hold empty, a failing first hold gives 0" {
+    list [measure::sweep_edges {{20 1} {218 1}}] [measure::sweep_edges {{20 0} {25 0}}]
+} {{218 {} 0} {0 20 0}}
+test edges-3 "a garbled verdict is an error" -body {
+    measure::sweep_edges {{20 1} {25 maybe}}
+} -returnCodes error -match glob -result "*verdict*"
+test refine-1 "refining fills the gap in steps from the passing hold, both ends left out" {
+    list [measure::refine_points 90 112 4] [measure::refine_points 0 20 5]
+} {{94 98 102 106 110} {5 10 15}}
+test refine-2 "a step that lands on the failing hold leaves it out" {
+    measure::refine_points 90 100 5
+} {95}
+test refine-3 "swapped edges are an error" -body {
+    measure::refine_points 112 90 2
+} -returnCodes error -match glob -result "*not after*"
+test refine-4 "a missing step is an error" -body {
+    measure::refine_points 90 112 {}
+} -returnCodes error -match glob -result "*not a number*"
+
 # trim
+# margins per code are {'0' margin, '1' margin after the hold}
 test trim-1 "trim maximises the worse margin" {
-    measure::trim_choice {0 {0.50 0.10} 1 {0.40 0.20} 2 {0.30 0.30} 3 {0.20 0.40}}
+    measure::trim_choice {0 {0.10 0.50} 1 {0.20 0.40} 2 {0.30 0.30} 3 {0.40 0.20}}
 } {2 0.3}
 test trim-2 "the answer does not depend on the order of the codes" {
-    measure::trim_choice {3 {0.20 0.40} 2 {0.30 0.30} 1 {0.40 0.20} 0 {0.50 0.10}}
+    measure::trim_choice {3 {0.40 0.20} 2 {0.30 0.30} 1 {0.20 0.40} 0 {0.10 0.50}}
 } {2 0.3}
 test trim-3 "a tie goes to the lower code" {
     measure::trim_choice {5 {0.3 0.2} 4 {0.2 0.3}}
@@ -108,6 +166,32 @@ test trim-3 "a tie goes to the lower code" {
 test trim-4 "a garbled margin is an error" -body {
     measure::trim_choice {0 {0.3}}
 } -returnCodes error -match glob -result "*margins*"
+test trim-5 "a held '1' that has lost 200 mV moves the choice two codes down" {
+    set fresh {}
+    set held {}
+    for {set code 0} {$code < 8} {incr code} {
+        set zero [expr {0.10 + 0.05 * $code}]
+        dict set fresh $code [list $zero [expr {0.60 - 0.05 * $code}]]
+        dict set held $code [list $zero [expr {0.40 - 0.05 * $code}]]
+    }
+    list [measure::trim_choice $fresh] [measure::trim_choice $held]
+} {{5 0.35} {3 0.25}}
+test trim-6 "a '0' below RBLD (negative margin) is never chosen over a positive worse margin" {
+    measure::trim_choice {0 {-0.05 0.60} 1 {0.02 0.50}}
+} {1 0.02}
+test trim-7 "the worse side decides, not the sum or the better side" {
+    list [measure::trim_choice {0 {0.05 0.90} 1 {0.30 0.32}}] \
+         [measure::trim_choice {0 {0.90 0.05} 1 {0.32 0.30}}]
+} {{1 0.3} {1 0.3}}
+test trim-8 "no codes is an error" -body {
+    measure::trim_choice {}
+} -returnCodes error -match glob -result "*no trim codes*"
+test trim-9 "a margin that is not a number is an error" -body {
+    measure::trim_choice {0 {0.2 failed}}
+} -returnCodes error -match glob -result "*not a number*"
+test trim-10 "a code outside the ladder is an error" -body {
+    measure::trim_choice {8 {0.2 0.2}}
+} -returnCodes error -match glob -result "*not one of 0 to 7*"
 
 # trim table
 set cases [file join $here cases]

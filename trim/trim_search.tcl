@@ -1,4 +1,4 @@
-# VDUM trim search: the code that maximises the worse read margin of one column
+# VDUM trim search: the code with the best worse margin of a fresh '0' and a '1' held for 20 us
 set here [file dirname [file normalize [info script]]]
 foreach library {bench measure sequence column} {
     source [file join $here .. benches lib $library.tcl]
@@ -8,20 +8,33 @@ set vdd [bench::setting VDD]
 set half [format %.4f [expr {$vdd / 2.0}]]
 set process [bench::setting PROCESS]
 set committed [bench::trim_code $process]
+set hold_us 20
 
-# a conditioning read, then a '1' in row 0 and a '0' in row 1, each read once
-set operations {idle {look 0} {write {0} 1} {write {1} 0} {read 0} {read 1}}
+# Tolerances
+# The best code can lead the next by as little as 10 mV, which is what the column benches'
+# loose settings move RBL and RBLD by. These settings keep every margin within 1.5 mV of a
+# run at reltol=1e-5, so the choice does not follow the step sequence.
+set options ".option klu method=gear reltol=1e-4 chgtol=1e-16"
+
+# Sequence
+# A conditioning read, a '1' written into row 0 and a '0' into row 1. The '0' write leaves
+# the latch holding WBL low, the level that drains a '1' fastest. Row 1 is read at once,
+# row 0 once it has held for 20 us from the start of its write cycle.
+set written [expr {$column::start + 2 * $column::period}]
+set operations {idle {look 0} {write {0} 1} {write {1} 0} {look 1}}
+set elapsed [expr {$written + 3 * $column::period}]
+lappend operations [list hold [expr {$written + 1000.0 * $hold_us - $elapsed}]] {look 0}
 set signals [column::schedule $operations]
 set starts [dict get $signals starts]
 set stop [dict get $signals end]
 set netlist [column::netlist $signals {xcol} {0 1}]
 
 set measures {}
-foreach index {4 5} {
+foreach {name index} {zero 4 one 6} {
     set start [lindex $starts $index]
-    lappend measures "meas tran rbl$index find v(xcol.rbl) when v(sen)=$half rise=1 td=${start}n"
-    lappend measures "meas tran rbld$index find v(xcol.rbld) when v(sen)=$half rise=1 td=${start}n"
-    lappend measures "echo RESULT rbl$index \$&rbl$index" "echo RESULT rbld$index \$&rbld$index"
+    lappend measures "meas tran rbl_$name find v(xcol.rbl) when v(sen)=$half rise=1 td=${start}n"
+    lappend measures "meas tran rbld_$name find v(xcol.rbld) when v(sen)=$half rise=1 td=${start}n"
+    lappend measures "echo RESULT rbl_$name \$&rbl_$name" "echo RESULT rbld_$name \$&rbld_$name"
 }
 
 # The SE placement does not depend on the code, so the first run measures it
@@ -31,13 +44,13 @@ set placement [column::place_se [lindex $starts 1] 0 $half]
 for {set code 0} {$code < 8} {incr code} {
     set body [join [list \
         ".param se_offset=6" \
-        [bench::fast_options] \
+        $options \
         [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
         $netlist \
         ".save v(rwl0) v(sen) v(xcol.rbl) v(xcol.rbld)" \
         ".control" \
         $placement \
-        [bench::tran $stop 1 uic] \
+        [bench::tran $stop 200 uic] \
         {*}$measures \
         ".endc"] \n]
     set results [bench::simulate trim_code$code {
@@ -47,16 +60,17 @@ for {set code 0} {$code < 8} {incr code} {
         set offset [bench::get $results se_offset_ns]
         set placement "alterparam se_offset = $offset\nreset"
     }
-    set one [expr {[bench::get $results rbl4] - [bench::get $results rbld4]}]
-    set zero [expr {[bench::get $results rbld5] - [bench::get $results rbl5]}]
-    dict set margins $code [list $one $zero]
-    bench::figure margin_one_code${code}_mv [format %.1f [expr {1000.0 * $one}]]
+    set zero [expr {[bench::get $results rbld_zero] - [bench::get $results rbl_zero]}]
+    set one [expr {[bench::get $results rbl_one] - [bench::get $results rbld_one]}]
+    dict set margins $code [list $zero $one]
     bench::figure margin_zero_code${code}_mv [format %.1f [expr {1000.0 * $zero}]]
+    bench::figure margin_one_${hold_us}us_code${code}_mv [format %.1f [expr {1000.0 * $one}]]
 }
 
 lassign [measure::trim_choice $margins] code margin
 bench::figure code $code
 bench::figure margin_mv [format %.1f [expr {1000.0 * $margin}]]
+bench::figure spare_codes [expr {min($code, 7 - $code)}]
 bench::figure committed_code $committed
 bench::figure table_mismatch [expr {$code != $committed}]
 

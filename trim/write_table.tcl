@@ -43,10 +43,11 @@ foreach process {tt ss ff sf fs} {
 
 set channel [open $table w]
 puts $channel "# VDUM trim table, written by trim/write_table.tcl from a run of trim/trim_search.tcl"
-puts $channel "# at 27 C and each process corner's own supply"
+puts $channel "# at 27 C and each process corner's own supply. Each code maximises the worse of"
+puts $channel "# the '0' margin and the margin of a '1' read after 20 us of hold with WBL low."
 foreach process {tt ss ff sf fs} {
     lassign [dict get $codes $process] code margin
-    puts $channel "# $process: worse read margin $margin mV"
+    puts $channel "# $process: worse margin $margin mV"
 }
 puts $channel "# process code"
 foreach process {tt ss ff sf fs} {

@@ -2,13 +2,26 @@
 
 namespace eval column {
     variable rows 16
-    # phase edges after each cycle's start, ns, as the control block makes them at tt
-    # (50% points from the control_timing bench, wle_fall rounded up from 16.7)
-    variable phase {
-        pre_fall 0.7   rsel_rise 1.1   rsel_fall 11.1
-        wle_rise 11.7  wsel_rise 11.8  wsel_fall 15.8  wle_fall 17.0
-        pre_rise 16.1  se_fall 10.0    strobe 9.5
+    # Phase edges after each cycle's start, ns, as the control block makes them (control_timing
+    # over the five corners). The read select takes its latest corner (ss_cold) and the write
+    # window its narrowest (fs_hot), so that every corner's column run reads and writes no more
+    # easily than the macro does. WLE falls at the early end of its range after WSEL (ff_hot),
+    # nearest the closing word line, and PRE returns just after WLE, as in the control.
+    variable control {
+        rsel_rise 1.64  wsel_rise 11.8  wsel_width 3.45  wle_after_wsel 0.69
     }
+    variable phase
+    set phase [dict create \
+        pre_fall 0.7 \
+        rsel_rise [dict get $control rsel_rise] \
+        rsel_fall 11.1 \
+        wle_rise 11.7 \
+        wsel_rise [dict get $control wsel_rise] \
+        se_fall 10.0 \
+        strobe 9.5]
+    dict set phase wsel_fall [expr {[dict get $control wsel_rise] + [dict get $control wsel_width]}]
+    dict set phase wle_fall [expr {[dict get $phase wsel_fall] + [dict get $control wle_after_wsel]}]
+    dict set phase pre_rise [expr {[dict get $phase wle_fall] + 0.05}]
     # first cycle start and period, ns
     variable start 20.0
     variable period 20.0
@@ -111,7 +124,7 @@ proc column::pwl {intervals} {
 }
 
 # The bench netlist around one column, or two for the benches that hold or read
-# both data values at once. Rows carry their wire and the gates of the columns
+# both data values at once. Rows carry the wire and the gates of the columns
 # not simulated, lumped as one load cell (m of 15 or 14) whose storage node is
 # empty, so they draw no read current.
 # Row selects come from PWL sources behind 2 kOhm, about a kit gate's output
@@ -120,6 +133,12 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
     variable rows
     set lines {}
     set others [expr {16 - [llength $columns]}]
+
+    # Row wire of the columns not simulated, from the extracted column (2.5 fF of RWL, 2.2 fF
+    # of WWL and 3.9 fF of RWLD a column), plus the 2 fF driver stub that the macro estimates.
+    set rwl_wire [format %.1ff [expr {2.0 + 2.5 * $others}]]
+    set wwl_wire [format %.1ff [expr {2.0 + 2.2 * $others}]]
+    set rwld_wire [format %.1ff [expr {2.0 + 3.9 * $others}]]
 
     # Supplies ramp up in 15 ns from an all-zero start, as in the macro benches: with the
     # write devices off, a storage node has no DC path and the operating point fails at -40 C.
@@ -133,8 +152,8 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
         if {$active ne "all" && $row ni $active} {
             lappend lines "rrwlidle${row} rwl$row 0 1k"
             lappend lines "rwwlidle${row} wwl$row 0 1k"
-            lappend lines "xrwlwire${row} rwl$row 0 cparasitic c=9f"
-            lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=9f"
+            lappend lines "xrwlwire${row} rwl$row 0 cparasitic c=$rwl_wire"
+            lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=$wwl_wire"
             continue
         }
         lappend lines "vrsel${row} rsel${row}_src 0 [pwl [sequence::merge [dict get $signals rsel$row]]]"
@@ -143,14 +162,14 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
         lappend lines "vwsel${row} wsel${row}_src 0 [pwl [sequence::merge [dict get $signals wsel$row]]]"
         lappend lines "rwsel${row} wsel${row}_src wsel$row 2k"
         lappend lines "xwwl${row} wsel$row wwl$row vdd vwh 0 wwl_driver"
-        lappend lines "xrwlwire${row} rwl$row 0 cparasitic c=9f"
-        lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=9f"
+        lappend lines "xrwlwire${row} rwl$row 0 cparasitic c=$rwl_wire"
+        lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=$wwl_wire"
         lappend lines "xrowload${row} wwl$row 0 rwl$row 0 0 gc3t_cell m=$others"
     }
     lappend lines "vrseld rseld_src 0 [pwl [sequence::merge [dict get $signals rseld]]]"
     lappend lines "rrseld rseld_src rseld 2k"
     lappend lines "xrwld rseld rwld vdd 0 rwl_driver"
-    lappend lines "xrwldwire rwld 0 cparasitic c=9f"
+    lappend lines "xrwldwire rwld 0 cparasitic c=$rwld_wire"
 
     # column controls, buffered as in the control block
     lappend lines "vpre pre_n_src 0 [pwl [sequence::merge [dict get $signals pre_low]]]"

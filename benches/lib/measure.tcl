@@ -40,22 +40,43 @@ proc measure::count_correct {samples vdd} {
     return $correct
 }
 
-# Worst bit-line margin in volts. ones and zeros are lists of {rbl rbld} at SE.
-# A '1' needs RBL above RBLD, a '0' needs it below.
-proc measure::worst_margin {ones zeros} {
-    if {[llength $ones] == 0 || [llength $zeros] == 0} {
-        error "margin needs reads of both data values"
+# Worst bit-line margins in volts, from lists of {rbl rbld} at SE. A '1' needs RBL above
+# RBLD, a '0' needs it below.
+proc measure::worst_one {ones} {
+    if {[llength $ones] == 0} {
+        error "no '1' reads"
     }
     set worst Inf
     foreach pair $ones {
+        if {[llength $pair] != 2} {
+            error "read '$pair' is not {rbl rbld}"
+        }
         lassign $pair rbl rbld
         set worst [expr {min($worst, [number $rbl RBL] - [number $rbld RBLD])}]
     }
+    return $worst
+}
+
+proc measure::worst_zero {zeros} {
+    if {[llength $zeros] == 0} {
+        error "no '0' reads"
+    }
+    set worst Inf
     foreach pair $zeros {
+        if {[llength $pair] != 2} {
+            error "read '$pair' is not {rbl rbld}"
+        }
         lassign $pair rbl rbld
         set worst [expr {min($worst, [number $rbld RBLD] - [number $rbl RBL])}]
     }
     return $worst
+}
+
+proc measure::worst_margin {ones zeros} {
+    if {[llength $ones] == 0 || [llength $zeros] == 0} {
+        error "margin needs reads of both data values"
+    }
+    return [expr {min([worst_one $ones], [worst_zero $zeros])}]
 }
 
 # Access time in ns from RWL 50% to Q 50%. reads: list of {t_rwl t_q changed};
@@ -109,21 +130,86 @@ proc measure::retention {points} {
     return [list $last 1]
 }
 
-# Trim choice. margins: dict code -> {margin_one margin_zero} in volts.
-# The chosen code maximises the worse of the two; a tie goes to the lower code.
+# Hold points of a retention sweep in us: from first, each at most ratio times the one
+# before, rounded down, until one lies past last.
+proc measure::hold_points {first last ratio} {
+    number $first "first hold"
+    number $last "last hold"
+    number $ratio "hold ratio"
+    if {$first <= 0 || $last < $first || $ratio <= 1} {
+        error "hold points need 0 < first <= last and a ratio above 1"
+    }
+    set points [list $first]
+    set hold $first
+    while {$hold <= $last} {
+        set next [expr {int(floor($hold * $ratio))}]
+        if {$next <= $hold} {
+            error "hold points from $first us do not grow by a ratio of $ratio"
+        }
+        lappend points $next
+        set hold $next
+    }
+    return $points
+}
+
+# Edges of a retention sweep. points: list of {hold_us all_correct} in any order.
+# Returns {last_pass first_fail later_passes}: the last passing hold before the first
+# failing one (0 when the first fails, the last hold when none fails), the first failing
+# hold ("" when none fails), and how many holds pass after it.
+proc measure::sweep_edges {points} {
+    lassign [retention $points] last_pass
+    set first_fail ""
+    set later 0
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point hold correct
+        if {$first_fail eq "" && !$correct} {
+            set first_fail $hold
+        } elseif {$first_fail ne "" && $correct} {
+            incr later
+        }
+    }
+    return [list $last_pass $first_fail $later]
+}
+
+# Holds strictly between a passing and a failing one, step us apart from the passing one
+proc measure::refine_points {last_pass first_fail step} {
+    number $last_pass "last passing hold"
+    number $first_fail "first failing hold"
+    number $step "step"
+    if {$step <= 0} {
+        error "step $step is not positive"
+    }
+    if {$first_fail <= $last_pass} {
+        error "first failing hold $first_fail us is not after the last passing $last_pass us"
+    }
+    set points {}
+    for {set count 1} {$last_pass + $count * $step < $first_fail - 1e-9} {incr count} {
+        lappend points [format %g [expr {$last_pass + $count * $step}]]
+    }
+    return $points
+}
+
+# Trim choice. margins: dict code -> {margin_zero margin_one} in volts, where margin_one
+# is that of a '1' read after its hold. The chosen code maximises the worse of the two;
+# a tie goes to the lower code.
 proc measure::trim_choice {margins} {
     if {[dict size $margins] == 0} {
         error "no trim codes were simulated"
     }
     set best ""
     set best_margin -Inf
+    foreach code [dict keys $margins] {
+        if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+            error "trim code '$code' is not one of 0 to 7"
+        }
+    }
     foreach code [lsort -integer [dict keys $margins]] {
         set pair [dict get $margins $code]
         if {[llength $pair] != 2} {
             error "trim code $code has margins '$pair'"
         }
-        lassign $pair one zero
-        set worse [expr {min([number $one "margin"], [number $zero "margin"])}]
+        lassign $pair zero one
+        set worse [expr {min([number $zero "'0' margin"], [number $one "'1' margin"])}]
         if {$worse > $best_margin} {
             set best $code
             set best_margin $worse
