@@ -27,6 +27,8 @@ Attempt 2: the sixteen data registers are clocked through a kit clock gate (sg13
 
 Attempt 3, on the drawn column: once every macro bench simulated the extracted column, the current bench drew 364.3 uA (108.9 uA in the control block), with all 128 reads right. The schematic had 9 fF of estimated wire on each of RBL, RBLD and WBL and none elsewhere in the column. The drawn column has about 420 fF of wiring on its signal nets, and much of it switches in every cycle: WLE and its inverse 41 fF, SEN and the two enable nodes of the sense amplifier 28 fF, WBL 33 fF, and the sense amplifier's and write driver's inner nodes. The control block was reworked in the same attempt (predecoded selects, one PRE driver, a smaller WLE driver and a write-window timer that no longer uses delay cells), which took its own current from 72.8 to 57.0 uA in a deck of the control alone. With that control the macro draws 215.6 uA on the schematic column and 350.7 uA on the extracted one (control 93.0, columns 180, RWL drivers 59 and VWH 16 uA), so the row stays pending.
 
+Attempt 4, a compacted column periphery: the select inverters of WB and WLE moved next to the write driver and those of SEN next to the sense amplifier's tail, each global input got one crossing track where its loads are, and WBL runs on Metal5 through the periphery. The switching nets' wiring fell from 184 to 114 fF a column and the column's wiring from 290 to 221 fF. The current bench then drew 299.0 uA (283.9 uA from VDD, 15.1 uA from VWH) with all 128 reads right, still 49 uA over the limit. What remains is spread over a dozen sense-amplifier and latch nets of 5 to 8 fF each, the array part of WBL (17 fF), and the gates of the sense amplifier's kickback dummies, which switch in every read. The next attempt has to change the circuit there, and then pass the sense-amplifier, differential and pattern rows again at every corner.
+
 ## RBL of a '0' above its 30 mV budget
 
 RBL reads 34 to 76 mV at SE for a stored '0' across the corners, against 30 mV in the budget. The charge comes from MR's channel, which forms when RWL rises and draws its electrons from RBL. The reference line has the same read device and rises by the same amount, so the '0' margin is not reduced. No change was made.
@@ -88,3 +90,12 @@ Each DRC or LVS failure below took more than one try while layout/column.tcl was
 | DRC pSD.k, M1.d, M3.d | minimum areas | small ties, MW's source pad and short tracks | ties of 0.5 um, a pad on MW's source, contact drops of 0.28 um, tracks of at least 0.75 um |
 | DRC V2.c1 | via end cover | the bit-line lanes ended at their Via2 | the lanes run 0.145 um past it |
 | the script's own spacing check | stubs from opposite sides on adjacent tracks 0.16 um apart | 0.45 um track pitch | 0.5 um track pitch, and the two devices of the NMOS latch pair and of the output latch's NMOS pair swap places |
+
+
+## Trim on the extracted column
+
+The first retention-aware ladder, 0.49 to 0.77 of VDD, was centred on balance points from a loose scan with an ideal VDUM on the schematic. On the extracted column tt and sf then landed midway between two codes (tt codes 3 and 4 at 303.8 and 302.2 mV), a 1.6 mV lead that a small change of the netlist could flip. The ladder now spans 0.465 to 0.745 of VDD in steps of 4%, and the best code leads the next by at least 10 mV at every process. The trim's own tolerances were a second cause: the column benches' loose settings moved the margins by 28 mV and ngspice's defaults by 13 mV against a run at reltol=1e-5, so the trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of it at 30 s a code.
+
+## Retention below its 80 us target
+
+The design target before drawing was 80 us at ff_hot for the worst of 8 samples. With the first retention-aware ladder (ff at 0.53 of VDD) the worst sample read right at 60 us and failed at 80 us, and with the final ladder and the column before its compaction it read right to 84 us and failed at 88 us on a 4 us sweep, while the row's own hold points (at most 25% apart) gave 72 us. On the compacted column the trim moved ff from code 1 to code 2, one step up, because the '1' margin after 20 us at 27 C now ties with the '0' margin there. The criterion works at 27 C, where a '1' droops far less than at 85 C, so at ff_hot about 330 mV of '0' margin goes unused while the '1' runs out. The sense amplifier also needs about 50 mV in a bad sample. A lower ff code would add retention, but the trim rule does not choose it, so the target stays missed and the rule stands as specified.
