@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below names its failing case, how serious it was, what changed, and the bench or run that covers it now. A later review of the plan added the cases WB1 onwards.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below names its failing case, how serious it was, what changed, and the bench or run that covers it now. A later review of the plan added WB1, and a review of the first circuit as built added CR1 to CR11.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR1
      - VDUM as an absolute voltage does not follow the stored '1', which moves with VDD. At 0.9 V every '1' would read as '0'.
      - stretch row fails, differential at 1.08 V at risk
-     - VDUM comes from eight taps of a kit-resistor (rhigh) ladder on the bench's copy of VDD, 1.31% of VDD apart, so one step moves RBLD by at most 15 mV at 1.32 V (benches/vdum_ladder.spice).
+     - VDUM comes from eight taps of a kit-resistor (rhigh) ladder on the bench's copy of VDD (benches/vdum_ladder.spice), so a held code follows the supply. CR3 widened its span.
      - pattern_low_voltage (stretch), differential at the 1.08 V corners
    * - DR2
      - A trim taken at 1.2 V leaves too little '1' margin at fs_hot and ss_cold.
@@ -30,8 +30,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR4
      - WBL switching while RBL develops can couple into RBL once drawn.
      - risk after layout
-     - The write driver latches its data and opens only in the write phase (WLE), so WBL moves only while RWL is low. Shielding is left to the layout.
-     - differential reads that follow writes of the opposite value; the extracted column is not built yet
+     - The write driver latches its data and opens only in the write phase (WLE), so WBL moves only while RWL is low. In the drawn column RBL and WBL run on Metal2 with a VSS lane between them (layout/column.tcl).
+     - differential on the extracted column, whose reads follow writes of the opposite value in the second column
    * - DR5
      - Latches without a defined start, an access measure with no crossing, and a retention figure with no value when the first point fails.
      - blocks read_access, retention miscounted
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - No run checks the sense amplifier's offset against the margin.
      - risk
      - The differential bench fires SE and checks Q on the same samples. The sense amplifier has its own bench at 40 mV (about 6.6 mV offset sigma from a 16-sample run at tt).
-     - sense_decisions row (16 samples, every corner), sense_amp_decisions; the mismatch pattern runs of make corners are not built yet
+     - sense_decisions row (16 samples, every corner), sense_amp_decisions; the fixed-seed mismatch pattern runs of make corners (benches/corners.toml) have not been run on the final design yet
    * - DR10
      - MS gate tunnelling drains a '1' at ff_hot.
      - retention at risk
@@ -77,3 +77,58 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - refresh would restore nothing
      - The pattern bench presets row 0 of the whole macro to drooped '1' (VDD - 0.4 V) and '0' (0.2 V) levels before its conditioning read, and counts the cells of that row that end the read cycle above VDD - 0.15 V or below 0.1 V.
      - writeback_restore and writeback_read rows, every corner
+   * - CR1
+     - The sense_decisions row had samples and no corners, so it was judged at tt alone.
+     - a project row checked one corner of five
+     - The row lists the five corners.
+     - sense_decisions at every corner, 16 samples each
+   * - CR2
+     - The trim balanced fresh margins, so at ff_hot a '1' ran out after 20 to 50 us while the '0' kept 460 mV, and the retention bench's first two hold points were 20 and 50 us.
+     - retention margin unknown
+     - The trim keeps the code that maximises the worse of the '0' margin and the margin of a '1' read after 20 us of hold with WBL low, at 27 C (trim/trim_search.tcl). The retention bench holds at 20, 25, 31, 38, 47, 58, 72, 90, 112, 140, 175 and 218 us and prints the worst '1' margin at 20 us. make retention sweeps in 4 us steps around the first failure of each sample.
+     - retention and retention_long rows; make retention record in doc/datasheet.md
+   * - CR3
+     - The ladder was too narrow: ss sat on the top code and ff one code above the bottom.
+     - differential and retention at risk after layout
+     - The ladder spans 0.492 to 0.751 of VDD in steps of 3.7%, about 40 mV of RBLD a step at ff. Every process's code has at least one code to spare at each end.
+     - trim_table at every corner; differential
+   * - CR4
+     - Two codes within 4 mV of each other, under the 10 mV that the loose trim tolerances moved the margins, so the table could flip with no change in the design.
+     - a met row could fail at random
+     - The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5, and the ladder puts every balance point within a third of a step of a tap.
+     - trim_table at every corner; two runs of the search gave equal margins and codes
+   * - CR5
+     - The write window's RC was never emptied, so after a stopped clock or at 55% duty it ended past, or 0.9 ns before, the next rising edge.
+     - fails control_wwl_end outside the benched clock
+     - An NMOS empties the timer's MIM from the window's close to the next CLK fall, so every window starts from 0 V (design/control.spice).
+     - control_timing at 45%, 50% and 55% duty and on the first cycle after CLK was held high for 100 ns, every corner
+   * - CR6
+     - The WWL driver used the kit's wire-load model as two power-up bias capacitors.
+     - a stand-in element in a design file
+     - Both were removed. The wider cross-coupled pull-up alone holds WWL low at power-up.
+     - wwl_powerup at every corner (71 mV worst) and at seven crossed corners (79 mV worst)
+   * - CR7
+     - The column benches wrote with a 4.0 ns pulse and read with RSEL at 1.1 ns, the tt timing, at every corner.
+     - retention and differential measured under easier timing
+     - The column benches take the latest read select over the corners and the narrowest write window (benches/lib/column.tcl, from control_timing).
+     - retention and differential at ff_hot
+   * - CR8
+     - No bench read a solid-'1' row, so the 50 mV RWL-droop budget of sixteen '1' cells was never checked.
+     - a gap in coverage, no fault
+     - None needed. A whole-macro run with solid '1' and '0' rows, made outside the project during the review of the first circuit, read every bit right at tt and at ss, 85 C and 1.08 V, with RWL falling by 4 and 11 mV.
+     - that outside run only; no project bench covers it
+   * - CR9
+     - CI ran 78 minutes on 8 cores because the 0.9 V pattern run started last, and extracted columns slow every macro cycle.
+     - CI time-out after layout
+     - The locked limits list the whole-macro rows first. A pattern run on the extracted column takes about 52 minutes with all cores busy.
+     - the measured .ci/run time in README.md
+   * - CR10
+     - One cell-size reference cell set the reference of all sixteen cells of its column, so its mismatch moved every read of the column at once.
+     - retention and differential set by one small device pair
+     - The reference cell has four cell-size MS and four MR, two in series and two in parallel, as separate instances (design/gc3t_dummy.spice).
+     - retention and differential over mismatch
+   * - CR11
+     - supply_current was met by 7 uA on the schematic, and the drawn column adds switched wire capacitance.
+     - a met binding row at risk after layout
+     - The control block went from 72.8 to 57.0 uA, and the column's periphery was compacted. On the extracted columns the macro still draws 299 uA against 250 uA.
+     - supply_current, pending with its attempts in doc/failures.md

@@ -94,8 +94,8 @@ Each DRC or LVS failure below took more than one try while layout/column.tcl was
 
 ## Trim on the extracted column
 
-The first retention-aware ladder, 0.49 to 0.77 of VDD, was centred on balance points from a loose scan with an ideal VDUM on the schematic. On the extracted column tt and sf then landed midway between two codes (tt codes 3 and 4 at 303.8 and 302.2 mV), a 1.6 mV lead that a small change of the netlist could flip. The ladder now spans 0.465 to 0.745 of VDD in steps of 4%, and the best code leads the next by at least 10 mV at every process. The trim's own tolerances were a second cause: the column benches' loose settings moved the margins by 28 mV and ngspice's defaults by 13 mV against a run at reltol=1e-5, so the trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of it at 30 s a code.
+The first retention-aware ladder, 0.49 to 0.77 of VDD, was centred on balance points from a loose scan with an ideal VDUM on the schematic. On the extracted column tt and sf then landed midway between two codes (tt codes 3 and 4 at 303.8 and 302.2 mV), a 1.6 mV lead that a small change of the netlist could flip. A second ladder, 0.465 to 0.745 of VDD in steps of 4%, gave leads of at least 11.7 mV on that column, but after the periphery was compacted and the column benches took the narrowest write window, tt and sf were down to 2.4 and 2.5 mV again. The final ladder, 0.492 to 0.751 of VDD in steps of 3.7%, was placed from the balance points of that run, and its trim search leads by 19.6 mV or more at every process. The trim's own tolerances were a second cause: the column benches' loose settings moved the margins by 28 mV and ngspice's defaults by 13 mV against a run at reltol=1e-5, so the trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of it at 30 s a code.
 
 ## Retention below its 80 us target
 
-The design target before drawing was 80 us at ff_hot for the worst of 8 samples. With the first retention-aware ladder (ff at 0.53 of VDD) the worst sample read right at 60 us and failed at 80 us, and with the final ladder and the column before its compaction it read right to 84 us and failed at 88 us on a 4 us sweep, while the row's own hold points (at most 25% apart) gave 72 us. On the compacted column the trim moved ff from code 1 to code 2, one step up, because the '1' margin after 20 us at 27 C now ties with the '0' margin there. The criterion works at 27 C, where a '1' droops far less than at 85 C, so at ff_hot about 330 mV of '0' margin goes unused while the '1' runs out. The sense amplifier also needs about 50 mV in a bad sample. A lower ff code would add retention, but the trim rule does not choose it, so the target stays missed and the rule stands as specified.
+The design target before drawing was 80 us at ff_hot for the worst of 8 samples. With the first retention-aware ladder (ff at 0.53 of VDD) the worst sample read right at 60 us and failed at 80 us, and with the second ladder (ff at 0.506 of VDD) and the column before its compaction it read right to 84 us and failed at 88 us on a 4 us sweep, while the row's own hold points (at most 25% apart) gave 72 us. The final ladder puts ff at 0.529 of VDD. The criterion works at 27 C, where a '1' droops far less than at 85 C, so at ff_hot about 330 mV of '0' margin goes unused while the '1' runs out, and the sense amplifier needs about 50 mV in a bad sample. A lower ff code would add retention, but the trim rule does not choose it, so the rule stands as specified and the target is recorded as missed where the figures in doc/datasheet.md fall short of it.
