@@ -17,7 +17,6 @@ foreach row $all_rows { lappend operations [list look $row] }
 
 set signals [column::schedule $operations]
 set starts [dict get $signals starts]
-set stop [dict get $signals end]
 
 set measures {}
 set reads {}
@@ -37,19 +36,7 @@ foreach operation $operations start $starts {
     lappend reads $row
 }
 
-set body [join [list \
-    ".param se_offset=6" \
-    [bench::fast_options] \
-    [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
-    [column::netlist $signals {xcol xcol2}] \
-    "xdl2buf dl_xcol2 dl_src vbench 0 sg13g2_inv_1" \
-    ".save v(rwl0) v(sen) v(q) v(xcol2_q) v(xcol.rbl) v(xcol.rbld) v(xcol2.rbl) v(xcol2.rbld)" \
-    ".control" \
-    [column::place_se [lindex $starts 2] 0 $half] \
-    [bench::tran $stop 1 uic] \
-    {*}$measures \
-    "rusage time tranpoints traniter" \
-    ".endc"] \n]
+set body [column::pair_body $signals $code $half [lindex $starts 2] 1 $measures]
 
 set results [bench::simulate differential {
     benches/vdum_ladder.spice

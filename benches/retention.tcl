@@ -14,19 +14,8 @@ if {[lindex $argv 0] eq "--record"} {
         puts stderr "usage: tclsh benches/retention.tcl --record RUN_FOLDER RECORD SAMPLES"
         exit 2
     }
-    proc find_records {folder} {
-        set found {}
-        foreach entry [glob -nocomplain -directory $folder *] {
-            if {[file isdirectory $entry]} {
-                lappend found {*}[find_records $entry]
-            } elseif {[file tail $entry] eq "retention_record.txt"} {
-                lappend found $entry
-            }
-        }
-        return $found
-    }
     set lines {}
-    foreach file [find_records $folder] {
+    foreach file [bench::find_files $folder retention_record.txt] {
         set channel [open $file r]
         set line [string trim [read $channel]]
         close $channel
@@ -91,7 +80,6 @@ proc sweep {name holds} {
 
     set signals [column::schedule $operations]
     set starts [dict get $signals starts]
-    set stop [dict get $signals end]
 
     set measures {}
     dict for {hold series} $read_series {
@@ -109,18 +97,7 @@ proc sweep {name holds} {
         }
     }
 
-    set body [join [list \
-        ".param se_offset=6" \
-        [bench::fast_options] \
-        [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
-        [column::netlist $signals {xcol xcol2}] \
-        "xdl2buf dl_xcol2 dl_src vbench 0 sg13g2_inv_1" \
-        ".save v(rwl0) v(sen) v(q) v(xcol2_q) v(xcol.rbl) v(xcol.rbld) v(xcol2.rbl) v(xcol2.rbld)" \
-        ".control" \
-        [column::place_se [lindex $starts 1] 0 $half] \
-        [bench::tran $stop 200 uic] \
-        {*}$measures \
-        ".endc"] \n]
+    set body [column::pair_body $signals $code $half [lindex $starts 1] 200 $measures]
 
     set results [bench::simulate $name {
         benches/vdum_ladder.spice

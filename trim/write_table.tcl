@@ -6,20 +6,10 @@ if {$folder eq "" || $table eq ""} {
     exit 2
 }
 
-proc find_choices {folder} {
-    set found {}
-    foreach entry [glob -nocomplain -directory $folder *] {
-        if {[file isdirectory $entry]} {
-            lappend found {*}[find_choices $entry]
-        } elseif {[file tail $entry] eq "trim_choice.txt"} {
-            lappend found $entry
-        }
-    }
-    return $found
-}
+source [file join [file dirname [file normalize [info script]]] .. benches lib bench.tcl]
 
 set codes [dict create]
-foreach file [find_choices $folder] {
+foreach file [bench::find_files $folder trim_choice.txt] {
     set channel [open $file r]
     set line [string trim [read $channel]]
     close $channel

@@ -207,6 +207,19 @@ proc bench::context {} {
     return [list $vdd [format %.4f [expr {$vdd / 2.0}]] [trim_code [setting PROCESS]]]
 }
 
+# files of one name anywhere below a run folder, as the records of a signoff sim run lie
+proc bench::find_files {folder name} {
+    set found {}
+    foreach entry [glob -nocomplain -directory $folder *] {
+        if {[file isdirectory $entry]} {
+            lappend found {*}[find_files $entry $name]
+        } elseif {[file tail $entry] eq $name} {
+            lappend found $entry
+        }
+    }
+    return $found
+}
+
 # figures for signoff
 proc bench::figure {name value} {
     puts "$name = $value"

@@ -216,3 +216,22 @@ proc column::data_node {instance} {
 proc column::place_se {first_read_start first_read_row half} {
     return [bench::place_se rwl$first_read_row sen $first_read_start $half]
 }
+
+# Deck body of the benches that read two columns at once: xcol takes DL and xcol2 its
+# inverse, so every read gives one '1' and one '0'. SE is placed on the read of row 0
+# that starts at first_read.
+proc column::pair_body {signals code half first_read largest measures} {
+    return [join [list \
+        ".param se_offset=6" \
+        [bench::fast_options] \
+        [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
+        [netlist $signals {xcol xcol2}] \
+        "xdl2buf dl_xcol2 dl_src vbench 0 sg13g2_inv_1" \
+        ".save v(rwl0) v(sen) v(q) v(xcol2_q) v(xcol.rbl) v(xcol.rbld) v(xcol2.rbl) v(xcol2.rbld)" \
+        ".control" \
+        [place_se $first_read 0 $half] \
+        [bench::tran [dict get $signals end] $largest uic] \
+        {*}$measures \
+        "rusage time tranpoints traniter" \
+        ".endc"] \n]
+}
