@@ -102,20 +102,25 @@ lappend pins pre wb sen wle {*}[lmap bit $rows {set bit dl$bit}] vdd 0
 lappend lines "xctl [join $pins] control"
 
 # row drivers and row loads
-# Each row carries 9 fF of wire and the gates of its sixteen cells (MR on RWL, MW on WWL).
+# Each row carries the wire of sixteen extracted columns and the 2 fF driver stub (42 fF of
+# RWL, 37 fF of WWL, 64 fF of RWLD) and the gates of its cells: sixteen MR on RWL, sixteen MW
+# on WWL, and on RWLD the four MR of each of the sixteen reference cells.
 foreach row [concat $rows d] {
+    set wire [expr {$row eq "d" ? "64f" : "42f"}]
+    set gates [expr {$row eq "d" ? 64 : 16}]
     lappend lines "xrwl_driver$row rsel$row rwl$row vdd 0 rwl_driver"
-    lappend lines "xrwl_wire$row rwl$row 0 cparasitic c=9f"
-    lappend lines "xrwl_cells$row 0 rwl$row 0 0 sg13_lv_nmos w=0.5u l=0.3u m=16"
+    lappend lines "xrwl_wire$row rwl$row 0 cparasitic c=$wire"
+    lappend lines "xrwl_cells$row 0 rwl$row 0 0 sg13_lv_nmos w=0.5u l=0.3u m=$gates"
 }
 foreach row $rows {
     lappend lines "xwwl_driver$row wsel$row wwl$row vdd vwh 0 wwl_driver"
-    lappend lines "xwwl_wire$row wwl$row 0 cparasitic c=9f"
+    lappend lines "xwwl_wire$row wwl$row 0 cparasitic c=37f"
     lappend lines "xwwl_cells$row 0 wwl$row 0 0 sg13_hv_nmos w=0.3u l=0.6u m=16"
 }
 
 # column control loads
-foreach {net load} {pre 80f wb 80f sen 60f wle 80f} {
+# Wire and gate capacitance of sixteen extracted columns, the gates at about 14 fF/um2.
+foreach {net load} {pre 80f wb 110f sen 170f wle 115f} {
     lappend lines "xload_$net $net 0 cparasitic c=$load"
 }
 foreach bit $rows {
