@@ -58,17 +58,23 @@ proc bench::trim_code {process} {
 
 # VDUM source
 # The ladder runs from its own copy of the supply, so its 10 uA never counts as macro current.
-# A kit MIM decouples the pin, as a reference pin would be on the chip.
+# A kit MIM decouples the pin, as a reference pin would be on the chip. The unused taps get a
+# small MIM each: an open tap stopped one retention sample with "timestep too small" during
+# the power-up ramp.
 proc bench::vdum_source {code {supply "\{vdd\}"}} {
     set node vdum
     set taps {}
+    set lines [list "vladder vdum_ref 0 $supply"]
     for {set tap 0} {$tap < 8} {incr tap} {
-        lappend taps [expr {$tap == $code ? $node : "vdum_tap$tap"}]
+        if {$tap == $code} {
+            lappend taps $node
+            continue
+        }
+        lappend taps vdum_tap$tap
+        lappend lines "xtap_decap$tap vdum_tap$tap 0 cap_cmim w=2u l=2u"
     }
-    return [join [list \
-        "vladder vdum_ref 0 $supply" \
-        "xladder vdum_ref 0 [join $taps] vdum_ladder" \
-        "xvdum_decap $node 0 cap_cmim w=20u l=20u"] \n]
+    lappend lines "xladder vdum_ref 0 [join $taps] vdum_ladder" "xvdum_decap $node 0 cap_cmim w=20u l=20u"
+    return [join $lines \n]
 }
 
 # deck assembly
