@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Two codes within 4 mV of each other, under the 10 mV that the loose trim tolerances moved the margins, so the table could flip with no change in the design.
      - a met row could fail at random
      - The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5, and the ladder puts every balance point within a third of a step of a tap.
-     - trim_table at every corner; two runs of the search gave equal margins and codes
+     - trim_table at every corner; the sign-off run of commit 595133b gave the same codes and margins as the make trim run that wrote its table
    * - CR5
      - The write window's RC was never emptied, so after a stopped clock or at 55% duty it ended past, or 0.9 ns before, the next rising edge.
      - fails control_wwl_end outside the benched clock

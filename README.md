@@ -2,7 +2,7 @@
 
 ascgaincellbuffer is a 256-bit gain-cell eDRAM macro, 16 rows by 16 columns, for the line buffer of a CMOS image sensor on IHP SG13G2. Every bit is a boosted 3T cell: the storage and read devices (sg13_lv_nmos) sit in series from the read word line RWL to the read bit line RBL, with the storage drain on RWL. When RWL rises, the inverted channel of a storage device that holds a '1' couples its gate up, so a '1' reads with extra overdrive while a '0' barely moves. The write device is a long sg13_hv_nmos on a 2.5 V write word line, which passes a full '1' and leaks little at zero gate. One 20 ns cycle at 50 MHz either reads a row and writes it back, or writes a new line.
 
-The macro is designed at transistor level and simulated in ngspice. Nothing is drawn yet.
+The macro is designed at transistor level and simulated in ngspice. One column (sixteen cells, the reference cell, predischarge, sense amplifier and write driver) is drawn by a Magic script, passes the kit's DRC and netgen LVS, and is extracted; every bench that contains a column simulates the extracted netlist. The row drivers and the control are schematics with estimated wire loads.
 
 ```
  CLK A[3:0] RE WE D[15:0]                      SE    VDUM    VWH
@@ -24,62 +24,68 @@ The macro is designed at transistor level and simulated in ngspice. Nothing is d
 
 ## Results
 
-Every figure below comes from the schematic (design/ with estimated wire loads), simulated by the named signoff bench, with no mismatch unless samples are given. None comes from an extracted layout yet, and none from the model. The full table, with the figures of the project's own rows, is in doc/datasheet.md, and signoff/pending lists what is not met or not built.
+The figures come from the sign-off run of `make check` on a clean clone of commit 595133b, unless a row names another run. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. That run ended in SIGNOFF FAIL: sample 4 of the retention row and of the differential row at ff_hot stopped with "timestep too small" at an open tap of the bench's VDUM ladder, and `make check` stopped before the column's configuration. The ladder's unused taps now carry a small MIM each (commit 1ab105f). On that commit the retention row was run again over its 8 samples, the failing differential deck was run again, and `signoff run signoff/column.toml` signed off. Every other row that failed in that run stands in signoff/pending. The full table is in doc/datasheet.md, and signoff/pending lists what is not met or not built.
 
-The column, cell and block figures are from the sign-off run of `make check` on a clean clone of commit "Control with an RC write-window end and a gated data clock". In that run the whole-macro pattern at ss_cold stopped with "timestep too small" at ngspice's default tolerances, and at sf_cold one writeback stored the wrong value, so the write driver's latch now closes after the write window and the macro benches run with loosened tolerances and a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro"). The pattern and current figures are from `signoff sim` runs of those benches on the final design, at every corner.
-
-| row | limit | figure | where | bench |
-|---|---|---|---|---|
-| pattern_typical | 1024 bits | 1024 | tt | pattern |
-| pattern_corners | 1024 bits | 1024 at each of the five corners | all | pattern |
-| read_access | at most 8 ns | 5.67 ns (schematic column) | ss_cold | access |
-| retention | at least 20 us | 20 us, worst of 8 samples: every sample reads right at 20 us, and in 4 of 8 the sixteen '1' cells all read wrong at 50 us (schematic columns) | ff_hot | retention |
-| differential | at least 40 mV | 222 mV, worst of 16 samples at the worst corner; no wrong decision in 80 samples | ss_cold | differential |
-| boost_ratio | at least 1.3 | 1.41 | tt | boost |
-| supply_current | at most 250 uA | 243 uA (230 from VDD, 13 from VWH) | tt | current |
-| droop (project) | at most 300 mV | 416 mV, not met | ff_hot | droop |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | pattern |
-| pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | pattern |
-| retention_long (stretch) | at least 100 us | 20 us, not met | ff_hot | retention |
-
-The storage-node check after each writeback counts as the second check of a bit in the pattern bench (doc/datasheet.md, "How the benches measure").
+| row | limit | figure | where | view | bench |
+|---|---|---|---|---|---|
+| pattern_typical | 1024 bits | 1024 | tt | extracted | pattern |
+| pattern_corners | 1024 bits | 1024 at each of the five corners | all | extracted | pattern |
+| read_access | at most 8 ns | 5.85 ns | ss_cold | extracted | access |
+| retention | at least 20 us | 72 us in all 8 samples (run of commit 1ab105f), worst '1' margin at 20 us 267.3 mV; in the sign-off run of 595133b, 72 us in the 7 samples that ran | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 320.2 mV (tt), 231.7 mV (ss_cold), 334.6 mV (ff_hot), 238.0 mV (sf_cold) and 307.8 mV (fs_hot); ff_hot sample 4 stopped in the sign-off run, and its deck with the ladder fix gives 353.1 mV | all, 16 samples each | extracted | differential |
+| boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
+| supply_current | at most 250 uA | 298.5 uA (283.7 from VDD, 14.8 from VWH), not met | tt | extracted | current |
+| droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
+| pattern_low_voltage (stretch) | 1024 bits | 496, not met | tt at 0.9 V | extracted | pattern |
+| retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
+| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS on commit 1ab105f: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | | drawn column | drc, lvs |
 
 ## Set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, tclsh 8.6 with tcllib, GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, tclsh 8.6 with tcllib, GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ```
 make typical    # the whole macro writes and reads checkerboard and inverse at tt
 make check      # the project's own tests, then signoff run on every configuration
 ```
 
-`make trim` reruns the VDUM trim search and rewrites trim/vdum_trim.txt. `make corners`, `make column`, `make retention`, `make model` and `make refresh` are not built yet and stop with a message.
+| target | what it does |
+|---|---|
+| `make layout` | draws the column with layout/column.tcl into build/layout/column.gds |
+| `make column` | DRC, LVS, extraction and read access of the drawn column (signoff/column.toml) |
+| `make trim` | reruns the VDUM trim search and rewrites trim/vdum_trim.txt |
+| `make corners` | the pattern at every corner and at 0.9 V, and fixed-seed mismatch runs at tt and fs_hot (benches/corners.toml) |
+| `make retention TEMP=85` | retention at ff_hot and TEMP over 8 samples, swept in 4 us steps to the first failure of each, recorded in build/retention/record.txt |
+| `make crossed` | each block's shortest bench at seven crossed corners (benches/crossed_corners.toml) |
+
+`make model` and `make refresh` are not built yet and stop with a message.
 
 ## Run times
 
-Measured in the sign-off run of `make check` on a clean clone of commit "Control with an RC write-window end and a gated data clock", on this machine with 8 cores, one ngspice thread a run and all cores busy most of the time (minutes of one core). That run was stopped after 63 minutes, once the ss_cold pattern had failed, so the 0.9 V pattern run and the planted fault did not finish in it; their times below are estimates from the other pattern runs.
+Measured in the sign-off run of `make check` on a clean clone of commit 595133b, with one ngspice thread a run, on this machine with 8 cores. That run shared the machine with other runs for most of its time (up to 26 runnable processes, the others at lower priority for part of it), so its times are longer than CI's would be. It took 112 minutes in all.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| pattern (whole macro, 67 cycles and the SE pre-run) | 6 | 49 to 57 in the sign-off run, 39 to 43 in the final `signoff sim` runs with seven runs at once | about 320 |
-| differential (two columns, 16 samples at 5 corners) | 80 | 0.9 to 1.3 | 86 |
-| retention (two columns, 210 us, 8 samples) | 8 | 3.0 to 3.5 | 26 |
-| current (whole macro, 15 cycles) | 1 | 14 | 14 |
-| control_timing (plain deck, 50 ps steps) | 5 | up to 6.6 | 14 |
-| trim (8 codes of a short column run) | 5 | 0.8 to 0.9 | 4 |
-| sense_amp, wwl_driver, wwl_powerup, access, boost, droop | 18 | under 1 | about 3 |
+| pattern (whole macro with extracted columns, 67 cycles and the SE pre-run) | 6 | 59 to 67 | 386 |
+| retention (two extracted columns, 218 us, 12 hold points) | 8 | 12 to 19 | 125 |
+| differential (two extracted columns, 16 samples at 5 corners) | 80 | 0.2 to 3.1 | 130 |
+| current (whole macro, 15 cycles) | 1 | 22 | 22 |
+| trim (8 codes of a short column run, tight tolerances) | 5 | 3.4 to 5.0 | 21 |
+| control_timing (control block, 18 cycles) | 5 | 11 to 18 | 75 |
+| sense_amp, access, boost, droop, wwl_driver, wwl_powerup | 18 | under 1.2 | about 8 |
+| column configuration (DRC, LVS, extraction, access, the planted fault), run apart on commit 1ab105f | 1 | about 1 | 1 |
 
-The whole sign-off run is about 470 CPU-minutes. signoff takes the runs in the order of the rows, so the 0.9 V pattern run of the last locked row starts only when every run of the rows before it has started, about 36 minutes in, and a full `.ci/run` is expected to take about 95 minutes on 8 cores. The last complete `.ci/run` on a clean clone, of the design before the RC write window, took 128 minutes (705 CPU-minutes).
-
-A cycle of the whole macro costs about 40 s of one core with all cores busy, down from about 60 s. The twelve-cell delay chain that ended the write window kept the transient in short steps for 5 ns after every clock edge, and an RC delay replaced it (doc/failures.md, "Run time of the macro"). Both the 20 minutes planned for one run and the 200 CPU-minutes planned for CI, which a 2-core machine would need to stay within CI's 120 minutes, are still out of reach, as signoff/pending records.
+A pattern run on the extracted columns took 52 minutes in a `signoff sim` run at tt with seven macro runs on the 8 cores, against 39 to 57 minutes on the schematic column, so the drawn column costs little time per cycle. The 60 minutes planned for one run hold only on a machine that is not shared, and a 2-core machine would need about four hours for the whole sign-off, so signoff/pending keeps the ci-time row.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | design/ | one block a file, hand-written SPICE subcircuits, and the generator of the column and top netlists |
-| benches/ | ngspice decks and Tcl command benches, with their shared procedures in benches/lib |
+| layout/ | the column's Magic script |
+| benches/ | ngspice decks and Tcl command benches, with their shared procedures in benches/lib, and the configurations of make corners and make crossed |
 | trim/ | the VDUM trim table, the trim search and the table writer |
 | signoff/ | the configuration, copies of the locked limits, and the pending list |
-| doc/ | datasheet, design review table, design-failure notes |
+| doc/ | datasheet, design review table, design-failure notes, the layout picture and its script |
 | tests/ | tests of the benches' own measurement code, with cases/ and fixtures/ |

@@ -1,12 +1,12 @@
 # ascgaincellbuffer datasheet (draft)
 
-ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG13G2. It reads a row with writeback, or writes a row, in every 20 ns cycle at 50 MHz. This draft covers the schematic design. Every figure names the signoff bench that made it and comes from the schematic with estimated wire loads, unless it says otherwise. No layout has been drawn or extracted, and no model exists yet.
+ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG13G2. It reads a row with writeback, or writes a row, in every 20 ns cycle at 50 MHz. The column is drawn and extracted, and every bench that contains a column simulates its extracted netlist. The row drivers and the control are still schematics with estimated wire loads, and no model exists yet. Every figure names the run that made it and says whether it comes from the extracted column or the schematic.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
-| CLK | in | clock, 50 MHz, registers capture on the rising edge |
+| CLK | in | clock, 50 MHz, duty 45 to 55%, registers capture on the rising edge |
 | A[3:0] | in | row address |
 | RE | in | read with writeback, also used for refresh |
 | WE | in | write of D into row A; RE and WE high together is a write |
@@ -19,38 +19,41 @@ ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG1
 
 ## Operation
 
-A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles and their clock draws no power there. In a read cycle the predischarge (PRE) is released, the selected RWL and the reference word line RWLD rise about 1 ns after the clock (1.6 ns at ss_cold), and the bit line RBL of a '1' climbs to 0.6 to 1.0 V while a '0' stays near 0.05 V. The reference line RBLD settles in between. SE, gated inside the macro by the registered RE, fires the sense amplifiers 5.0 ns after RWL 50%, and an SR latch holds Q when SE falls with CLK. RWL falls about 1 ns after CLK. The write phase is a self-timed window that opens about 0.7 ns after RSEL has fallen and closes at least 2 ns before the next rising edge. Three dlygate4sd3 cells set its start, so that it follows the RWL fall over the corners, and an RC delay from the start (40 kOhm rppd and 190 fF MIM) sets its end. In it the write driver's latch opens (WLE), WBL takes the sense data (writeback) or D (write), and WWL rises to VWH. PRE returns after WWL has fallen, and WLE closes about 1 ns after the window, so the latch never closes on an open row.
+A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles. The row decoder is predecoded: the two low address bits select one of four lines, and each group of four selects is gated by its own phase line, so a phase edge moves one group line and four selects. In a read cycle the predischarge (PRE) is released, the selected RWL and the reference word line RWLD rise about 1 ns after the clock (1.6 ns at ss_cold), and the bit line RBL of a '1' climbs while a '0' stays near 0.05 V. The reference line RBLD settles in between. SE, gated inside the macro by the registered RE, fires the sense amplifiers 5.0 ns after RWL 50%, and an SR latch holds Q.
+
+RWL falls after CLK falls. The write window opens a dlygate4sd1 after the read select has fallen and closes on a timer that starts at the CLK fall: a 200 um rppd charges a 4 x 4 um MIM, and a long PMOS-heavy inverter senses it. An NMOS empties the MIM from the window's close to the next CLK fall, so every window starts from 0 V whatever the duty cycle or a clock stop before it. In the window the write driver's latch opens (WLE), WBL takes the sense data (writeback) or D (write), and WWL rises to VWH. WLE closes after WWL has fallen, and PRE returns after WLE.
 
 A read cycle with writeback at tt (times in ns after the rising clock edge):
 
 ```
-time     0  0.7 1.1      6.2  10  11.1 11.8  15.8 16.1 17  20
+time     0  0.7 1.0      6.0  10  11.1 11.5  15.3 16.2 16.3 20
 CLK      _/~~~~~~~~~~~~~~~~~~~~~\_________________________/~~
-PRE      ~~~\______________________________________/~~~~~~~~~
+PRE      ~~~\_______________________________________/~~~~~~~~
 RWL      _____/~~~~~~~~~~~~~~~~~~~~~~\________________________
 SE/SEN   _______________/~~~~~~\______________________________
 Q        xxxxxxxxxxxxxxxxx=====valid until the next read=========
-WLE      ________________________________/~~~~~~~~~~~~~\______
+WLE      ________________________________/~~~~~~~~~~~~\_______
 WBL      ================================x===Q=================
 WWL      _________________________________/~~~~~~\____________
 ```
 
 A write cycle is the same without RWL, SEN and PRE release, and with D in place of Q on WBL.
 
-| event | tt | slowest corner |
+| event | tt | worst corner |
 |---|---|---|
-| CLK rise to RSEL 50% | 0.96 ns | 1.59 ns (ss_cold) |
-| PRE below 10% ahead of RSEL 50% | 0.29 ns | 0.21 ns (ff_hot, least) |
-| RSEL falling to WSEL rising | 0.68 ns | 0.65 ns (ff_hot, least) |
-| WSEL width | 4.04 ns | 3.52 ns (ff_hot, least) |
-| WSEL falling to next CLK rise | 4.33 ns | 2.50 ns (ss_cold, least) |
-| WWL rise to 90% of VWH | 0.47 ns | 0.91 ns (ss_cold) |
+| CLK rise to RSEL 50% | 1.01 ns | 1.621 ns (ss_cold, latest) |
+| RWL at 10% to WWL at 10% of VWH | 0.74 ns | 0.500 ns (ff_hot, least) |
+| WSEL width, narrowest of the four cases | 3.82 ns | 3.446 ns (fs_hot, least) |
+| WSEL falling to the next CLK rise, worst of the four cases | 3.67 ns | 2.622 ns (ss_cold, least) |
+| PRE below 10% ahead of RSEL 50% | 0.33 ns | 0.246 ns (ff_hot, least) |
+| WLE rising ahead of WSEL | 0.18 ns | 0.140 ns (ff_hot, least) |
+| WLE falling after WWL at 10% of VWH | 0.06 ns | 0.008 ns (ff_hot, least) |
+| PRE returning after WWL at 10% of VWH | 0.06 ns | 0.004 ns (ff_hot, least) |
 
-WLE falls 0.94 ns after WSEL at tt, 0.77 ns at ff_hot and 1.26 ns at ss_cold (control_timing runs with three added measures, not a row), which is 0.1 to 0.3 ns after WWL has fallen to 10% of VWH in the WWL-driver bench at the same corners. That margin is thin, and a later change to the control should keep it.
-
-The control figures come from benches/control_timing.sp and the WWL figure from benches/wwl_driver.sp, at the five corners.
+The four cases are a running clock at 50%, 45% and 55% duty and the first cycle after CLK was held high for 100 ns. The figures come from `signoff sim signoff/ascgaincellbuffer.toml control_timing` at the five corners on the bench of commit 37e86ee (control schematic, with the row drivers and lumped row and column loads taken from the extracted column). WLE must close after WWL is low, so the write driver's latch never closes on an open row. That holds at every corner, but only by 8 ps at ff_hot, and signoff/pending lists it.
 
 ## Cell
+
 
 | device | kit device | size | terminals (d g s b) |
 |---|---|---|---|
@@ -98,59 +101,120 @@ From `signoff sim` of the boost bench at tt and the droop bench at ff_hot, cell 
 | ratio | 1.41 | boost |
 | '1' at ff_hot after 0, 5, 10, 20 and 40 us of hold | 1.269, 1.062, 0.963, 0.853 and 0.739 V | droop |
 
+
 ## Reference and trim
 
-VDUM comes from eight taps of an rhigh ladder on the bench's copy of VDD, at 0.606 to 0.698 of VDD in steps of 1.31% (benches/vdum_ladder.spice). One code moves RBLD by 12 to 16 mV. The trim search (trim/trim_search.tcl) writes a '1' and a '0' into one column at 27 C and the process corner's own supply, reads both at every code, and keeps the code with the larger worse margin. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run.
+RBLD carries the reference cell, whose storage gate sits at VDUM, fifteen idle read devices and wire that match RBL. The reference cell is built from four cell-size MS and four cell-size MR, two in series and two in parallel as separate instances, so it keeps the cell's current and halves its threshold sigma (design/gc3t_dummy.spice). VDUM comes from eight taps of an rhigh ladder on the bench's copy of VDD, at 0.492 to 0.751 of VDD in steps of 3.7% (benches/vdum_ladder.spice), so a held code follows the supply. One code moves RBLD by about 40 mV at ff and 1.32 V.
 
-| process | supply | code | worse margin |
-|---|---|---|---|
-| tt | 1.20 V | 4 | 378 mV |
-| ss | 1.08 V | 7 | 290 mV |
-| ff | 1.32 V | 1 | 464 mV |
-| sf | 1.08 V | 6 | 307 mV |
-| fs | 1.08 V | 4 | 337 mV |
+For each process corner the trim search (trim/trim_search.tcl) writes a '1' into row 0 and a '0' into row 1 of one extracted column at 27 C and that corner's own supply, reads the '0' at once and the '1' after 20 us of hold with WBL low, and keeps the code with the larger worse margin. The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run. The margins of every code, '0' / '1' after 20 us in mV, from the `make trim` run that wrote the table of commit 595133b (extracted column):
 
-The ss optimum lies at the top of the ladder. At tt, codes 3 and 4 are within 4 mV of each other.
+| process | supply | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | chosen |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.20 V | 185 / 464 | 217 / 432 | 250 / 398 | 284 / 364 | **320 / 328** | 356 / 292 | 392 / 255 | 428 / 219 | 4 |
+| ss | 1.08 V | 98 / 412 | 118 / 391 | 143 / 366 | 170 / 339 | 199 / 310 | 230 / 280 | **262 / 250** | 295 / 218 | 6 |
+| ff | 1.32 V | 280 / 368 | **319 / 329** | 358 / 289 | 398 / 248 | 438 / 207 | 479 / 166 | 519 / 124 | 560 / 83 | 1 |
+| sf | 1.08 V | 123 / 417 | 148 / 392 | 175 / 366 | 203 / 337 | 233 / 307 | **264 / 276** | 295 / 245 | 327 / 213 | 5 |
+| fs | 1.08 V | 168 / 398 | 196 / 370 | 226 / 340 | 256 / 309 | **287 / 278** | 319 / 246 | 351 / 214 | 383 / 181 | 4 |
+
+Every chosen code leads the next best by at least 19.6 mV and has a code to spare at each end of the ladder. Because the choice is made at 27 C, where a '1' droops far less than at 85 C, the ff code leaves about 330 mV of '0' margin unused at ff_hot.
+
+## Column layout
+
+The column is drawn by one Magic script, layout/column.tcl, which places the kit's device generators and draws the wires. `make layout` writes build/layout/column.gds, and `make column` checks it with the kit's DRC deck, matches it with netgen, extracts its capacitance and simulates the access bench on the extracted netlist.
+
+![column layout](column_layout.png)
+
+The picture shows the column on its side, the array on the left (doc/plots/column_layout.py, rendered from build/layout/column.gds of commit de6dbb6).
+
+| item | value |
+|---|---|
+| cell pitch | 3.4 um, set by the TopMetal1 over each MIM and its space to the next cell |
+| column width | 8.0 um, set by the sense amplifier's pairs and their end dummies |
+| column height | 118.6 um: array 54.4 um, reference row 3.4 um, periphery 60.8 um |
+| area | 986.5 um2 (column.area_um2) |
+| wiring | 220.8 fF (column.wiring_fF) |
+| RBL, RBLD, WBL wire | 21.2, 21.0 and 21.5 fF |
+| RWL, WWL, RWLD wire | 2.5, 2.2 and 3.9 fF a column |
+
+One bit cell is drawn once and placed sixteen times. The MIM sits above the cell's devices with VSS on its Metal5 bottom plate. WBL, RBL and RBLD run the column on Metal2 with VSS lanes between them, in the order WBL, VSS, RBL, VSS, RBLD, VSS, so RBL is shielded from WBL. The fifteen idle read devices on RBLD sit at the array pitch beside the cells, and the reference cell has its own row at the same pitch. The sense amplifier's input pair and latch pairs are placed mirror-symmetric about the column's centre line, with a dummy at each end. RWL, WWL and the global inputs PRE, SEN, WB and WLE cross the column on Metal3, so sixteen columns abut, and three columns placed at an 8.0 um pitch pass DRC. The select inverters sit next to the devices they drive, and WBL runs on Metal5 through the periphery, to keep the wires that switch in every cycle short. Antenna and density rules are not checked.
 
 ## How the benches measure
 
-Every bench powers up from an all-zero start with its supplies ramped in 15 ns, runs idle cycles and a conditioning read, and places SE 5.0 ns after the RWL 50% point that a short pre-run of the same netlist measured at that corner and sample. Inputs come through kit buffers (row selects of the column benches through 2 kOhm), the macro's inputs change 1 ns after the rising edge, outputs carry a kit buffer and 10 fF, and VDUM comes from the ladder with the code that trim/vdum_trim.txt gives for the corner's process. All long runs use loosened tolerances, and the macro runs a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro").
+Every bench powers up from an all-zero start with its supplies ramped in 15 ns, runs idle cycles and a conditioning read, and places SE 5.0 ns after the RWL 50% point that a short pre-run of the same netlist measured at that corner and sample. Inputs come through kit buffers (row selects of the column benches through 2 kOhm), the macro's inputs change 1 ns after the rising edge, outputs carry a kit buffer and 10 fF, and VDUM comes from the ladder with the code that trim/vdum_trim.txt gives for the corner's process. The column benches play the control's phases with its latest read select over the corners (1.64 ns, ss_cold) and its narrowest write window (3.45 ns, fs_hot), and load the rows with the wire and gates of the columns they do not simulate. All long runs use loosened tolerances, and the macro runs a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro").
 
 | bench | what it does |
 |---|---|
 | pattern | Whole macro. Checkerboard written to all 16 rows and read back with writeback, then for each row the inverse written and read at once. Each of the 512 bit reads counts once when Q is within 10% of its rail at 9.5 ns, and once more when the bit's storage node holds a fresh level 19 ns into the cycle, after the writeback ('1' at least VDD - 0.15 V, '0' at most 0.1 V): 1024 checks. Odd rows are written with RE and WE both high. Row 0 starts from drooped levels ('1' near VDD - 0.4 V, '0' at 0.2 V), and the conditioning read must read it right and leave fresh levels (writeback_restore and writeback_read). |
 | differential | Two columns, one holding '1' and the other '0' in all 16 rows, both written by one WWL pulse per row and read row by row without writeback. RBL - RBLD at SE, worse of the two values, and Q checked on the same reads. |
 | access | One column, alternating '1' and '0' reads, RWL 50% to Q 50% on reads where Q changes. |
-| retention | Two columns hold all '1' (WBL low) and all '0' (WBL high), read without writeback 20, 50, 100 and 210 us after the write. The figure is the last hold at which all 32 reads were right, 0 if the first fails. |
-| current | Whole macro, eight read-writeback cycles at 50 MHz, charge from VDD and VWH over those cycles. |
+| retention | Two columns hold all '1' (WBL low) and all '0' (WBL high), read without writeback at 20, 25, 31, 38, 47, 58, 72, 90, 112, 140, 175 and 218 us after the write. The figure is the last hold at which all 32 reads were right, 0 if the first fails, and the bench prints the worst '1' margin at 20 us. |
+| current | Whole macro, eight read-writeback cycles of checkerboard rows at 50 MHz, charge from VDD and VWH over those cycles. |
 | boost | Boosted and conventional cell written through the real WWL driver, RWL ramped through a kit buffer with RBL held at 100 mV, currents 15 ns later. |
+| control_timing | Control block alone with its row drivers and column loads, at 50%, 45% and 55% clock duty and on the first cycle after CLK was held high for 100 ns. |
 | trim | The trim search at 27 C and each process corner's supply, compared with the table. |
 
-## Results so far
+## Results
 
-Schematic only. The column, cell and block figures come from the sign-off run of `make check` on a clean clone (README.md names it), the pattern and current figures from `signoff sim` runs of those benches with the macro's final tolerances.
+The figures come from the sign-off run of `make check` on a clean clone of commit 595133b, unless a row names another run. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads. In that run one retention sample and one differential sample at ff_hot (both sample 4) stopped with "timestep too small" at an open tap of the bench's VDUM ladder during the power-up ramp. The ladder's unused taps now carry a small MIM each (commit 1ab105f), and those rows come from runs of that commit, as the table says.
 
-| row | limit | figure | corners | bench |
+| row | limit | figure | corners | view | bench |
+|---|---|---|---|---|---|
+| pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all | extracted | pattern |
+| read_access | at most 8 ns | 5.85 ns | ss_cold | extracted | access |
+| retention | at least 20 us | 72 us in all 8 samples (run of commit 1ab105f), worst '1' margin at 20 us 267.3 mV; in the sign-off run of 595133b, 72 us in the 7 samples that ran | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 320.2 mV (tt), 231.7 mV (ss_cold), 334.6 mV (ff_hot), 238.0 mV (sf_cold) and 307.8 mV (fs_hot); ff_hot sample 4 stopped in the sign-off run, and its deck with the ladder fix gives 353.1 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
+| sense_decisions (project) | no wrong decision | 0 in 80 samples (ff_hot sample 4 from its deck with the ladder fix) | all | extracted | differential |
+| boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
+| supply_current | at most 250 uA | 298.5 uA (283.7 from VDD, 14.8 from VWH), not met; 128 of 128 reads right | tt | extracted | current |
+| trim_table (project) | fresh search equals the table | equal at every process, with margins identical to those of `make trim` | all, at 27 C | extracted | trim |
+| droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
+| pattern_low_voltage (stretch) | 1024 bits | 496, not met | tt at 0.9 V | extracted | pattern |
+| retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
+| control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
+| wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | WWL rise at most 0.84 ns and fall at most 0.83 ns, WWL power-up peak at most 71 mV, no wrong decision and resolve at most 1.16 ns | all | schematic | wwl_driver, wwl_powerup, sense_amp |
+| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS on commit 1ab105f: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
+
+With the drawn column the 0.9 V pattern, a stretch row that the schematic column met, reads 256 of 512 bits right: the extracted bit lines carry 21 fF of wire against the 9 fF estimated before, plus the ladder and trim changes, and the cause was not analysed further. The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and 298.5 uA after its periphery was compacted (doc/failures.md).
+
+## Corners, mismatch and crossed corners
+
+`make corners` runs the pattern at the five corners and at 0.9 V, as the sign-off does, and adds two fixed-seed mismatch samples each at tt and fs_hot (benches/corners.toml). The five corners and 0.9 V are in the table above. The mismatch runs were started on commit 595133b and stopped unfinished to make room for the sign-off run, so there is no mismatch pattern record yet.
+
+`make crossed` runs each block's shortest bench at seven crossings of process, supply, temperature and the passives' corners (benches/crossed_corners.toml).
+
+| crossing | process | supply | temperature | passives |
 |---|---|---|---|---|
-| pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all | pattern |
-| read_access | at most 8 ns | 5.67 ns | ss_cold | access |
-| retention | at least 20 us | 20 us (hold points 20, 50, 100 and 210 us; 4 of 8 samples lose every '1' at 50 us) | ff_hot, 8 samples | retention |
-| differential | at least 40 mV | 343, 222, 434, 251 and 302 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | differential |
-| sense_decisions (project) | no wrong decision | 0 in 80 samples | all | differential |
-| boost_ratio | at least 1.3 | 1.41 | tt | boost |
-| supply_current | at most 250 uA | 243 uA (230 from VDD, 13 from VWH) | tt | current |
-| trim_table (project) | fresh search equals the table | equal | all, at 27 C | trim |
-| droop (project) | at most 300 mV | 416 mV, not met | ff_hot | droop |
-| pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | pattern |
-| retention_long (stretch) | at least 100 us | 20 us, not met | ff_hot, 8 samples | retention |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | pattern |
-| wwl_rise, wwl_fall (project) | at most 1.5 ns | 0.91 and 0.94 ns worst | all | wwl_driver |
-| wwl_powerup (project) | at most 0.3 V | 0.067 V worst | all | wwl_powerup |
-| sense_amp_decisions, sense_amp_resolve (project) | none, at most 1.5 ns | 0, 1.16 ns worst | all | sense_amp |
-| control rows (project) | see signoff/ascgaincellbuffer.toml | WSEL ends 2.50 ns before the clock at ss_cold, is at least 3.52 ns wide (ff_hot), PRE leads RSEL by 0.21 ns at ff_hot | all | control_timing |
+| ss_hot | ss | 1.08 V | 85 C | wcs |
+| ff_cold | ff | 1.08 V | -40 C | bcs |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| sf_hot | sf | 1.08 V | 85 C | typical |
+| fs_cold | fs | 1.08 V | -40 C | typical |
+| ss_cold_bcs | ss | 1.08 V | -40 C | bcs |
+| ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
 
-The sense amplifier's offset, about 6.6 mV sigma at tt, comes from a 16-sample run of its own bench during design, not from the sign-off run.
+Results of `signoff sim benches/crossed_corners.toml` for the blocks' benches, schematics:
 
-## Run times
+| bench | result at the seven crossings |
+|---|---|
+| sense_amp | no wrong decision at 40 mV, resolve at most 1.10 ns (ss_cold_bcs) |
+| wwl_driver | rise at most 0.83 ns and fall at most 0.96 ns (ss_hot) |
+| wwl_powerup | WWL peak at most 79 mV (ss_cold_bcs) |
+| droop | at most 399 mV (ff_hot_wcs), below the 416 mV of ff_hot |
+| boost | ratio 1.35 to 1.53 |
+| control_timing | every row met except the write window's width: 2.67 ns at ss_cold_bcs, 2.86 ns at ff_cold and 2.95 ns at fs_cold against 3 ns; end margin at least 2.23 ns (ss_hot, 55% duty), PRE margin at least 0.24 ns |
 
-See README.md.
+The narrow windows come from the timer: its RC end runs fast with bcs passives while its gate-delayed start runs slow at -40 C. signoff/pending lists it. The sense-amplifier, WWL-driver, droop and boost runs were made on the design of commit a297105 and the control runs on commit 63b4049, which hold the same blocks as the final design. The access and differential benches were started at the crossings but did not finish in this session.
+
+## Retention sweep
+
+`make retention TEMP=85` runs the retention bench at ff_hot over 8 samples, then sweeps each sample in 4 us steps between its last passing and first failing hold point and writes build/retention/record.txt. A run on commit 595133b lost sample 4 to the ladder fault above and was stopped; three samples had finished their fine sweeps:
+
+| sample | last passing hold | first failing hold | worst '1' margin at 20 us |
+|---|---|---|---|
+| 3 | 80 us | 84 us | 275.3 mV |
+| 5 | 84 us | 88 us | 290.8 mV |
+| 6 | 76 us | 80 us | 276.7 mV |
+
+The design target before drawing, 80 us for the worst of 8 samples, is missed by sample 6 at least, and the full record of 8 samples is still to be made.
+
