@@ -100,6 +100,7 @@ xwrite_window write_phase write_start_n write_end VDD VSS sg13g2_nor2_1
 * window end timer
 * The rppd charges the MIM from the CLK fall, and the NMOS empties it from the window's close to the
 * next CLK fall, so every window starts from 0 V, whatever the duty cycle or a clock stop before it.
+* 200 um of rppd and a 4 x 4 um MIM give a window of 3.8 ns at tt and 3.45 to 3.9 ns over the corners.
 * The sense inverter is long and PMOS-heavy. Its threshold, near VDD - |VTP|, rises at the fast corners
 * and takes up part of the RC spread, and its small devices draw little current on the slow edge.
 xwrite_timer_r clock_bar write_timer VSS rppd w=0.5u l=200u

@@ -24,7 +24,7 @@ XNKG LK WLEB L VSS sg13_lv_nmos w=0.15u l=0.13u
 XPKG LK WLE L VDD sg13_lv_pmos w=0.15u l=0.13u
 
 * WBL driver
-* WBL carries sixteen write-device drains and about 9 fF of wire, and must settle within 0.5 ns of the latch opening.
+* WBL carries sixteen write-device drains and 21.5 fF of wire in the drawn column, and must settle early in the write window.
 XPO WBL LB VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNO WBL LB VSS VSS sg13_lv_nmos w=1u l=0.13u
 .ends write_driver
