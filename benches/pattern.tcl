@@ -98,16 +98,24 @@ set results [bench::simulate pattern {
 
 set reads {}
 set levels 0
+set storage_levels {}
 foreach check $checks {
     lassign $check cycle bit expected
+    set level [bench::get $results sn${cycle}_$bit]
     lappend reads [list [bench::get $results q${cycle}_$bit] $expected]
-    incr levels [measure::level_fresh [bench::get $results sn${cycle}_$bit] $expected $vdd]
+    incr levels [measure::level_fresh $level $expected $vdd]
+    lappend storage_levels [list $level $expected]
 }
 set read_correct [measure::count_correct $reads $vdd]
 bench::figure bits_correct [expr {$read_correct + $levels}]
 bench::figure reads_correct $read_correct
 bench::figure writebacks_correct $levels
 bench::figure bits_checked [expr {2 * [llength $checks]}]
+
+# the weakest written levels, which also show a mismatch sample's effect beside the counts
+lassign [measure::level_extremes $storage_levels] lowest_one highest_zero
+bench::figure lowest_one_mv [format %.3f [expr {1000.0 * $lowest_one}]]
+bench::figure highest_zero_mv [format %.3f [expr {1000.0 * $highest_zero}]]
 
 set restored 0
 set reads {}

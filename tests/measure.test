@@ -44,6 +44,21 @@ test level-3 "a garbled level is an error" -body {
     measure::level_fresh {} 1 1.2
 } -returnCodes error -match glob -result "*not a number*"
 
+test extremes-1 "the lowest '1' and the highest '0', whatever the order" {
+    list [measure::level_extremes {{1.18 1} {0.02 0} {1.12 1} {0.05 0}}] \
+        [measure::level_extremes {{0.05 0} {1.12 1} {0.02 0} {1.18 1}}]
+} {{1.12 0.05} {1.12 0.05}}
+test extremes-2 "a '1' below a '0' is still reported as it is" {
+    measure::level_extremes {{0.3 1} {0.6 0}}
+} {0.3 0.6}
+test extremes-3 "one data value missing is an error" -body {
+    measure::level_extremes {{1.18 1} {1.1 1}}
+} -returnCodes error -match glob -result "*both data values*"
+test extremes-4 "a garbled level or bit is an error" -body {
+    list [catch {measure::level_extremes {{x 1} {0.0 0}}}] [catch {measure::level_extremes {{1.1 2} {0.0 0}}}] \
+        [catch {measure::level_extremes {{1.1} {0.0 0}}}]
+} -result {1 1 1}
+
 # margins
 proc mv {volts} {format %.1f [expr {1000.0 * $volts}]}
 test margin-1 "worst margin picks the smaller side, in both orders" {

@@ -231,3 +231,25 @@ proc measure::level_fresh {level expected vdd} {
     }
     return [expr {$level <= 0.1}]
 }
+
+# The lowest '1' and the highest '0' among storage levels, from a list of {level expected}
+proc measure::level_extremes {levels} {
+    set lowest_one Inf
+    set highest_zero -Inf
+    foreach sample $levels {
+        if {[llength $sample] != 2} {
+            error "storage sample '$sample' is not {level expected}"
+        }
+        lassign $sample level expected
+        number $level "storage level"
+        switch -- $expected {
+            1 { set lowest_one [expr {min($lowest_one, $level)}] }
+            0 { set highest_zero [expr {max($highest_zero, $level)}] }
+            default { error "expected bit '$expected' is not 0 or 1" }
+        }
+    }
+    if {$lowest_one == Inf || $highest_zero == -Inf} {
+        error "storage levels need both data values"
+    }
+    return [list $lowest_one $highest_zero]
+}

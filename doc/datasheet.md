@@ -193,7 +193,7 @@ With the drawn column the 0.9 V pattern, a stretch row that the schematic column
 | ss_cold_bcs | ss | 1.08 V | -40 C | bcs |
 | ff_hot_wcs | ff | 1.32 V | 85 C | wcs |
 
-Results of `signoff sim benches/crossed_corners.toml` for the blocks' benches, schematics:
+Results of `signoff sim benches/crossed_corners.toml` for the blocks' benches (schematics, except where a row says extracted):
 
 | bench | result at the seven crossings |
 |---|---|
@@ -202,19 +202,25 @@ Results of `signoff sim benches/crossed_corners.toml` for the blocks' benches, s
 | wwl_powerup | WWL peak at most 79 mV (ss_cold_bcs) |
 | droop | at most 399 mV (ff_hot_wcs), below the 416 mV of ff_hot |
 | boost | ratio 1.35 to 1.53 |
-| control_timing | every row met except the write window's width: 2.67 ns at ss_cold_bcs, 2.86 ns at ff_cold and 2.95 ns at fs_cold against 3 ns; end margin at least 2.23 ns (ss_hot, 55% duty), PRE margin at least 0.24 ns |
+| access | 5.38 to 5.85 ns, the slowest at ss_hot (at most 8 ns), extracted column |
+| differential | 201.0 to 337.7 mV with no wrong decision, the smallest at ff_cold ('0' side, code 1), extracted columns, nominal devices |
+| control_timing | every row met except the write window's width: 2.67 ns at ss_cold_bcs, 2.86 ns at ff_cold and 2.94 ns at fs_cold against 3 ns; end margin at least 2.23 ns (ss_hot, 55% duty), PRE margin at least 0.24 ns; WLE closes 49 ps and PRE rises 58 ps before WWL has fallen to 10% at ff_hot_wcs, and at least 0.15 ns after it elsewhere |
 
-The narrow windows come from the timer: its RC end runs fast with bcs passives while its gate-delayed start runs slow at -40 C. signoff/pending lists it. The sense-amplifier, WWL-driver, droop and boost runs were made on the design of commit a297105 and the control runs on commit 63b4049, which hold the same blocks as the final design. The access and differential benches were started at the crossings but did not finish in this session.
+The narrow windows come from the timer: its RC end runs fast with bcs passives and at -40 C (probably because |VTP| is largest there, which lowers the sense inverter's threshold near VDD - |VTP|; the threshold itself was not simulated), while its gate-delayed start runs slow. The early WLE and PRE at ff_hot_wcs come from the same latch-end chain, whose delay cells run fast at 1.32 V while the WWL drivers discharge the extracted row wire. The write driver's latch keeps driving WBL after WLE closes, and PRE acts on the read bit lines alone, so by the circuits the written level is not cut short (no write was simulated at that crossing), but the order that the control is meant to keep is lost there. signoff/pending lists both. Every row above comes from `make crossed` on commit 20976ae (about 19 minutes on 4 cores); the access and differential rows use the extracted column and each crossing's process trim code, without mismatch samples. `make crossed` exits with an error because the width and droop rows are missed there.
 
 ## Retention sweep
 
-`make retention TEMP=85` runs the retention bench at ff_hot over 8 samples, then sweeps each sample in 4 us steps between its last passing and first failing hold point and writes build/retention/record.txt. A run on commit 595133b lost sample 4 to the ladder fault above and was stopped; three samples had finished their fine sweeps:
+`make retention TEMP=85` runs the retention bench at ff_hot over 8 samples, then sweeps each sample in 4 us steps between its last passing and first failing hold point and writes build/retention/record.txt. The record below comes from `make retention TEMP=85` on commit 20976ae, with the extracted columns (about 21 minutes a pair of samples on 2 cores).
 
 | sample | last passing hold | first failing hold | worst '1' margin at 20 us |
 |---|---|---|---|
-| 3 | 80 us | 84 us | 275.3 mV |
-| 5 | 84 us | 88 us | 290.8 mV |
-| 6 | 76 us | 80 us | 276.7 mV |
+| 1 | 84 us | 88 us | 288.0 mV |
+| 2 | 80 us | 84 us | 277.2 mV |
+| 3 | 76 us | 80 us | 282.9 mV |
+| 4 | 72 us | 76 us | 267.3 mV |
+| 5 | 76 us | 80 us | 276.7 mV |
+| 6 | 80 us | 84 us | 281.6 mV |
+| 7 | 76 us | 80 us | 275.6 mV |
+| 8 | 80 us | 84 us | 279.0 mV |
 
-The design target before drawing, 80 us for the worst of 8 samples, is missed by sample 6 at least, and the full record of 8 samples is still to be made.
-
+The worst sample reads right to 72 us and fails at 76 us, so the design target before drawing, 80 us for the worst of 8 samples, is missed by four samples (doc/failures.md). The row's own hold points give 72 us in every sample, well above the 20 us of the retention row.

@@ -98,8 +98,12 @@ The first retention-aware ladder, 0.49 to 0.77 of VDD, was centred on balance po
 
 ## Retention below its 80 us target
 
-The design target before drawing was 80 us at ff_hot for the worst of 8 samples. With the first retention-aware ladder (ff at 0.53 of VDD) the worst sample read right at 60 us and failed at 80 us, and with the second ladder (ff at 0.506 of VDD) and the column before its compaction it read right to 84 us and failed at 88 us on a 4 us sweep, while the row's own hold points (at most 25% apart) gave 72 us. The final ladder puts ff at 0.529 of VDD. The criterion works at 27 C, where a '1' droops far less than at 85 C, so at ff_hot about 330 mV of '0' margin goes unused while the '1' runs out, and the sense amplifier needs about 50 mV in a bad sample. A lower ff code would add retention, but the trim rule does not choose it, so the rule stands as specified and the target is recorded as missed where the figures in doc/datasheet.md fall short of it.
+The design target before drawing was 80 us at ff_hot for the worst of 8 samples. Attempt 1, the first retention-aware ladder (ff at 0.53 of VDD): the worst sample read right at 60 us and failed at 80 us. Attempt 2, the second ladder (ff at 0.506 of VDD) with the column before its compaction: the worst sample read right to 84 us and failed at 88 us on a 4 us sweep, while the row's own hold points (at most 25% apart) gave 72 us. Attempt 3, the final ladder (ff at 0.529 of VDD) on the compacted drawn column: `make retention TEMP=85` on commit 20976ae gives 72 us for the worst sample (first failure at 76 us) and 84 us for the best, and four of the 8 samples fail before 80 us (record in doc/datasheet.md). The trim criterion works at 27 C, where a '1' droops far less than at 85 C, so at ff_hot about 330 mV of '0' margin goes unused while the '1' runs out, and the sense amplifier needs about 50 mV in a bad sample. A lower ff code would add retention, but the trim rule does not choose it, so the rule stands as specified and the target stays missed after three attempts. The retention row (20 us) is met with 72 us in every sample.
 
 ## Open ladder tap in the power-up ramp
 
 In the sign-off run of commit 595133b, sample 4 of the retention row and sample 4 of the differential row at ff_hot stopped at 6.7 ns with "timestep too small" at vdum_tap0, an unused tap of the bench's VDUM ladder, while the supplies ramped up. Both runs draw the same resistor mismatch, and the new ladder's segment lengths brought it out. The bench's VDUM source now puts a 2 x 2 um MIM on every unused tap, as it already had on VDUM itself. That does not move any DC level. The pre-run of the failing retention deck then passed the ramp, and so did the failing differential deck, and the retention row was run again on all 8 samples of commit 1ab105f (72 us in each). Dropping abstol and vntol from the loose run settings also got past the ramp, but would have changed every column bench.
+
+## Mismatch pattern runs that showed no mismatch
+
+The first `make corners` run on commit 20976ae read 1024 of 1024 bits in each of its four mismatch samples (two at tt, two at fs_hot), but signoff judged the pattern_mismatch row not measured: the pattern bench printed counts alone, and two samples with equal counts do not show that the mismatch acted. The bench now also prints the lowest '1' and the highest '0' storage level after writeback (lowest_one_mv, highest_zero_mv). Replayed on the logs of that run, they differ between the samples (lowest '1' 1138.8 and 1137.9 mV at tt, 1013.5 and 1014.6 mV at fs_hot, against 1141.9 mV for the nominal tt run).
