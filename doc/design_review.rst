@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - No run checks the sense amplifier's offset against the margin.
      - risk
      - The differential bench fires SE and checks Q on the same samples. The sense amplifier has its own bench at 40 mV (about 6.6 mV offset sigma from a 16-sample run at tt).
-     - sense_decisions row (16 samples, every corner), sense_amp_decisions; the fixed-seed mismatch pattern runs of make corners (benches/corners.toml) have not been run on the final design yet
+     - sense_decisions row (16 samples, every corner), sense_amp_decisions; the fixed-seed mismatch pattern runs of make corners (benches/corners.toml), recorded in doc/datasheet.md
    * - DR10
      - MS gate tunnelling drains a '1' at ff_hot.
      - retention at risk

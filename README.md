@@ -24,22 +24,24 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from the sign-off run of `make check` on a clean clone of commit 595133b, unless a row names another run. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. That run ended in SIGNOFF FAIL: sample 4 of the retention row and of the differential row at ff_hot stopped with "timestep too small" at an open tap of the bench's VDUM ladder, and `make check` stopped before the column's configuration. The ladder's unused taps now carry a small MIM each (commit 1ab105f). On that commit the retention row was run again over its 8 samples, the failing differential deck was run again, and `signoff run signoff/column.toml` signed off. Every other row that failed in that run stands in signoff/pending. The full table is in doc/datasheet.md, and signoff/pending lists what is not met or not built.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 0132b3d, unless a row names another run. That run ended in SIGNOFF OPEN for the macro, with every failure on the pending list, and SIGNOFF PASS for the drawn column. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md, and signoff/pending lists what is not met or not built.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical | 1024 bits | 1024 | tt | extracted | pattern |
 | pattern_corners | 1024 bits | 1024 at each of the five corners | all | extracted | pattern |
 | read_access | at most 8 ns | 5.85 ns | ss_cold | extracted | access |
-| retention | at least 20 us | 72 us in all 8 samples (run of commit 1ab105f), worst '1' margin at 20 us 267.3 mV; in the sign-off run of 595133b, 72 us in the 7 samples that ran | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 320.2 mV (tt), 231.7 mV (ss_cold), 334.6 mV (ff_hot), 238.0 mV (sf_cold) and 307.8 mV (fs_hot); ff_hot sample 4 stopped in the sign-off run, and its deck with the ladder fix gives 353.1 mV | all, 16 samples each | extracted | differential |
+| retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 267.3 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 321.1 mV (tt), 230.9 mV (ss_cold), 338.5 mV (ff_hot), 238.5 mV (sf_cold) and 309.3 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 298.5 uA (283.7 from VDD, 14.8 from VWH), not met | tt | extracted | current |
+| supply_current | at most 250 uA | 298.6 uA (283.6 from VDD, 15.1 from VWH), not met | tt | extracted | current |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
 | writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
-| pattern_low_voltage (stretch) | 1024 bits | 496, not met | tt at 0.9 V | extracted | pattern |
+| pattern_low_voltage (stretch) | 1024 bits | 504, not met | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
-| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS on commit 1ab105f: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | | drawn column | drc, lvs |
+| pattern_mismatch (make corners, project) | 1024 bits | 1024 in each of two fixed-seed samples at tt and at fs_hot (run of commit 0132b3d) | tt, fs_hot | extracted | pattern |
+| retention sweep (make retention) | 80 us, a design target | worst of 8 samples reads right to 72 us and fails at 76 us, the best to 84 us (run of commit 20976ae), missed | ff_hot, 85 C | extracted | retention |
+| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | | drawn column | drc, lvs |
 
 ## Set-up
 
@@ -63,20 +65,20 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-Measured in the sign-off run of `make check` on a clean clone of commit 595133b, with one ngspice thread a run, on this machine with 8 cores. That run shared the machine with other runs for most of its time (up to 26 runnable processes, the others at lower priority for part of it), so its times are longer than CI's would be. It took 112 minutes in all.
+`.ci/run` on a clean clone of commit 0132b3d took 79 minutes on this machine with 8 cores, with one ngspice thread a run; the macro's configuration took 78.6 minutes of it. A `make corners` run at the lowest priority shared the machine and got almost no processor time while the sign-off ran. The CI run of commit 20976ae, the same design, took 87 minutes.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| pattern (whole macro with extracted columns, 67 cycles and the SE pre-run) | 6 | 59 to 67 | 386 |
-| retention (two extracted columns, 218 us, 12 hold points) | 8 | 12 to 19 | 125 |
-| differential (two extracted columns, 16 samples at 5 corners) | 80 | 0.2 to 3.1 | 130 |
-| current (whole macro, 15 cycles) | 1 | 22 | 22 |
-| trim (8 codes of a short column run, tight tolerances) | 5 | 3.4 to 5.0 | 21 |
-| control_timing (control block, 18 cycles) | 5 | 11 to 18 | 75 |
-| sense_amp, access, boost, droop, wwl_driver, wwl_powerup | 18 | under 1.2 | about 8 |
-| column configuration (DRC, LVS, extraction, access, the planted fault), run apart on commit 1ab105f | 1 | about 1 | 1 |
+| pattern (whole macro with extracted columns, 67 cycles and the SE pre-run) | 6 | 49.4 to 56.1 | 322 |
+| retention (two extracted columns, 218 us, 12 hold points) | 8 | 10.3 to 13.8 | 98 |
+| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.0 to 1.5 | 98 |
+| current (whole macro, 15 cycles) | 1 | 13.9 | 14 |
+| trim (8 codes of a short column run, tight tolerances) | 5 | 4.4 to 4.9 | 23 |
+| control_timing (control block, 18 cycles) | 5 | 7.6 to 8.3 | 39 |
+| sense_amp, access, boost, droop, wwl_driver, wwl_powerup | 18 | under 0.6 | 3 |
+| column configuration (DRC, LVS, extraction, access, the planted fault) | 1 | under 1 | 1 |
 
-A pattern run on the extracted columns took 52 minutes in a `signoff sim` run at tt with seven macro runs on the 8 cores, against 39 to 57 minutes on the schematic column, so the drawn column costs little time per cycle. The 60 minutes planned for one run hold only on a machine that is not shared, and a 2-core machine would need about four hours for the whole sign-off, so signoff/pending keeps the ci-time row.
+The longest run, a pattern run, stays within 60 minutes with all 8 cores busy: 49.4 to 56.1 minutes here, and 45 to 53 minutes in a `make corners` run on commit 20976ae that shared the 8 cores with two retention runs. On the schematic column a pattern run took 39 to 57 minutes, so the drawn column costs little time per cycle. A machine with fewer cores would take longer in proportion, since the six pattern runs are the critical path.
 
 ## Layout of the repository
 

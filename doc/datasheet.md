@@ -144,7 +144,7 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 | bench | what it does |
 |---|---|
-| pattern | Whole macro. Checkerboard written to all 16 rows and read back with writeback, then for each row the inverse written and read at once. Each of the 512 bit reads counts once when Q is within 10% of its rail at 9.5 ns, and once more when the bit's storage node holds a fresh level 19 ns into the cycle, after the writeback ('1' at least VDD - 0.15 V, '0' at most 0.1 V): 1024 checks. Odd rows are written with RE and WE both high. Row 0 starts from drooped levels ('1' near VDD - 0.4 V, '0' at 0.2 V), and the conditioning read must read it right and leave fresh levels (writeback_restore and writeback_read). |
+| pattern | Whole macro. Checkerboard written to all 16 rows and read back with writeback, then for each row the inverse written and read at once. Each of the 512 bit reads counts once when Q is within 10% of its rail at 9.5 ns, and once more when the bit's storage node holds a fresh level 19 ns into the cycle, after the writeback ('1' at least VDD - 0.15 V, '0' at most 0.1 V): 1024 checks. Odd rows are written with RE and WE both high. Row 0 starts from drooped levels ('1' near VDD - 0.4 V, '0' at 0.2 V), and the conditioning read must read it right and leave fresh levels (writeback_restore and writeback_read). The bench also prints the lowest '1' and the highest '0' of those storage levels, which show a mismatch sample's effect beside the counts. |
 | differential | Two columns, one holding '1' and the other '0' in all 16 rows, both written by one WWL pulse per row and read row by row without writeback. RBL - RBLD at SE, worse of the two values, and Q checked on the same reads. |
 | access | One column, alternating '1' and '0' reads, RWL 50% to Q 50% on reads where Q changes. |
 | retention | Two columns hold all '1' (WBL low) and all '0' (WBL high), read without writeback at 20, 25, 31, 38, 47, 58, 72, 90, 112, 140, 175 and 218 us after the write. The figure is the last hold at which all 32 reads were right, 0 if the first fails, and the bench prints the worst '1' margin at 20 us. |
@@ -155,31 +155,44 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results
 
-The figures come from the sign-off run of `make check` on a clean clone of commit 595133b, unless a row names another run. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads. In that run one retention sample and one differential sample at ff_hot (both sample 4) stopped with "timestep too small" at an open tap of the bench's VDUM ladder during the power-up ramp. The ladder's unused taps now carry a small MIM each (commit 1ab105f), and those rows come from runs of that commit, as the table says.
+The figures come from `.ci/run` on a clean clone of commit 0132b3d, unless a row names another run. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
 
 | row | limit | figure | corners | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all | extracted | pattern |
 | read_access | at most 8 ns | 5.85 ns | ss_cold | extracted | access |
-| retention | at least 20 us | 72 us in all 8 samples (run of commit 1ab105f), worst '1' margin at 20 us 267.3 mV; in the sign-off run of 595133b, 72 us in the 7 samples that ran | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 320.2 mV (tt), 231.7 mV (ss_cold), 334.6 mV (ff_hot), 238.0 mV (sf_cold) and 307.8 mV (fs_hot); ff_hot sample 4 stopped in the sign-off run, and its deck with the ladder fix gives 353.1 mV | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
-| sense_decisions (project) | no wrong decision | 0 in 80 samples (ff_hot sample 4 from its deck with the ladder fix) | all | extracted | differential |
+| retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 267.3 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 321.1 mV (tt), 230.9 mV (ss_cold), 338.5 mV (ff_hot), 238.5 mV (sf_cold) and 309.3 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
+| sense_decisions (project) | no wrong decision | 0 in 80 samples | all | extracted | differential |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 298.5 uA (283.7 from VDD, 14.8 from VWH), not met; 128 of 128 reads right | tt | extracted | current |
-| trim_table (project) | fresh search equals the table | equal at every process, with margins identical to those of `make trim` | all, at 27 C | extracted | trim |
+| supply_current | at most 250 uA | 298.6 uA (283.6 from VDD, 15.1 from VWH), not met; 128 of 128 reads right | tt | extracted | current |
+| trim_table (project) | fresh search equals the table | equal at every process | all, at 27 C | extracted | trim |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
 | writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
-| pattern_low_voltage (stretch) | 1024 bits | 496, not met | tt at 0.9 V | extracted | pattern |
+| pattern_low_voltage (stretch) | 1024 bits | 504, not met | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
 | control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
 | wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | WWL rise at most 0.84 ns and fall at most 0.83 ns, WWL power-up peak at most 71 mV, no wrong decision and resolve at most 1.16 ns | all | schematic | wwl_driver, wwl_powerup, sense_amp |
-| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS on commit 1ab105f: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
+| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
 
-With the drawn column the 0.9 V pattern, a stretch row that the schematic column met, reads 256 of 512 bits right: the extracted bit lines carry 21 fF of wire against the 9 fF estimated before, plus the ladder and trim changes, and the cause was not analysed further. The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and 298.5 uA after its periphery was compacted (doc/failures.md).
+With the drawn column the 0.9 V pattern, a stretch row that the schematic column met, reads 264 of 512 bits right and leaves 240 of 512 storage levels fresh after writeback (the lowest '1' at -72.5 mV, the highest '0' at 545.5 mV): the extracted bit lines carry 21 fF of wire against the 9 fF estimated before, plus the ladder and trim changes, and the cause was not analysed further. The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and 298.5 uA after its periphery was compacted (doc/failures.md).
 
 ## Corners, mismatch and crossed corners
 
-`make corners` runs the pattern at the five corners and at 0.9 V, as the sign-off does, and adds two fixed-seed mismatch samples each at tt and fs_hot (benches/corners.toml). The five corners and 0.9 V are in the table above. The mismatch runs were started on commit 595133b and stopped unfinished to make room for the sign-off run, so there is no mismatch pattern record yet.
+`make corners` runs the pattern at the five corners and at 0.9 V, as the sign-off does, and adds two fixed-seed mismatch samples each at tt and fs_hot (benches/corners.toml). Its run on commit 0132b3d (extracted columns, ten runs at once on 8 cores at the lowest priority beside a CI run, 2 hours 17 minutes) read every bit right in every mismatch sample:
+
+| run | bits right | lowest '1' after writeback | highest '0' after writeback |
+|---|---|---|---|
+| tt | 1024 of 1024 | 1141.9 mV | -71.3 mV |
+| tt, samples 1 and 2 | 1024 of 1024 in each | 1137.9 to 1138.8 mV | -69.8 mV |
+| fs_hot | 1024 of 1024 | 1013.6 mV | -74.3 mV |
+| fs_hot, samples 1 and 2 | 1024 of 1024 in each | 1013.5 to 1014.5 mV | -73.3 to -72.9 mV |
+| ss_cold | 1024 of 1024 | 1021.0 mV | -61.9 mV |
+| ff_hot | 1024 of 1024 | 1255.7 mV | -81.0 mV |
+| sf_cold | 1024 of 1024 | 1016.2 mV | -66.5 mV |
+| tt at 0.9 V (stretch) | 504 of 1024 | -72.5 mV | 545.5 mV |
+
+Writeback restored and read all 16 drooped cells in every run but the 0.9 V one. A first run on commit 20976ae gave the same counts, but signoff could not judge its mismatch row, since the bench then printed counts alone (doc/failures.md).
 
 `make crossed` runs each block's shortest bench at seven crossings of process, supply, temperature and the passives' corners (benches/crossed_corners.toml).
 

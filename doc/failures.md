@@ -106,4 +106,4 @@ In the sign-off run of commit 595133b, sample 4 of the retention row and sample 
 
 ## Mismatch pattern runs that showed no mismatch
 
-The first `make corners` run on commit 20976ae read 1024 of 1024 bits in each of its four mismatch samples (two at tt, two at fs_hot), but signoff judged the pattern_mismatch row not measured: the pattern bench printed counts alone, and two samples with equal counts do not show that the mismatch acted. The bench now also prints the lowest '1' and the highest '0' storage level after writeback (lowest_one_mv, highest_zero_mv). Replayed on the logs of that run, they differ between the samples (lowest '1' 1138.8 and 1137.9 mV at tt, 1013.5 and 1014.6 mV at fs_hot, against 1141.9 mV for the nominal tt run).
+The first `make corners` run on commit 20976ae read 1024 of 1024 bits in each of its four mismatch samples (two at tt, two at fs_hot), but signoff judged the pattern_mismatch row not measured: the pattern bench printed counts alone, and two samples with equal counts do not show that the mismatch acted. The bench now also prints the lowest '1' and the highest '0' storage level after writeback (lowest_one_mv, highest_zero_mv). Replayed on the logs of that run, they differ between the samples (lowest '1' 1138.8 and 1137.9 mV at tt, 1013.5 and 1014.6 mV at fs_hot, against 1141.9 mV for the nominal tt run). `make corners` on commit 0132b3d then judged the row met, with 1024 bits in each of the four samples.
