@@ -223,7 +223,7 @@ The narrow windows come from the timer: its RC end runs fast with bcs passives a
 
 ## Retention sweep
 
-`make retention TEMP=85` runs the retention bench at ff_hot over 8 samples, then sweeps each sample in 4 us steps between its last passing and first failing hold point and writes build/retention/record.txt. The record below comes from `make retention TEMP=85` on commit 20976ae, with the extracted columns (about 21 minutes a pair of samples on 2 cores).
+`make retention TEMP=85` runs the retention bench at ff_hot over 8 samples, then sweeps each sample in 4 us steps between its last passing and first failing hold point and writes build/retention/record.txt. The record below comes from `make retention TEMP=85` on commit 20976ae, with the extracted columns (66 minutes for the 8 samples on 2 cores).
 
 | sample | last passing hold | first failing hold | worst '1' margin at 20 us |
 |---|---|---|---|
