@@ -65,7 +65,7 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 0132b3d took 79 minutes on this machine with 8 cores, with one ngspice thread a run; the macro's configuration took 78.6 minutes of it. A `make corners` run at the lowest priority shared the machine and got almost no processor time while the sign-off ran. The CI run of commit 20976ae, the same design, took 87 minutes.
+`.ci/run` on a clean clone of commit 0132b3d took 79 minutes on this machine with 8 cores, with one ngspice thread a run; the macro's spec checks took 78.6 minutes of it. A `make corners` run at the lowest priority shared the machine and got almost no processor time while the sign-off ran. The CI run of commit 20976ae, the same design, took 87 minutes.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
@@ -78,7 +78,7 @@ make check      # the project's own tests, then signoff run on every configurati
 | sense_amp, access, boost, droop, wwl_driver, wwl_powerup | 18 | under 0.6 | 3 |
 | column configuration (DRC, LVS, extraction, access, the planted fault) | 1 | under 1 | 1 |
 
-The longest run, a pattern run, stays within 60 minutes with all 8 cores busy: 49.4 to 56.1 minutes here, and 45 to 53 minutes in a `make corners` run on commit 20976ae that shared the 8 cores with two retention runs. On the schematic column a pattern run took 39 to 57 minutes, so the drawn column costs little time per cycle. A machine with fewer cores would take longer in proportion, since the six pattern runs are the critical path.
+The longest run, a pattern run, stays within 60 minutes with all 8 cores busy: 49.4 to 56.1 minutes here, and 45 to 53 minutes in a `make corners` run on commit 20976ae that shared the 8 cores with two retention runs. On the schematic column a pattern run took 39 to 57 minutes, so the drawn column costs little time per cycle. A machine with fewer cores was not tried; the six pattern runs set the critical path there too.
 
 ## Layout of the repository
 
