@@ -6,6 +6,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 JOBS ?= 8
 TEMP := 85
 RETENTION_STEP := 4
+comma := ,
 
 .PHONY: typical trim check test signoff pending layout column corners crossed retention model refresh clean
 
@@ -64,9 +65,18 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-model refresh:
-	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2
-	@exit 1
+# the model bench at every corner, whose parameters are copied to model/params for users
+# of the model and for the refresh bench. signoff sim exits 1 while they differ from the
+# committed copies, so its status is left to copy_params.tcl, which fails on a missing run.
+model: layout
+	rm -rf build/model
+	-signoff sim $(CONFIG) model --corner $(CORNERS) --samples 0 -j $(JOBS) --out build/model
+	tclsh model/copy_params.tcl build/model model/params $(subst $(comma), ,$(CORNERS))
+
+# refresh controller: its Icarus bench around the model, the reset test and the OpenROAD flow
+refresh:
+	rm -rf build/refresh
+	signoff sim $(CONFIG) refresh_bench refresh_reset refresh_flow --samples 0 -j 3 --out build/refresh
 
 clean:
 	rm -rf build

@@ -1,0 +1,254 @@
+# Model bench: block simulations at the corner, the model's parameters, and the model in Icarus
+set here [file dirname [file normalize [info script]]]
+foreach library {bench measure sequence column macro model} {
+    source [file join $here lib $library.tcl]
+}
+
+lassign [bench::context] vdd half code
+set corner [bench::setting CORNER]
+set folder [bench::setting DIR]
+set netlist [bench::read_file [bench::setting NETLIST]]
+
+# cell in hold, both values
+# One WWL pulse writes a '1' and a '0' through the real driver, then each WBL moves to
+# the opposite level for the hold, as in the retention bench.
+set hold_start 20.0
+set measures {}
+foreach hold $model::holds {
+    set time [expr {$hold_start + 1000.0 * $hold}]
+    set key [string map {. p} $hold]
+    foreach cell {one zero} {
+        lappend measures "meas tran ${cell}_$key find v(x$cell.sn) at=${time}n" "echo RESULT ${cell}_$key \$&${cell}_$key"
+    }
+}
+set stop [expr {$hold_start + 1000.0 * [lindex $model::holds end] + 100.0}]
+set body [join [list \
+    "vdd vdd 0 pwl(0 0 1n \{vdd\})" \
+    "vwh vwh 0 pwl(0 0 1n \{vwh\})" \
+    "vbench vbench 0 pwl(0 0 1n \{vdd\})" \
+    "vwsel wsel_src 0 pwl(0 0 5n 0 5.1n \{vdd\} 9n \{vdd\} 9.1n 0)" \
+    "xwselbuf wsel wsel_src vbench 0 sg13g2_buf_1" \
+    "xwwl wsel wwl vdd vwh 0 wwl_driver" \
+    "xwwlwire wwl 0 cparasitic c=9f" \
+    "vwblone wblone_src 0 pwl(0 \{vdd\} 12n \{vdd\} 12.1n 0)" \
+    "xwblonebuf wblone wblone_src vbench 0 sg13g2_buf_1" \
+    "vwblzero wblzero_src 0 pwl(0 0 12n 0 12.1n \{vdd\})" \
+    "xwblzerobuf wblzero wblzero_src vbench 0 sg13g2_buf_1" \
+    "vrwl rwl 0 0" \
+    "vrbl rbl 0 0" \
+    "xone wwl wblone rwl rbl 0 gc3t_cell" \
+    "xzero wwl wblzero rwl rbl 0 gc3t_cell" \
+    ".save v(xone.sn) v(xzero.sn)" \
+    ".control" \
+    "tran 1n ${stop}n 0 50n uic" \
+    {*}$measures \
+    ".endc"] \n]
+set results [bench::simulate model_hold {} $body]
+
+set levels_one [dict create]
+set levels_zero [dict create]
+foreach hold $model::holds {
+    set key [string map {. p} $hold]
+    dict set levels_one $hold [bench::get $results one_$key]
+    dict set levels_zero $hold [bench::get $results zero_$key]
+}
+lassign [model::droop_fit $levels_one $model::span] one_slope one_knee
+lassign [model::droop_fit $levels_zero $model::span] zero_slope zero_knee
+set fit_error [expr {max([model::fit_error $levels_one $one_slope $one_knee], [model::fit_error $levels_zero $zero_slope $zero_knee])}]
+
+# column read, extracted
+# As in the access bench, a '1' in row 0 and a '0' in row 1 are read alternately so
+# that Q changes. Rows 2 to 6 start at preset storage levels between the two and are
+# read without writeback, which gives RBL at SE against the storage level.
+set presets_rows {2 3 4 5 6}
+set preset_levels [list [expr {0.75 * $vdd}] [expr {0.6 * $vdd}] [expr {0.45 * $vdd}] [expr {0.3 * $vdd}] [expr {0.15 * $vdd}]]
+set operations {idle {read 0} {write {0} 1} {write {1} 0} {read 0} {read 1} {read 0} {read 1}}
+foreach row $presets_rows {
+    lappend operations [list look $row]
+}
+set signals [column::schedule $operations]
+set starts [dict get $signals starts]
+set stop [dict get $signals end]
+
+set presets {}
+foreach row $presets_rows level $preset_levels {
+    lassign [macro::cell_nodes $netlist $row] node plate
+    # the MIM's plate node sits behind its series resistor and needs the preset too
+    lappend presets "v(xcol.$node)=$level" "v(xcol.$plate)=$level"
+}
+
+set measures {}
+set saves {v(rwl0) v(rwl1) v(wwl0) v(sen) v(q) v(vdum) v(xcol.rbl) v(xcol.rbld)}
+set write_start [lindex $starts 2]
+# the highest level a fresh '1' reaches while RWL lifts it, in the read after its write
+set peak_start [lindex $starts 4]
+set peak_node xcol.[lindex [macro::cell_nodes $netlist 0] 0]
+lappend measures "meas tran at_sn_peak max v($peak_node) from=${peak_start}n to=[expr {$peak_start + 12.0}]n" "echo RESULT at_sn_peak \$&at_sn_peak"
+lappend measures "meas tran t_wwl_fall when v(wwl0)=[expr {[bench::setting VWH] / 2.0}] fall=1 td=${write_start}n" "echo RESULT t_wwl_fall \$&t_wwl_fall"
+set reads {}
+foreach operation $operations start $starts index [lsearch -all $operations *] {
+    lassign $operation kind row
+    if {$index < 4 || $kind ni {read look}} {
+        continue
+    }
+    set node xcol.[lindex [macro::cell_nodes $netlist $row] 0]
+    lappend saves v(rwl$row) v($node)
+    # measure names start with t_ or at_, so none takes the name of a node's vector
+    foreach {name text} [list \
+        t_rwl$index "when v(rwl$row)=$half rise=1 td=${start}n" \
+        t_sen$index "when v(sen)=$half rise=1 td=${start}n" \
+        t_q$index "when v(q)=$half cross=1 td=${start}n" \
+        at_rbl$index "find v(xcol.rbl) when v(sen)=$half rise=1 td=${start}n" \
+        at_rbld$index "find v(xcol.rbld) when v(sen)=$half rise=1 td=${start}n" \
+        at_sn$index "find v($node) at=${start}n" \
+        at_vdum$index "find v(vdum) at=${start}n"] {
+        if {$name eq "t_q$index" && $kind eq "look"} {
+            continue
+        }
+        lappend measures "meas tran $name $text" "echo RESULT $name \$&$name"
+    }
+    lappend reads $index
+}
+
+set body [join [list \
+    ".param se_offset=6" \
+    [bench::fast_options] \
+    [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
+    [column::netlist $signals {xcol} [concat {0 1} $presets_rows]] \
+    ".ic [join $presets]" \
+    ".save [join [lsort -unique $saves]]" \
+    ".control" \
+    [column::place_se [lindex $starts 4] 0 $half] \
+    [bench::tran $stop 1 uic] \
+    {*}$measures \
+    ".endc"] \n]
+set results [bench::simulate model_column {benches/vdum_ladder.spice} $body]
+set write_end [expr {1e9 * [bench::get $results t_wwl_fall] - $write_start}]
+set vdum_level [bench::get $results at_vdum4]
+set sn_peak [bench::get $results at_sn_peak]
+
+set access_samples {}
+set points {}
+set offsets {}
+set rbld_levels {}
+set rwl_times {}
+foreach index $reads {
+    set start [lindex $starts $index]
+    set rwl [expr {1e9 * [bench::get $results t_rwl$index]}]
+    set sen [expr {1e9 * [bench::get $results t_sen$index]}]
+    lappend offsets [expr {$sen - $rwl}]
+    lappend rwl_times [expr {$rwl - $start}]
+    lappend points [list [bench::get $results at_sn$index] [bench::get $results at_rbl$index]]
+    lappend rbld_levels [bench::get $results at_rbld$index]
+    if {$index in {5 6 7}} {
+        lappend access_samples [list $rwl [expr {1e9 * [bench::get $results t_q$index]}] 1]
+    }
+}
+set transistor_access [measure::access $access_samples]
+set mean_offset [expr {[tcl::mathop::+ {*}$offsets] / [llength $offsets]}]
+set mean_rbld [expr {[tcl::mathop::+ {*}$rbld_levels] / [llength $rbld_levels]}]
+set rbl_one [bench::get $results at_rbl4]
+set rbl_zero [bench::get $results at_rbl5]
+set rbld_one [bench::get $results at_rbld4]
+set rbld_zero [bench::get $results at_rbld5]
+
+# sense amplifier under its column load
+# Each amplifier first decides the other value, then the value it is timed on, with
+# RBL and RBLD at the levels of the column read at SE. The bit lines carry the
+# extracted wire capacitance, sixteen idle read devices and the predischarge, each
+# held through 20 kOhm, about a read cell's output resistance at SE. Q drives the
+# write driver, an output buffer and 10 fF of wire, as in the column bench.
+set rbl_wire [model::net_capacitance $netlist column rbl]
+set rbld_wire [model::net_capacitance $netlist column rbld]
+set period 20.0
+set sense_at 6.7
+set lines [list \
+    "vdd vdd 0 pwl(0 0 15n \{vdd\})" \
+    "vbench vbench 0 pwl(0 0 15n \{vdd\})" \
+    "vsen sen_src 0 pwl(0 0 [expr {$period + $sense_at}]n 0 [expr {$period + $sense_at + 0.1}]n \{vdd\} [expr {$period + 10}]n \{vdd\} [expr {$period + 10.1}]n 0 [expr {2 * $period + $sense_at}]n 0 [expr {2 * $period + $sense_at + 0.1}]n \{vdd\} [expr {2 * $period + 10}]n \{vdd\} [expr {2 * $period + 10.1}]n 0)" \
+    "xsenbuf sen sen_src vbench 0 sg13g2_buf_4" \
+    "vpre pre 0 0" "vwb wb 0 \{vdd\}" "vwle wle 0 0" "vdl dl 0 0"]
+foreach {instance first second} [list one $rbl_zero/$rbld_zero $rbl_one/$rbld_one zero $rbl_one/$rbld_one $rbl_zero/$rbld_zero] {
+    lassign [split $first /] first_rbl first_rbld
+    lassign [split $second /] second_rbl second_rbld
+    set change [expr {2 * $period - 5.0}]
+    foreach {line first_level second_level wire} [list rbl $first_rbl $second_rbl $rbl_wire rbld $first_rbld $second_rbld $rbld_wire] {
+        set net ${line}_$instance
+        lappend lines "v${net} ${net}_src 0 pwl(0 0 5n $first_level ${change}n $first_level [expr {$change + 0.2}]n $second_level)"
+        lappend lines "r${net} ${net}_src $net 20k"
+        lappend lines [format "c${net} $net 0 %.4gf" [expr {1e15 * $wire}]]
+        lappend lines "xidle${net} $net 0 0 0 sg13_lv_nmos w=0.5u l=0.3u m=16"
+    }
+    lappend lines "xpre$instance pre rbl_$instance rbld_$instance 0 predischarge"
+    lappend lines "xsa$instance sen rbl_$instance rbld_$instance q_$instance vdd 0 gc_sense_amp"
+    lappend lines "xwd$instance wb dl q_$instance wle wbl_$instance vdd 0 write_driver"
+    lappend lines "xwbl$instance wbl_$instance 0 cparasitic c=20f"
+    lappend lines "xqload$instance qout_$instance q_$instance vbench 0 sg13g2_buf_1"
+    lappend lines "xqwire$instance q_$instance 0 cparasitic c=10f"
+}
+set timed [expr {2 * $period}]
+lappend lines ".save v(sen) v(q_one) v(q_zero)" ".control" [bench::tran [expr {3 * $period}] 0.1 uic]
+foreach instance {one zero} {
+    lappend lines "meas tran sense_$instance trig v(sen) val=$half rise=1 td=${timed}n targ v(q_$instance) val=$half cross=1 td=${timed}n"
+    lappend lines "echo RESULT sense_$instance \$&sense_$instance"
+}
+lappend lines ".endc"
+set results [bench::simulate model_sense {} [join $lines \n]]
+set sense_one [expr {1e9 * [bench::get $results sense_one]}]
+set sense_zero [expr {1e9 * [bench::get $results sense_zero]}]
+
+# parameters into the run folder
+set parameters [dict create \
+    vdd_v $vdd vwh_v [bench::setting VWH] vdum_v $vdum_level \
+    t_rwl_ns [expr {[tcl::mathop::+ {*}$rwl_times] / [llength $rwl_times]}] \
+    se_after_rwl_ns $mean_offset t_sense_one_ns $sense_one t_sense_zero_ns $sense_zero \
+    t_write_ns $write_end \
+    sn_one_v [lindex $points 0 0] sn_zero_v [lindex $points 1 0] \
+    one_slope_v $one_slope one_knee_us $one_knee zero_slope_v $zero_slope zero_knee_us $zero_knee \
+    rbld_v $mean_rbld band_v $model::band]
+set parameter_file [file join $folder params.txt]
+set channel [open $parameter_file w]
+puts -nonewline $channel [model::parameter_text $corner $parameters [model::read_map $points]]
+close $channel
+
+# the model in Icarus
+set binary [file join $folder model_tb.vvp]
+set log [file join $folder model_tb.log]
+if {[catch {exec iverilog -g2012 -o $binary [file join $bench::root tb model_tb.sv] [file join $bench::root model ascgaincellbuffer.sv] >& [file join $folder iverilog.log]}]} {
+    error "iverilog failed: see [file join $folder iverilog.log]"
+}
+if {[catch {exec vvp -n $binary +params=$parameter_file >& $log}]} {
+    error "the model run failed: see $log"
+}
+set results [bench::parse_results [bench::read_file $log] $log]
+set model_access [bench::get $results access_ns]
+set read_errors [bench::get $results fresh_read_errors]
+
+# A model that misreads fresh data has no access to compare, so those rows go unmeasured.
+if {$read_errors == 0} {
+    bench::figure access_ns [format %.3f $model_access]
+    bench::figure access_error_pct [format %.2f [model::error_pct $model_access $transistor_access]]
+}
+bench::figure transistor_access_ns [format %.3f $transistor_access]
+bench::figure sense_one_ns [format %.3f $sense_one]
+bench::figure sense_zero_ns [format %.3f $sense_zero]
+bench::figure fresh_read_errors $read_errors
+bench::figure leak_one_mv_us [format %.3f [model::leak_rate $one_slope $one_knee]]
+# a '0' that does not move would print as -0.000
+set leak_zero [format %.3f [expr {0.0 - [model::leak_rate $zero_slope $zero_knee]}]]
+bench::figure leak_zero_mv_us [expr {$leak_zero == 0 ? "0.000" : $leak_zero}]
+bench::figure droop_fit_error_mv [format %.2f [expr {1000.0 * $fit_error}]]
+bench::figure sn_boosted_peak_v [format %.3f $sn_peak]
+bench::figure retention_us [format %.2f [bench::get $results retention_us]]
+bench::figure sweep_ended_without_failure [bench::get $results sweep_ended_without_failure]
+
+# the committed parameters that users of the model and the refresh bench read
+set committed [file join $bench::root model params $corner.txt]
+if {[file exists $committed]} {
+    set drifted [model::drifted [model::read_parameters $parameter_file] [model::read_parameters $committed]]
+    bench::figure params_drifted [llength $drifted]
+    if {[llength $drifted] > 0} {
+        puts "parameters that differ from model/params/$corner.txt: [join $drifted]"
+    }
+}
+bench::figure vdum_code $code
