@@ -24,16 +24,20 @@ foreach index {5 6 7} {
     lappend reads $index
 }
 
+# waveforms kept in the run folder (access_waveforms.txt)
 set body [join [list \
     ".param se_offset=6" \
     [bench::fast_options] \
     [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
     [column::netlist $signals {xcol} {0 1}] \
-    ".save v(rwl0) v(rwl1) v(sen) v(q)" \
+    ".save v(rwl0) v(rwl1) v(sen) v(q) v(xcol.rbl) v(xcol.rbld)" \
     ".control" \
     [column::place_se [lindex $starts 4] 0 $half] \
     [bench::tran $stop 1 uic] \
     {*}$measures \
+    "set wr_singlescale" \
+    "set wr_vecnames" \
+    "wrdata access_waveforms.txt v(rwl0) v(rwl1) v(sen) v(q) v(xcol.rbl) v(xcol.rbld)" \
     ".endc"] \n]
 
 set results [bench::simulate access {

@@ -40,13 +40,13 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR6
      - Refresh starved by reads, and a stalled write lost.
      - blocks retention in use
-     - To be met by the refresh controller with a bounded wait and a holding register.
-     - open: refresh_bench, when the controller is built
+     - rtl/refresh_controller.sv arbitrates a refresh against reads and writes alike with a wait of at most three cycles, counts a client access to the due row as its refresh, and has read_ready, write_ready and a one-entry holding register for a write.
+     - refresh_bench: read-only and write-only bursts of 30 us, back-to-back writes to the due row, every row's time since its last refresh, read or write checked against the model's retention and against 16 x interval + 3 cycles, every write matched on its way to the macro; the planted fault tests/faults/refresh_counter_skips_last_row.patch
    * - DR7
      - The model's access added delays that the row does not measure.
      - blocks model_agreement
-     - The model's access will be (SE - RWL 50%) plus the sense time from the sense-amplifier block.
-     - open: model_agreement, when the model is built
+     - The model's access is (SE - RWL 50%) plus the sense time of the value read, from a simulation of the sense amplifier with the write driver on Q and the extracted bit-line wire at the column's RBL and RBLD levels. The bit-line difference at SE decides the bit (40 mV band) and nothing else. RWL delay stays in the CLK-to-Q path.
+     - model_agreement at tt, and the project's model_agreement_corners (within 5%) at every corner
    * - DR8
      - A boost bench with an initial condition on SN compares two identical cells.
      - boost_ratio measures nothing
@@ -65,8 +65,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR11
      - A planted fault of MW at minimum length cannot fail retention.
      - blocks that fault
-     - The fault becomes MW drawn as sg13_lv_nmos, which leaks 5.8 nA at ff_hot against 1 pA for the hv device.
-     - open: planted with the model
+     - The fault becomes MW drawn as sg13_lv_nmos, which leaks 5.8 nA at ff_hot against 1 pA for the hv device, in the column's layout script and the cell's schematic alike (tests/faults/mw_lv_nmos.patch, built before its run). The model bench's leakage parameter and retention show it on a run of under a minute.
+     - model_retention at ff_hot (the planted fault gives 0 us)
    * - DR12
      - CI time far above the plan's estimate.
      - time-out risk

@@ -1,8 +1,8 @@
 # ascgaincellbuffer
 
-ascgaincellbuffer is a 256-bit gain-cell eDRAM macro, 16 rows by 16 columns, for the line buffer of a CMOS image sensor on IHP SG13G2. Every bit is a boosted 3T cell: the storage and read devices (sg13_lv_nmos) sit in series from the read word line RWL to the read bit line RBL, with the storage drain on RWL. When RWL rises, the inverted channel of a storage device that holds a '1' couples its gate up, so a '1' reads with extra overdrive while a '0' barely moves. The write device is a long sg13_hv_nmos on a 2.5 V write word line, which passes a full '1' and leaks little at zero gate. One 20 ns cycle at 50 MHz either reads a row and writes it back, or writes a new line.
+ascgaincellbuffer is a 256-bit gain-cell eDRAM macro, 16 rows by 16 columns, for the line buffer of a CMOS image sensor on IHP SG13G2. Every bit is a boosted 3T cell: the storage and read devices (sg13_lv_nmos) sit in series from the read word line RWL to the read bit line RBL, with the storage drain on RWL. When RWL rises, the inverted channel of a storage device that holds a '1' couples its gate up, so a '1' reads with extra overdrive while a '0' barely moves. The write device is a long sg13_hv_nmos on a 2.5 V write word line, which passes a full '1' and leaks little at zero gate. One 20 ns cycle at 50 MHz either reads a row and writes it back, or writes a new line, and every row must be read or written within 20 us.
 
-The macro is designed at transistor level and simulated in ngspice. One column (sixteen cells, the reference cell, predischarge, sense amplifier and write driver) is drawn by a Magic script, passes the kit's DRC and netgen LVS, and is extracted; every bench that contains a column simulates the extracted netlist. The row drivers and the control are schematics with estimated wire loads.
+The macro is designed at transistor level and simulated in ngspice. One column (sixteen cells, the reference cell, predischarge, sense amplifier and write driver) is drawn by a Magic script, passes the kit's DRC and netgen LVS, and is extracted; every bench that contains a column simulates the extracted netlist. The row drivers and the control are schematics with estimated wire loads. A real-number SystemVerilog model takes its parameters from block simulations at each corner, and a refresh controller in SystemVerilog, verified around the model in Icarus, goes through the kit's OpenROAD flow. doc/datasheet.md is the datasheet.
 
 ```
  CLK A[3:0] RE WE D[15:0]                      SE    VDUM    VWH
@@ -41,11 +41,17 @@ The figures come from `.ci/run` (the project's own tests, then `make check`) on 
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
 | pattern_mismatch (make corners, project) | 1024 bits | 1024 in each of two fixed-seed samples at tt and at fs_hot (run of commit 0132b3d) | tt, fs_hot | extracted | pattern |
 | retention sweep (make retention) | 80 us, a design target | worst of 8 samples reads right to 72 us and fails at 76 us, the best to 84 us (run of commit 20976ae), missed | ff_hot, 85 C | extracted | retention |
+| model_agreement | within 15% | 2.15% (model 5.408 ns, transistors 5.527 ns); 1.33 to 3.76% over the five corners | tt (all) | model against extracted | model |
+| model_retention (project) | at least 20 us | 65.5 us | ff_hot | model | model |
+| refresh_bench | no failure | 0 in 29,388 reads and 21,220 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
+| refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
+| refresh_setup_slack, refresh_hold_slack | at least 0 | 9.209 ns (slow) and 0.118 ns (fast), 5% derate | | routed layout | refresh_flow |
+| refresh_route | no violation | 0 | | routed layout | refresh_flow |
 | column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | | drawn column | drc, lvs |
 
 ## Set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, tclsh 8.6 with tcllib, GNU make, and the sign-off command `signoff`. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT`, Magic, Netgen and KLayout, tclsh 8.6 with tcllib, GNU make, Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`. The plot scripts in doc/plots need Python 3 with matplotlib. `signoff` is the project's sign-off: its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 ```
 make typical    # the whole macro writes and reads checkerboard and inverse at tt
@@ -60,8 +66,8 @@ make check      # the project's own tests, then signoff run on every configurati
 | `make corners` | the pattern at every corner and at 0.9 V, and fixed-seed mismatch runs at tt and fs_hot (benches/corners.toml) |
 | `make retention TEMP=85` | retention at ff_hot and TEMP over 8 samples, swept in 4 us steps to the first failure of each, recorded in build/retention/record.txt |
 | `make crossed` | each block's shortest bench at seven crossed corners (benches/crossed_corners.toml) |
-
-`make model` and `make refresh` are not built yet and stop with a message.
+| `make model` | the model bench at every corner, with the parameters copied to model/params |
+| `make refresh` | the refresh controller's Icarus bench around the model, its reset test and the OpenROAD flow |
 
 ## Run times
 
@@ -88,6 +94,10 @@ The longest run, a pattern run, stays within 60 minutes with all 8 cores busy: 4
 | layout/ | the column's Magic script |
 | benches/ | ngspice decks and Tcl command benches, with their shared procedures in benches/lib, and the configurations of make corners and make crossed |
 | trim/ | the VDUM trim table, the trim search and the table writer |
+| model/ | the real-number model, its committed parameters of each corner and their copier |
+| rtl/ | the refresh controller |
+| tb/ | Icarus testbenches of the model, the refresh controller and its reset, with their Tcl runners |
+| flow/ | the refresh controller's OpenROAD configuration, constraints and script |
 | signoff/ | the configuration, copies of the locked limits, and the pending list |
-| doc/ | datasheet, design review table, design-failure notes, the layout picture and its script |
+| doc/ | datasheet, design review table, design-failure notes, the datasheet's plots and their scripts in doc/plots |
 | tests/ | tests of the benches' own measurement code, with cases/ and fixtures/ |

@@ -1,6 +1,6 @@
-# ascgaincellbuffer datasheet (draft)
+# ascgaincellbuffer datasheet
 
-ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG13G2. It reads a row with writeback, or writes a row, in every 20 ns cycle at 50 MHz. The column is drawn and extracted, and every bench that contains a column simulates its extracted netlist. The row drivers and the control are still schematics with estimated wire loads, and no model exists yet. Every figure names the run that made it and says whether it comes from the extracted column or the schematic.
+ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG13G2, for the line buffer of a CMOS image sensor. It reads a row with writeback, or writes a row, in every 20 ns cycle at 50 MHz, and a row must be read or written at least every 20 us to keep its data at the hottest corner. The macro comes with three views: the transistor-level circuit, whose column is drawn and extracted, a real-number SystemVerilog model for long records, and a refresh controller in SystemVerilog that keeps every row alive while a client reads and writes. Every figure below names the run that made it and says whether it comes from the extracted column, a schematic, the model or the logic.
 
 ## Ports
 
@@ -39,6 +39,10 @@ WWL      _________________________________/~~~~~~\____________
 
 A write cycle is the same without RWL, SEN and PRE release, and with D in place of Q on WBL.
 
+![read cycle](read_cycle.png)
+
+Two reads of one extracted column at tt, a '1' from row 0 and then a '0' from row 1 (doc/plots/read_cycle.py, from the waveforms that the access bench writes into its run folder, `signoff sim signoff/ascgaincellbuffer.toml access --corner tt` on the bench of commit 7cadc45 with the waveform output added). RBL of the '1' climbs to about 0.75 V and RBLD settles near 0.37 V; SEN fires 5.0 ns after RWL 50%, and Q follows 0.38 ns later for the '1' and 0.53 ns later for the '0'.
+
 | event | tt | worst corner |
 |---|---|---|
 | CLK rise to RSEL 50% | 1.01 ns | 1.621 ns (ss_cold, latest) |
@@ -51,6 +55,42 @@ A write cycle is the same without RWL, SEN and PRE release, and with D in place 
 | PRE returning after WWL at 10% of VWH | 0.06 ns | 0.004 ns (ff_hot, least) |
 
 The four cases are a running clock at 50%, 45% and 55% duty and the first cycle after CLK was held high for 100 ns. The figures come from `signoff sim signoff/ascgaincellbuffer.toml control_timing` at the five corners on the bench of commit 37e86ee (control schematic, with the row drivers and lumped row and column loads taken from the extracted column). WLE must close after WWL is low, so the write driver's latch never closes on an open row. That holds at every corner, but only by 8 ps at ff_hot, and signoff/pending lists it.
+
+## Refresh
+
+A stored '1' droops in hold, fastest at ff_hot, so every row must be read with writeback, or written, within the retention of the specification: 20 us at fast process, 1.32 V and 85 C. A read cycle of a row refreshes it, and so does a write. The macro itself has no timer. rtl/refresh_controller.sv is a synthesizable controller that sits between the client and the macro, walks a row counter at a programmable interval and inserts read-with-writeback cycles between the client's accesses.
+
+| port | direction | width | description |
+|---|---|---|---|
+| clk | in | 1 | the macro's CLK, 50 MHz |
+| rst_n | in | 1 | asynchronous reset, active low |
+| refresh_interval | in | 6 | clock cycles between refresh requests, 1 to 62 (0 acts as 1) |
+| request_valid | in | 1 | the client presents a read or a write |
+| request_write | in | 1 | 1 for a line write, 0 for a read |
+| request_row | in | 4 | row |
+| request_data | in | 16 | word to write |
+| read_ready | out | 1 | a read is taken at the rising edge while this is high |
+| write_ready | out | 1 | a write is taken at the rising edge while this is high |
+| response_valid | out | 1 | one-cycle pulse with the read word, two cycles after the read was taken |
+| response_data | out | 16 | read word |
+| A, RE, WE, D | out | 4, 1, 1, 16 | registered command to the macro |
+| Q | in | 16 | the macro's read data |
+
+Every refresh_interval cycles the controller requests a refresh of the row that its counter points at. Client requests go first, but a refresh waits behind them for at most three cycles and then takes the next cycle. A client read or write of the row that is due counts as its refresh, and the counter moves on without an extra cycle. A write that meets a forced refresh is taken into a one-entry holding register and written in the next cycle, so write_ready stays high unless the register is full while a refresh is forced, and a write is never lost. A read that cannot go is stalled by read_ready, which is low while a write is held or a refresh is forced. Both ready outputs come from flip-flops alone, with no path from the request inputs. The interval counter runs on while a refresh waits, so waits never add up.
+
+A row comes round again after at most 16 requests, and its refresh can slip by three cycles, so 16 x interval + 3 cycles must stay within the 1000 cycles of 20 us. The longest interval is therefore 62 cycles (995 cycles, 19.9 us between two refreshes of a row), and that holds at every corner because it uses the specification's retention rather than the model's. At 62 the refresh takes one cycle in 62, 1.6% of the bandwidth.
+
+The controller's testbench (tb/refresh_tb.sv, `make refresh`) runs it around the real-number model in Icarus with a scoreboard of every word. It runs March C- over all rows, 20,000 random requests, a 30 us burst of reads only and one of writes only, back-to-back writes to the row that is due, and a stretch of three retention times in which rows 8 to 15 are kept by refresh alone. It runs once with the tt parameters at an interval of 5, so refreshes meet traffic often, and once with the ff_hot parameters at the longest interval. It counts as a failure every read that does not return the last written word, every row that goes longer than the model's retention or than 16 x interval + 3 cycles without a refresh, read or write, every request stalled for more than 8 cycles, every write lost or reordered on its way to the macro, and any unknown value on an output after reset. A reset test (tb/refresh_reset_tb.sv) counts the output bits that are X or Z during and after reset.
+
+The controller goes through the kit's stock OpenROAD flow (flow/refresh_flow.tcl, flow/config.mk) from synthesis to a routed layout, repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once, with a 5% derate on cell and net delays. After the flow the script times the final layout with its extracted parasitics, one corner at a time, and reads the router's violation count. The client's inputs and every output get 30% of the 20 ns period, Q from the macro gets half of it, since it settles about 8 ns after the edge at ss_cold, and A, RE, WE and D are held 0.4 ns past the edge for the macro's clocked input registers.
+
+| figure | value |
+|---|---|
+| cells | 507, of them 75 flip-flops and 66 hold buffers |
+| core area | 17,908 um2 at 35% utilisation |
+| worst setup slack, slow corner | 9.209 ns, Q[14] into the read-data register |
+| worst hold slack, fast corner | 0.118 ns |
+| detailed-route violations | 0 |
 
 ## Cell
 
@@ -72,7 +112,7 @@ The design follows "A Sub-0.9V Logic-compatible Embedded DRAM with Boosted 3T Ga
 | write access | thin-oxide device with an underdriven word line | sg13_hv_nmos, L = 0.6 um, word line at 2.5 V | passes a full '1', leaks about 1 pA at ff_hot, and needs no negative word line |
 | storage capacitance | gate of the storage device | gate plus a 6 fF MIM capacitor | the lv gate tunnels 3.3 nA/um2 at 1.2 V and ff_hot, so the gate alone would lose a '1' in a few us |
 | supply | 0.7 to 1.2 V | 1.08 to 1.32 V | the sensor's logic supply |
-| highest boosted storage node | not stated | about 1.5 V at 1.32 V, ff_hot | a '1' written at 1.27 V and boosted during a read; from a single-cell sweep in plain ngspice with the committed sizes, not yet from a signoff bench |
+| highest boosted storage node | not stated | 1.444 V at ff_hot (1.32 V), 1.275 V at tt | a fresh '1' is lifted by RWL in every read, so its storage gate and the MIM see up to about 0.2 V above the written level; the figure is the highest storage node of a freshly written '1' during its read in the extracted column (sn_boosted_peak_v of the model bench) |
 
 ### Device characterisation
 
@@ -118,6 +158,10 @@ For each process corner the trim search (trim/trim_search.tcl) writes a '1' into
 
 Every chosen code leads the next best by at least 19.6 mV and has a code to spare at each end of the ladder. Because the choice is made at 27 C, where a '1' droops far less than at 85 C, the ff code leaves about 330 mV of '0' margin unused at ff_hot.
 
+![trim margins](trim_margins.png)
+
+The margins of every code at each process corner, with the chosen code marked (doc/plots/trim_margins.py, from the trim runs of `.ci/run` on commit 0132b3d, extracted column, within 2 mV of the table above).
+
 ## Column layout
 
 The column is drawn by one Magic script, layout/column.tcl, which places the kit's device generators and draws the wires. `make layout` writes build/layout/column.gds, and `make column` checks it with the kit's DRC deck, matches it with netgen, extracts its capacitance and simulates the access bench on the extracted netlist.
@@ -137,6 +181,42 @@ The picture shows the column on its side, the array on the left (doc/plots/colum
 | RWL, WWL, RWLD wire | 2.5, 2.2 and 3.9 fF a column |
 
 One bit cell is drawn once and placed sixteen times. The MIM sits above the cell's devices with VSS on its Metal5 bottom plate. WBL, RBL and RBLD run the column on Metal2 with VSS lanes between them, in the order WBL, VSS, RBL, VSS, RBLD, VSS, so RBL is shielded from WBL. The fifteen idle read devices on RBLD sit at the array pitch beside the cells, and the reference cell has its own row at the same pitch. The sense amplifier's input pair and latch pairs are placed mirror-symmetric about the column's centre line, with a dummy at each end. RWL, WWL and the global inputs PRE, SEN, WB and WLE cross the column on Metal3, so sixteen columns abut, and three columns placed at an 8.0 um pitch pass DRC. The select inverters sit next to the devices they drive, and WBL runs on Metal5 through the periphery, to keep the wires that switch in every cycle short. Antenna and density rules are not checked.
+
+## Model
+
+model/ascgaincellbuffer.sv is a real-number model of the macro with its ports, in which VDD, VWH, VDUM and VSS are real inputs. It runs a long record in seconds where the transistors take an hour for a few microseconds, and the refresh controller's testbench runs on it.
+
+Each cell holds a real storage level. A write or a writeback sets it to the corner's fresh level of its bit when the write window closes. In hold it moves as S(t) = S(0) - slope x ln(1 + t / knee), with WBL at the opposite level throughout: the storage gate's tunnelling grows exponentially with its voltage, so a '1' falls quickly at first and ever more slowly. A read turns the held level into the RBL level at SE through the column's read points, linearly between them, and compares it with RBLD. The bit is returned while the two differ by at least 40 mV, the specification's differential limit, and X inside that band, and Q follows SE by the sense time of the value read. The read access is therefore (SE - RWL 50%) plus the sense time. RE and WE together is a write. Q is X when SE rises earlier than the corner's placement, and when the supplies or VDUM differ from those of the parameter set.
+
+The parameters come from the model bench, benches/model.tcl, which runs three block simulations at the corner and then the model:
+
+| simulation | view | gives |
+|---|---|---|
+| a '1' with WBL low and a '0' with WBL high, written through the WWL driver and held, SN at 0, 1, 5, 10, 20 and 40 us | cell schematic | slope and knee of each value, fitted on 0, 20 and 40 us, and the fit's largest error |
+| a '1' and a '0' read alternately as in the access bench, then five rows preset to storage levels between them and read without writeback | extracted column | RBL and RBLD at SE against the storage level, the fresh levels, the RWL and SE times, the write-window end, the transistors' access and the highest boosted storage node |
+| the sense amplifier with the write driver on Q, its bit lines carrying the extracted wire capacitance, sixteen idle read devices and the predischarge, deciding each value after the other at the column's levels | schematic with extracted wire loads | sense time of each value, SEN 50% to Q 50% |
+| the model in Icarus (tb/model_tb.sv) | model | access on reads where Q changes, and retention: holds with the clock stopped, in 1 us steps to the first failure and then in 0.1 us steps |
+
+| corner | model access | transistors' access | error | sense time '1' / '0' | '1' droop at the start of hold | '1' droop fit error | model retention |
+|---|---|---|---|---|---|---|---|
+| tt | 5.408 ns | 5.527 ns | 2.15% | 0.299 / 0.408 ns | 7.1 mV/us | 0.3 mV | 210.5 us |
+| ss_cold | 5.631 ns | 5.851 ns | 3.76% | 0.457 / 0.631 ns | 0.53 mV/us | 0.02 mV | 1274.1 us |
+| ff_hot | 5.302 ns | 5.373 ns | 1.33% | 0.210 / 0.301 ns | 85.9 mV/us | 9.2 mV | 65.5 us |
+| sf_cold | 5.504 ns | 5.636 ns | 2.34% | 0.357 / 0.504 ns | 1.1 mV/us | 0.1 mV | 745.7 us |
+| fs_hot | 5.521 ns | 5.684 ns | 2.87% | 0.401 / 0.521 ns | 10.6 mV/us | 0.5 mV | 112.7 us |
+
+The figures come from `make model` on the design of commit f623446 (model against the extracted column). The model reads 0.07 to 0.22 ns fast at every corner. The lone amplifier's inputs are held still at SE, while in the column the bit line is still moving, which is the likely cause; it was not analysed further. Its retention at ff_hot, 65.5 us, is shorter than the 72 to 84 us that the extracted column keeps over eight mismatch samples (Retention sweep below), since the model waits for the 40 mV band where the transistors still decide right below it, and the lone cell's schematic droops a little faster than the drawn one.
+
+`make model` runs the bench at every corner and copies the parameters to model/params/CORNER.txt, which are committed; every sign-off run compares a fresh set with them (model_parameters). To use the model:
+
+```
+iverilog -g2012 -o run.vvp my_testbench.sv model/ascgaincellbuffer.sv
+vvp -n run.vvp +params=model/params/ff_hot.txt
+```
+
+The testbench drives VDD, VWH and VDUM with the parameter set's own dut.vdd_v, dut.vwh_v and dut.vdum_v, VSS with 0, and SE dut.t_rwl_ns + dut.se_after_rwl_ns after each rising CLK (tb/model_tb.sv shows it). dut.retention_us gives the model's retention at that corner.
+
+With the planted fault that draws MW as sg13_lv_nmos, in the layout script and the schematic alike, the model bench at ff_hot gives a '1' droop of 4.2 x 10^6 mV/us at the start of hold against 86 mV/us, and a retention of 0 us, so model_retention fails (a run of the patched copy of commit f623446, and the faults check of the sign-off).
 
 ## How the benches measure
 
@@ -173,6 +253,16 @@ The figures come from `.ci/run` on a clean clone of commit 0132b3d, unless a row
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
 | control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
 | wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | WWL rise at most 0.84 ns and fall at most 0.83 ns, WWL power-up peak at most 71 mV, no wrong decision and resolve at most 1.16 ns | all | schematic | wwl_driver, wwl_powerup, sense_amp |
+| model_agreement | within 15% | 2.15% (model 5.408 ns, transistors 5.527 ns) | tt | model against extracted | model |
+| model_agreement_corners (project) | within 5% | 1.33 to 3.76%, the largest at ss_cold | all | model against extracted | model |
+| model_fresh_reads (project) | no wrong read | 0 | all | model | model |
+| model_retention (project) | at least 20 us | 65.5 us | ff_hot | model | model |
+| model_parameters (project) | fresh parameters equal the committed ones | equal within 2% at every corner | all | model | model |
+| refresh_bench | no failure | 0 failures in 29,388 reads and 21,220 writes, longest row age 19.76 us at the longest interval | tt and ff_hot parameters | model and RTL | refresh_bench |
+| refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
+| refresh_setup_slack | at least 0 | 9.209 ns at the slow Liberty corner with 5% derate | | routed layout | refresh_flow |
+| refresh_hold_slack | at least 0 | 0.118 ns at the fast Liberty corner with 5% derate | | routed layout | refresh_flow |
+| refresh_route | no violation | 0 | | routed layout | refresh_flow |
 | column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
 
 With the drawn column the 0.9 V pattern, a stretch row that the schematic column met, reads 264 of 512 bits right and leaves 240 of 512 storage levels fresh after writeback (the lowest '1' at -72.5 mV, the highest '0' at 545.5 mV): the extracted bit lines carry 21 fF of wire against the 9 fF estimated before, plus the ladder and trim changes, and the cause was not analysed further. The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and 298.5 uA after its periphery was compacted (doc/failures.md).
@@ -235,5 +325,9 @@ The narrow windows come from the timer: its RC end runs fast with bcs passives a
 | 6 | 80 us | 84 us | 281.6 mV |
 | 7 | 76 us | 80 us | 275.6 mV |
 | 8 | 80 us | 84 us | 279.0 mV |
+
+![retention](retention.png)
+
+The left panel shows the worst-cell margins of the retention bench at ff_hot against hold time for its eight samples, and the right one the storage node of a held '1' in the droop bench (doc/plots/retention.py, from the retention and droop runs of `.ci/run` on commit 0132b3d; extracted columns for the margins, the cell schematic for SN). The '1' margin falls by about 4 mV/us after 20 us and crosses 40 mV between 72 and 90 us in every sample, while the '0' margin stays near 350 mV.
 
 The worst sample reads right to 72 us and fails at 76 us, so the design target before drawing, 80 us for the worst of 8 samples, is missed by four samples (doc/failures.md). The row's own hold points give 72 us in every sample, well above the 20 us of the retention row.

@@ -107,3 +107,15 @@ In the sign-off run of commit 595133b, sample 4 of the retention row and sample 
 ## Mismatch pattern runs that showed no mismatch
 
 The first `make corners` run on commit 20976ae read 1024 of 1024 bits in each of its four mismatch samples (two at tt, two at fs_hot), but signoff judged the pattern_mismatch row not measured: the pattern bench printed counts alone, and two samples with equal counts do not show that the mismatch acted. The bench now also prints the lowest '1' and the highest '0' storage level after writeback (lowest_one_mv, highest_zero_mv). Replayed on the logs of that run, they differ between the samples (lowest '1' 1138.8 and 1137.9 mV at tt, 1013.5 and 1014.6 mV at fs_hot, against 1141.9 mV for the nominal tt run). `make corners` on commit 0132b3d then judged the row met, with 1024 bits in each of the four samples.
+
+## Model retention from an exponential droop
+
+The first model let a held level relax exponentially toward an asymptote, fitted on the cell's storage level after 0, 20 and 40 us of hold. At ff_hot the fit put the '1' asymptote at 0.70 V, above the level at which the column's read still clears the reference, so the model's retention came out longer than its 2 ms sweep, while the extracted column fails after 72 to 90 us. The storage gate's tunnelling current grows exponentially with its voltage, so a held '1' follows S(0) - slope x ln(1 + t / knee) instead, with no floor. That law fits all six simulated levels of the cell within 9.2 mV at ff_hot (0.3 mV at tt), and the model's retention at ff_hot became 65.5 us.
+
+## Planted write-device fault lost the column's net names
+
+The first patch drew MW as sg13_lv_nmos in the cell's schematic alone. The column's layout then no longer matched its schematic, so its extracted netlist kept the layout's own net names, and the model bench stopped because it found no storage node and no RBL by name. The fault now draws MW as sg13_lv_nmos in the column's layout script and the cell's schematic alike, and its [[fault]] entry rebuilds the layout first. The extracted column then matches, and the model bench at ff_hot runs and gives a retention of 0 us.
+
+## Measure names that shadow node voltages
+
+The model bench first named its measures after the nets (rwl4 for RWL's crossing in read 4). ngspice keeps node voltages as vectors of the same names, so the measure result rwl4 replaced the voltage of row 4 and the next measure on it failed with "out of interval". Every measure of that bench now starts with t_ or at_.
