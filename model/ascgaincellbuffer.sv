@@ -1,11 +1,11 @@
 // Real-number model of the ascgaincellbuffer macro at one corner
 //
 // Every cell holds a real storage-node level. A write or a writeback sets it to the fresh
-// level of its bit at the end of the write window, and in hold it moves as the corner's
-// leakage moves it (a '1' droops, a '0' creeps), with WBL taken at the opposite level
-// throughout. A read compares the bit line that the
-// drooped level gives at SE with the dummy line and returns the bit while the difference
-// clears the sense band, X inside it; Q follows SE by the sense time of the sensed value.
+// level of its bit when the write window closes, and in hold it moves as the corner's leakage
+// moves it (a '1' droops, a '0' creeps), with WBL taken at the opposite level throughout.
+// A read maps the held level to the bit line at SE through the column's read points, which
+// carry the lift that RWL gives a '1', and returns the bit while the bit line clears the
+// dummy line by the sense band, X inside it. Q follows SE by the sense time of the value.
 // The parameters come from the model bench's block simulations (benches/model.tcl).
 `timescale 1ns / 1ps
 

@@ -186,7 +186,7 @@ One bit cell is drawn once and placed sixteen times. The MIM sits above the cell
 
 model/ascgaincellbuffer.sv is a real-number model of the macro with its ports, in which VDD, VWH, VDUM and VSS are real inputs. It runs a long record in seconds where the transistors take an hour for a few microseconds, and the refresh controller's testbench runs on it.
 
-Each cell holds a real storage level. A write or a writeback sets it to the corner's fresh level of its bit when the write window closes. In hold it moves as S(t) = S(0) - slope x ln(1 + t / knee), with WBL at the opposite level throughout: the storage gate's tunnelling grows exponentially with its voltage, so a '1' falls quickly at first and ever more slowly. A read turns the held level into the RBL level at SE through the column's read points, linearly between them, and compares it with RBLD. The bit is returned while the two differ by at least 40 mV, the specification's differential limit, and X inside that band, and Q follows SE by the sense time of the value read. The read access is therefore (SE - RWL 50%) plus the sense time. RE and WE together is a write. Q is X when SE rises earlier than the corner's placement, and when the supplies or VDUM differ from those of the parameter set.
+Each cell holds a real storage level. A write or a writeback sets it to the corner's fresh level of its bit when the write window closes. In hold it moves as S(t) = S(0) - slope x ln(1 + t / knee), with WBL at the opposite level throughout: the storage gate's tunnelling grows exponentially with its voltage, so a '1' falls quickly at first and ever more slowly. A read turns the held level into the RBL level at SE through the column's read points, linearly between them, and compares it with RBLD. The read points come from reads of the extracted column, so they carry the lift that RWL gives a stored '1'. The bit is returned while the two differ by at least 40 mV, the specification's differential limit, and X inside that band, and Q follows SE by the sense time of the value read. The read access is therefore (SE - RWL 50%) plus the sense time. RE and WE together is a write. Q is X when SE rises earlier than the corner's placement, and when the supplies or VDUM differ from those of the parameter set.
 
 The parameters come from the model bench, benches/model.tcl, which runs three block simulations at the corner and then the model:
 
@@ -267,6 +267,10 @@ The figures come from `.ci/run` on a clean clone of commit 0132b3d, unless a row
 
 With the drawn column the 0.9 V pattern, a stretch row that the schematic column met, reads 264 of 512 bits right and leaves 240 of 512 storage levels fresh after writeback (the lowest '1' at -72.5 mV, the highest '0' at 545.5 mV): the extracted bit lines carry 21 fF of wire against the 9 fF estimated before, plus the ladder and trim changes, and the cause was not analysed further. The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and 298.5 uA after its periphery was compacted (doc/failures.md).
 
+![differential](differential.png)
+
+The bit-line differential at SE of every mismatch sample at each corner, the worse of '1' and '0' per sample (doc/plots/differential.py, from the differential runs of `.ci/run` on commit 0132b3d, 16 samples at each of the five corners, extracted columns). The '0' side is the smaller one at every corner: the trim leaves the '1' room to droop in 20 us of hold, and this bench reads right after the write.
+
 ## Corners, mismatch and crossed corners
 
 `make corners` runs the pattern at the five corners and at 0.9 V, as the sign-off does, and adds two fixed-seed mismatch samples each at tt and fs_hot (benches/corners.toml). Its run on commit 0132b3d (extracted columns, ten runs at once on 8 cores at the lowest priority beside a CI run, 2 hours 17 minutes) read every bit right in every mismatch sample:
@@ -331,3 +335,15 @@ The narrow windows come from the timer: its RC end runs fast with bcs passives a
 The left panel shows the worst-cell margins of the retention bench at ff_hot against hold time for its eight samples, and the right one the storage node of a held '1' in the droop bench (doc/plots/retention.py, from the retention and droop runs of `.ci/run` on commit 0132b3d; extracted columns for the margins, the cell schematic for SN). The '1' margin falls by about 4 mV/us after 20 us and crosses 40 mV between 72 and 90 us in every sample, while the '0' margin stays near 350 mV.
 
 The worst sample reads right to 72 us and fails at 76 us, so the design target before drawing, 80 us for the worst of 8 samples, is missed by four samples (doc/failures.md). The row's own hold points give 72 us in every sample, well above the 20 us of the retention row.
+
+## What is not met
+
+| item | limit | best figure | status |
+|---|---|---|---|
+| supply_current | at most 250 uA at tt | 298.6 uA on the extracted columns | four attempts in doc/failures.md; the drawn column's wiring that switches in every read is the cause, and the next attempt has to change the sense amplifier and write driver |
+| droop (project) | at most 300 mV in 20 us at ff_hot | 416 mV | four sizings in doc/failures.md; every sizing that keeps boost_ratio at 1.3 droops by 400 mV or more, and retention is met with this droop |
+| pattern_low_voltage (stretch) | 1024 bits at 0.9 V | 504 | not analysed further |
+| retention_long (stretch) | at least 100 us at ff_hot | 72 us (the worst of 8 samples at the row's hold points) | the '1' margin falls by about 4 mV/us at 85 C |
+| retention design target | 80 us for the worst of 8 samples | 72 us | three attempts in doc/failures.md |
+
+signoff/pending lists the open rows with their reasons, and CI prints it.
