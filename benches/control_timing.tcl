@@ -8,6 +8,7 @@ set vdd [bench::setting VDD]
 set vwh [bench::setting VWH]
 set half [format %.4f [expr {0.5 * $vdd}]]
 set low [format %.4f [expr {0.1 * $vdd}]]
+set high_level [format %.4f [expr {0.9 * $vdd}]]
 set wwl_low [format %.4f [expr {0.1 * $vwh}]]
 
 # cycles: case, CLK high time and period in ns, operation
@@ -152,6 +153,8 @@ for {set k 0} {$k < $count} {incr k} {
         measure pre_fall$k "when v(pre)=$low fall=1 td=$td"
         measure rwl_fall$k "when v(rwl$row)=$low fall=1 td=[fall $k]n"
         measure pre_rise$k "when v(pre)=$low rise=1 td=[fall $k]n"
+        measure pre_high$k "when v(pre)=$high_level rise=1 td=[fall $k]n"
+        measure pre_release$k "when v(pre)=$high_level fall=1 td=$td"
     }
 }
 
@@ -251,6 +254,8 @@ set rwl_to_wwl Inf
 set wle_lead Inf
 set wle_after_wwl Inf
 set pre_after_wwl Inf
+set pre_lead Inf
+set predischarge Inf
 set wsel_rises {}
 set wsel_falls {}
 for {set k 0} {$k < $count} {incr k} {
@@ -273,6 +278,11 @@ for {set k 0} {$k < $count} {incr k} {
         set rsel_delay [expr {max($rsel_delay, [result rsel_rise$k] - [result clock_rise$k])}]
         set rwl_to_wwl [expr {min($rwl_to_wwl, [result wwl_rise$k] - [result rwl_fall$k])}]
         set pre_after_wwl [expr {min($pre_after_wwl, [result pre_rise$k] - [result wwl_fall$k])}]
+        set pre_lead [expr {min($pre_lead, [result clock_rise$next] - [result pre_rise$k])}]
+        # predischarge between two reads, PRE above 90% of VDD
+        if {[reading $next]} {
+            set predischarge [expr {min($predischarge, [result pre_release$next] - [result pre_high$k])}]
+        }
     }
 }
 
@@ -319,4 +329,6 @@ bench::figure rwl_to_wwl_ns [ns $rwl_to_wwl]
 bench::figure wle_lead_ns [ns $wle_lead]
 bench::figure wle_after_wwl_ns [ns $wle_after_wwl]
 bench::figure pre_after_wwl_ns [ns $pre_after_wwl]
+bench::figure pre_lead_ns [ns $pre_lead]
+bench::figure predischarge_ns [ns $predischarge]
 bench::figure select_glitch_v [format %.3f $glitch]

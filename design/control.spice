@@ -58,12 +58,14 @@ xpredecode3 row_n3 a0_q a1_q VDD VSS sg13g2_nand2_1
 
 * read clock
 * CLKD trails clock-to-Q plus one gate, so rd and the decode are settled before it opens the selects.
+* Its last stage ANDs in clock_addr, so the delay acts on the rising edge alone. The read phase ends
+* one gate after CLK falls, and the write window behind it opens up to 1 ns sooner at ss.
 xclock_delay0 clock_delay1 clock_addr VDD VSS sg13g2_dlygate4sd1_1
 xclock_delay1 clock_delay2 clock_delay1 VDD VSS sg13g2_dlygate4sd1_1
 xclock_delay2 clock_delay3 clock_delay2 VDD VSS sg13g2_dlygate4sd1_1
 xclock_delay3 clock_delay4 clock_delay3 VDD VSS sg13g2_dlygate4sd1_1
 xclock_delay4 clock_delay5 clock_delay4 VDD VSS sg13g2_buf_1
-xclock_delay5 clock_delayed clock_delay5 VDD VSS sg13g2_buf_1
+xclock_delay5 clock_delayed clock_delay5 clock_addr VDD VSS sg13g2_and2_1
 xread_group0 read_group_n0 clock_delayed rd a2_n a3_n VDD VSS sg13g2_nand4_1
 xread_group1 read_group_n1 clock_delayed rd a2_q a3_n VDD VSS sg13g2_nand4_1
 xread_group2 read_group_n2 clock_delayed rd a2_n a3_q VDD VSS sg13g2_nand4_1
@@ -90,20 +92,21 @@ xrsel15 RSEL15 row_n3 read_group_n3 VDD VSS sg13g2_nor2_1
 xrsel_dummy RSELD tie_low read_dummy_n VDD VSS sg13g2_nor2_1
 
 * write window
-* The window opens a dlygate4sd1 after the read clock falls, so WSEL rises once RSEL is low and RWL
-* on its way down. It closes on a timer that starts at the CLK fall.
+* The window opens once the read clock has fallen, so WSEL rises after RSEL is low and RWL on its
+* way down. It closes on a timer that starts at the CLK fall.
 xwrite_start_invert clock_delayed_n clock_delayed VDD VSS sg13g2_inv_1
-xwrite_start_delay write_start_delayed clock_delayed_n VDD VSS sg13g2_dlygate4sd1_1
-xwrite_start write_start_n clock_bar write_start_delayed VDD VSS sg13g2_nand2_1
+xwrite_start write_start_n clock_bar clock_delayed_n VDD VSS sg13g2_nand2_1
 xwrite_window write_phase write_start_n write_end VDD VSS sg13g2_nor2_1
 
 * window end timer
 * The rppd charges the MIM from the CLK fall, and the NMOS empties it from the window's close to the
 * next CLK fall, so every window starts from 0 V, whatever the duty cycle or a clock stop before it.
-* 200 um of rppd and a 4 x 4 um MIM give a window of 3.8 ns at tt and 3.45 to 3.9 ns over the corners.
+* 180 um of rppd and a 4 x 4 um MIM give a window of 4.0 ns at tt. The length is set between two
+* limits: a shorter RC narrows the window below 3 ns at ff_cold (fast gates, bcs passives), and a
+* longer one returns PRE too late for the next read at ss_hot.
 * The sense inverter is long and PMOS-heavy. Its threshold, near VDD - |VTP|, rises at the fast corners
 * and takes up part of the RC spread, and its small devices draw little current on the slow edge.
-xwrite_timer_r clock_bar write_timer VSS rppd w=0.5u l=200u
+xwrite_timer_r clock_bar write_timer VSS rppd w=0.5u l=180u
 xwrite_timer_c write_timer VSS cap_cmim w=4u l=4u
 xwrite_timer_reset write_timer timer_reset VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xtimer_reset timer_reset clock_bar write_start_n VDD VSS sg13g2_nor2b_1
@@ -134,20 +137,24 @@ xwsel14 WSEL14 row_n2 write_group_n3 VDD VSS sg13g2_nor2_1
 xwsel15 WSEL15 row_n3 write_group_n3 VDD VSS sg13g2_nor2_1
 
 * write latch enable, own gate so WLE opens ahead of WSEL
-* WLE closes four delay cells after the window, once WWL is low, so the latch's closing edge never
-* meets an open row.
-xlatch_end_delay0 latch_end_delay1 write_end VDD VSS sg13g2_dlygate4sd1_1
-xlatch_end_delay1 latch_end_delay2 latch_end_delay1 VDD VSS sg13g2_dlygate4sd1_1
+* WLE closes a buffer and three dlygate4sd3 after the window, once WWL is low, so the latch's closing
+* edge never meets an open row. The WWL driver's fall barely speeds up with VDD, so the chain is sized
+* at ff and 1.32 V and runs about 0.5 ns past WWL at ss_hot. The sd3 delay grows 1.7 times from ff_hot
+* to ss_hot, close to the WWL fall, where the sd1's grows 2.3 times.
+xlatch_end_delay0 latch_end_delay1 write_end VDD VSS sg13g2_buf_1
+xlatch_end_delay1 latch_end_delay2 latch_end_delay1 VDD VSS sg13g2_dlygate4sd3_1
 xlatch_end_delay2 latch_end_delay3 latch_end_delay2 VDD VSS sg13g2_dlygate4sd3_1
 xlatch_end_delay3 latch_end latch_end_delay3 VDD VSS sg13g2_dlygate4sd3_1
+xrelease_end_delay release_end latch_end VDD VSS sg13g2_dlygate4sd1_1
 xlatch_window latch_phase write_start_n latch_end VDD VSS sg13g2_nor2_1
 xenable_gate enable_n act latch_phase VDD VSS sg13g2_nand2_1
 xenable_drive WLE enable_n VDD VSS sg13g2_inv_4
 
 * predischarge
-* PRE is released at the rising edge and returns with the latch end, so it stays low until WWL is
-* low and WLE has closed.
-xrelease release_n clock_addr latch_end VDD VSS sg13g2_nor2b_1
+* PRE is released at the rising edge and returns a dlygate4sd1 after the latch end, so it stays low
+* until WWL is low and WLE has closed. At ss_hot and 55% duty it is back 0.9 ns before the next rising
+* edge, and each predischarge NMOS clears 40 fF from VDD to 10 mV in 0.7 ns.
+xrelease release_n clock_addr release_end VDD VSS sg13g2_nor2b_1
 * PRE is decoded straight from the flops, one gate shorter than rd, to clear the columns before RSEL.
 xpre_gate pre_enable re_n we_q release_n VDD VSS sg13g2_nor3_2
 xpre_drive PRE pre_enable VDD VSS sg13g2_inv_8
