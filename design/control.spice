@@ -153,7 +153,8 @@ xenable_drive WLE enable_n VDD VSS sg13g2_inv_4
 * predischarge
 * PRE is released at the rising edge and returns a dlygate4sd1 after the latch end, so it stays low
 * until WWL is low and WLE has closed. At ss_hot and 55% duty it is back 0.9 ns before the next rising
-* edge, and each predischarge NMOS clears 40 fF from VDD to 10 mV in 0.7 ns.
+* edge and stays above 90% of VDD for 1.3 ns, and each predischarge NMOS needs 0.7 ns of that to clear
+* 40 fF from VDD to 10 mV.
 xrelease release_n clock_addr release_end VDD VSS sg13g2_nor2b_1
 * PRE is decoded straight from the flops, one gate shorter than rd, to clear the columns before RSEL.
 xpre_gate pre_enable re_n we_q release_n VDD VSS sg13g2_nor3_2

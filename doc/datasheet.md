@@ -21,12 +21,12 @@ ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG1
 
 A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles. The row decoder is predecoded: the two low address bits select one of four lines, and each group of four selects is gated by its own phase line, so a phase edge moves one group line and four selects. In a read cycle the predischarge (PRE) is released, the selected RWL and the reference word line RWLD rise about 1 ns after the clock (1.6 ns at ss_cold), and the bit line RBL of a '1' climbs while a '0' stays near 0.05 V. The reference line RBLD settles in between. SE, gated inside the macro by the registered RE, fires the sense amplifiers 5.0 ns after RWL 50%, and an SR latch holds Q.
 
-RWL falls after CLK falls. The write window opens a dlygate4sd1 after the read select has fallen and closes on a timer that starts at the CLK fall: a 200 um rppd charges a 4 x 4 um MIM, and a long PMOS-heavy inverter senses it. An NMOS empties the MIM from the window's close to the next CLK fall, so every window starts from 0 V whatever the duty cycle or a clock stop before it. In the window the write driver's latch opens (WLE), WBL takes the sense data (writeback) or D (write), and WWL rises to VWH. WLE closes after WWL has fallen, and PRE returns after WLE.
+The read phase ends one gate after CLK falls, and RWL falls with it. The write window opens once the read clock has fallen and closes on a timer that starts at the CLK fall: a 180 um rppd charges a 4 x 4 um MIM, and a long PMOS-heavy inverter senses it. An NMOS empties the MIM from the window's close to the next CLK fall, so every window starts from 0 V whatever the duty cycle or a clock stop before it. In the window the write driver's latch opens (WLE), WBL takes the sense data (writeback) or D (write), and WWL rises to VWH. WLE closes a buffer and three dlygate4sd3 after the window, once WWL is low, and PRE returns a dlygate4sd1 after WLE.
 
 A read cycle with writeback at tt (times in ns after the rising clock edge):
 
 ```
-time     0  0.7 1.0      6.0  10  11.1 11.5  15.3 16.2 16.3 20
+time     0  0.7 1.0      6.0  10  10.3 10.7  15.6 16.0 16.1 20
 CLK      _/~~~~~~~~~~~~~~~~~~~~~\_________________________/~~
 PRE      ~~~\_______________________________________/~~~~~~~~
 RWL      _____/~~~~~~~~~~~~~~~~~~~~~~\________________________
@@ -45,16 +45,20 @@ Two reads of one extracted column at tt, a '1' from row 0 and then a '0' from ro
 
 | event | tt | worst corner |
 |---|---|---|
-| CLK rise to RSEL 50% | 1.01 ns | 1.621 ns (ss_cold, latest) |
-| RWL at 10% to WWL at 10% of VWH | 0.74 ns | 0.500 ns (ff_hot, least) |
-| WSEL width, narrowest of the four cases | 3.82 ns | 3.446 ns (fs_hot, least) |
-| WSEL falling to the next CLK rise, worst of the four cases | 3.67 ns | 2.622 ns (ss_cold, least) |
-| PRE below 10% ahead of RSEL 50% | 0.33 ns | 0.246 ns (ff_hot, least) |
-| WLE rising ahead of WSEL | 0.18 ns | 0.140 ns (ff_hot, least) |
-| WLE falling after WWL at 10% of VWH | 0.06 ns | 0.008 ns (ff_hot, least) |
-| PRE returning after WWL at 10% of VWH | 0.06 ns | 0.004 ns (ff_hot, least) |
+| CLK rise to RSEL 50% | 1.02 ns | 1.673 ns (ss_cold, latest) |
+| RWL at 10% to WWL at 10% of VWH | 0.62 ns | 0.418 ns (ff_hot, least) |
+| WSEL width, narrowest of the four cases | 4.04 ns | 3.825 ns (ff_hot, least) |
+| WSEL falling to the next CLK rise, worst of the four cases | 4.15 ns | 3.143 ns (ss_cold, least) |
+| PRE below 10% ahead of RSEL 50% | 0.35 ns | 0.261 ns (ff_hot, least) |
+| WLE rising ahead of WSEL | 0.17 ns | 0.138 ns (ff_hot, least) |
+| WLE falling after WWL at 10% of VWH | 0.30 ns | 0.232 ns (ff_hot, least) |
+| PRE returning after WWL at 10% of VWH | 0.42 ns | 0.310 ns (ff_hot, least) |
+| PRE back above 10% to the next CLK rise | 2.95 ns | 1.528 ns (ss_cold, least) |
+| PRE above 90% from a write window to the next read's release | 3.19 ns | 1.926 ns (ss_cold, least) |
 
-The four cases are a running clock at 50%, 45% and 55% duty and the first cycle after CLK was held high for 100 ns. The figures come from `signoff sim signoff/ascgaincellbuffer.toml control_timing` at the five corners on the bench of commit 37e86ee (control schematic, with the row drivers and lumped row and column loads taken from the extracted column). WLE must close after WWL is low, so the write driver's latch never closes on an open row. That holds at every corner, but only by 8 ps at ff_hot, and signoff/pending lists it.
+The four cases are a running clock at 50%, 45% and 55% duty and the first cycle after CLK was held high for 100 ns, so the clock's duty may lie anywhere from 45 to 55% and the clock may stop at any time. The figures come from `signoff sim signoff/ascgaincellbuffer.toml control_timing` at the five corners on the control of commit aae7d5a (control schematic, with the row drivers and lumped row and column loads taken from the extracted column). WLE must close after WWL is low, so the write driver's latch never closes on an open row, and PRE must return after that and early enough to clear the bit lines before the next read: one predischarge NMOS clears 40 fF from VDD to 10 mV in 0.7 ns. The project rows control_wle_after_wwl, control_pre_after_wwl (both at least 0.1 ns) and control_predischarge (at least 1 ns) hold this order at every corner.
+
+The column benches play fixed phases (How the benches measure, below): a read select at 1.64 ns, 33 ps ahead of the control's latest, which moves RWL and SE with it, since SE is placed on the measured RWL; a write window from 11.8 ns and 3.45 ns long, later and narrower than the control's at every corner; and WLE closing 0.69 ns after WSEL, earlier than the control's 0.91 ns at ff_hot.
 
 ## Refresh
 
@@ -311,9 +315,11 @@ Results of `signoff sim benches/crossed_corners.toml` for the blocks' benches (s
 | boost | ratio 1.35 to 1.53 |
 | access | 5.38 to 5.85 ns, the slowest at ss_hot (at most 8 ns), extracted column |
 | differential | 201.0 to 337.7 mV with no wrong decision, the smallest at ff_cold ('0' side, code 1), extracted columns, nominal devices |
-| control_timing | every row met except the write window's width: 2.67 ns at ss_cold_bcs, 2.86 ns at ff_cold and 2.94 ns at fs_cold against 3 ns; end margin at least 2.23 ns (ss_hot, 55% duty), PRE margin at least 0.24 ns; WLE closes 49 ps and PRE rises 58 ps before WWL has fallen to 10% at ff_hot_wcs, and at least 0.15 ns after it elsewhere |
+| control_timing (commit aae7d5a) | every row met: write window at least 3.190 ns (ff_cold), end margin at least 2.792 ns (ss_hot, 55% duty), PRE margin at least 0.251 ns (ff_hot_wcs), no wrong select; WLE closes at least 0.203 ns and PRE returns at least 0.291 ns after WWL has fallen to 10% (ff_hot_wcs), and PRE stays above 90% for at least 1.303 ns between two reads (ss_hot) |
 
-The narrow windows come from the timer: its RC end runs fast with bcs passives and at -40 C (probably because |VTP| is largest there, which lowers the sense inverter's threshold near VDD - |VTP|; the threshold itself was not simulated), while its gate-delayed start runs slow. The early WLE and PRE at ff_hot_wcs come from the same latch-end chain, whose delay cells run fast at 1.32 V while the WWL drivers discharge the extracted row wire. The write driver's latch keeps driving WBL after WLE closes, and PRE acts on the read bit lines alone, so by the circuits the written level is not cut short (no write was simulated at that crossing), but the order that the control is meant to keep is lost there. signoff/pending lists both. Every row above comes from `make crossed` on commit 20976ae (about 19 minutes on 4 cores); the access and differential rows use the extracted column and each crossing's process trim code, without mismatch samples. `make crossed` exits with an error because the width and droop rows are missed there.
+The control rows come from `signoff sim benches/crossed_corners.toml control_timing` at the seven crossings on commit aae7d5a (24 minutes on 3 cores); every other row from `make crossed` on commit 20976ae (about 19 minutes on 4 cores), whose control was the one before. The access and differential rows use the extracted column and each crossing's process trim code, without mismatch samples. `make crossed` exits with an error because the droop row is missed there, as at ff_hot.
+
+On the control before commit aae7d5a the write window was 2.67 ns at ss_cold_bcs, 2.86 ns at ff_cold and 2.94 ns at fs_cold, and WLE closed 49 ps and PRE returned 58 ps before WWL had fallen to 10% at ff_hot_wcs. doc/failures.md ("Write window and latch end at the crossed corners") gives the causes and the four attempts that fixed both.
 
 ## Retention sweep
 

@@ -119,3 +119,13 @@ The first patch drew MW as sg13_lv_nmos in the cell's schematic alone. The colum
 ## Measure names that shadow node voltages
 
 The model bench first named its measures after the nets (rwl4 for RWL's crossing in read 4). ngspice keeps node voltages as vectors of the same names, so the measure result rwl4 replaced the voltage of row 4 and the next measure on it failed with "out of interval". Every measure of that bench now starts with t_ or at_.
+
+## Write window and latch end at the crossed corners
+
+`make crossed` on commit 20976ae found the write window narrower than 3 ns at three cold crossings (2.67 ns at ss_cold_bcs, 2.86 ns at ff_cold, 2.94 ns at fs_cold), because the timer's RC end runs fast with bcs passives at -40 C while the window's gate-delayed start runs slow. It also found WLE closing 49 ps and PRE returning 58 ps before WWL had fallen to 10% at ff_hot_wcs (8 ps and 4 ps after it at ff_hot), because both came from one chain of delay cells, which run fast at 1.32 V while the WWL driver's fall barely speeds up with VDD. Lengthening that chain was not possible as it was, since PRE already came back only 0.83 ns before the next rising CLK at ss_hot with 55% duty. Each attempt was run in control_timing, first on a shortened copy of the bench (not committed) and then on the full bench:
+
+1. The read phase ends one gate after CLK falls (an and2 with clock_addr as the last stage of the read-clock chain), so the window opens up to 1 ns sooner at ss, plus one more dlygate4sd3 for WLE and a separate dlygate4sd1 for PRE. Windows were 3.47 to 5.6 ns and WLE closed 0.25 ns after WWL at ff_hot_wcs, but PRE came back only about 0.1 ns before the next rising CLK at ss_hot: the lv delay cells slow down about twice as much as the WWL fall from ff to ss.
+2. A chain of one dlygate4sd1 and three dlygate4sd3 with a 188 um timer: ss_hot and ss_cold gave three wrong selects, because PRE was not yet above half VDD 0.5 ns before the next rising edge.
+3. PRE through a buf_1 after the WLE tap, the window start's dlygate4sd1 removed and a 180 um timer: every corner passed, but PRE followed WLE by only 25 ps at ff_hot_wcs.
+4. The committed control (commit aae7d5a): WLE closes a buf_1 and three dlygate4sd3 after the window, whose delay grows 1.7 times from ff_hot to ss_hot, close to the WWL fall's 1.8, and PRE returns a dlygate4sd1 after that. At the five corners and the seven crossings the window is at least 3.190 ns (ff_cold), WLE closes at least 0.203 ns and PRE returns at least 0.291 ns after WWL is low (ff_hot_wcs), the window ends at least 2.792 ns before the next rising CLK (ss_hot), and PRE stays above 90% of VDD for at least 1.303 ns between two reads (ss_hot), where a standalone deck gives 0.67 ns for one predischarge NMOS to take 40 fF from 1.08 V to 10 mV. Three project rows now hold the order and the predischarge at the five corners.
+
