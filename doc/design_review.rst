@@ -70,8 +70,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DR12
      - CI time far above the plan's estimate.
      - time-out risk
-     - Seconds per cycle were measured first (column and macro, README.md). Holds have an explicit largest step, only the needed nodes are saved, all cells of a column are written by one pulse, and the column runs use looser tolerances in their own decks. The control block's twelve-cell delay chain was replaced by an RC delay, the writeback check was moved into the pattern run, and the differential bench reads two columns at once without writeback. A pattern run takes 49 to 56 minutes with all cores busy, and .ci/run 79 minutes on 8 cores.
-     - run times in README.md, measured in the clean-clone run of commit 0132b3d
+     - Seconds per cycle were measured first (column and macro, README.md). Holds have an explicit largest step, only the needed nodes are saved, all cells of a column are written by one pulse, and the column runs use looser tolerances in their own decks. The control block's twelve-cell delay chain was replaced by an RC delay, the writeback check was moved into the pattern run, and the differential bench reads two columns at once without writeback. A pattern run takes 49 to 56 minutes with all cores busy, and .ci/run 79 minutes on 8 cores (commit 0132b3d); with other runs beside it, the CI run of commit aae7d5a took 93.5 minutes and its pattern runs 60 to 64 minutes.
+     - run times in README.md, measured in the clean-clone runs of commits 0132b3d and aae7d5a
    * - WB1
      - A control slip that blocks the WWL pulse in read cycles passes the pattern row, because reading is non-destructive and the run is short.
      - refresh would restore nothing

@@ -24,7 +24,7 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 0132b3d, unless a row names another run. That run ended in SIGNOFF OPEN for the macro, with every failure on the pending list, and SIGNOFF PASS for the drawn column. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md, and signoff/pending lists what is not met or not built.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit aae7d5a, unless a row names another run. That run ended in SIGNOFF OPEN for the macro, with supply_current and droop open and listed in signoff/pending, and SIGNOFF PASS for the drawn column; all four planted faults were caught. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|
@@ -34,10 +34,10 @@ The figures come from `.ci/run` (the project's own tests, then `make check`) on 
 | retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 267.3 mV | ff_hot, 8 samples | extracted | retention |
 | differential | at least 40 mV | 321.1 mV (tt), 230.9 mV (ss_cold), 338.5 mV (ff_hot), 238.5 mV (sf_cold) and 309.3 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 298.6 uA (283.6 from VDD, 15.1 from VWH), not met | tt | extracted | current |
+| supply_current | at most 250 uA | 297.0 uA (281.8 from VDD, 15.2 from VWH), not met | tt | extracted | current |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
 | writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
-| pattern_low_voltage (stretch) | 1024 bits | 504, not met | tt at 0.9 V | extracted | pattern |
+| pattern_low_voltage (stretch) | 1024 bits | 784, not met | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
 | pattern_mismatch (make corners, project) | 1024 bits | 1024 in each of two fixed-seed samples at tt and at fs_hot (run of commit 0132b3d) | tt, fs_hot | extracted | pattern |
 | retention sweep (make retention) | 80 us, a design target | worst of 8 samples reads right to 72 us and fails at 76 us, the best to 84 us (run of commit 20976ae), missed | ff_hot, 85 C | extracted | retention |
@@ -71,20 +71,23 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 0132b3d took 79 minutes on this machine with 8 cores, with one ngspice thread a run; the macro's spec checks took 78.6 minutes of it. A `make corners` run at the lowest priority shared the machine and got almost no processor time while the sign-off ran. The CI run of commit 20976ae, the same design, took 87 minutes.
+`.ci/run` on a clean clone of commit aae7d5a took 93.5 minutes on this machine with 8 cores, with one ngspice thread a run; the macro's spec checks took 92.3 minutes of it. For its first 35 minutes up to three control_timing runs of the control's last attempts shared the machine, and for its last 12 minutes a `make corners` run at the lowest priority. The CI run of commit 0132b3d, with the control before, took 79 minutes on its own.
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| pattern (whole macro with extracted columns, 67 cycles and the SE pre-run) | 6 | 49.4 to 56.1 | 322 |
-| retention (two extracted columns, 218 us, 12 hold points) | 8 | 10.3 to 13.8 | 98 |
-| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.0 to 1.5 | 98 |
-| current (whole macro, 15 cycles) | 1 | 13.9 | 14 |
-| trim (8 codes of a short column run, tight tolerances) | 5 | 4.4 to 4.9 | 23 |
-| control_timing (control block, 18 cycles) | 5 | 7.6 to 8.3 | 39 |
-| sense_amp, access, boost, droop, wwl_driver, wwl_powerup | 18 | under 0.6 | 3 |
+| pattern (whole macro with extracted columns, 67 cycles and the SE pre-run) | 6 | 59.7 to 64.0 | 372 |
+| retention (two extracted columns, 218 us, 12 hold points) | 8 | 12.1 to 17.5 | 114 |
+| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.2 to 1.7 | 117 |
+| current (whole macro, 15 cycles) | 1 | 20.3 | 20 |
+| trim (8 codes of a short column run, tight tolerances) | 5 | 5.7 to 6.0 | 29 |
+| control_timing (control block, 18 cycles) | 5 | 7.8 to 8.7 | 41 |
+| model (cell hold, column read and sense amplifier, then Icarus) | 5 | 0.8 | 4 |
+| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 3.7 | 4 |
+| refresh_bench, refresh_reset (Icarus) | 2 | under 0.7 | 1 |
+| sense_amp, access, boost, droop, wwl_driver, wwl_powerup | 18 | under 0.7 | 3 |
 | column configuration (DRC, LVS, extraction, access, the planted fault) | 1 | under 1 | 1 |
 
-The longest run, a pattern run, stays within 60 minutes with all 8 cores busy: 49.4 to 56.1 minutes here, and 45 to 53 minutes in a `make corners` run on commit 20976ae that shared the 8 cores with two retention runs. On the schematic column a pattern run took 39 to 57 minutes, so the drawn column costs little time per cycle. A machine with fewer cores was not tried; the six pattern runs set the critical path there too.
+The pattern runs took 59.7 to 64.0 minutes in that run, against 49.4 to 56.1 minutes in the CI run of commit 0132b3d without other load, so the longest run sits at the 60-minute budget only when the machine carries nothing else. A machine with fewer cores was not tried; the six pattern runs set the critical path there too.
 
 ## Layout of the repository
 

@@ -209,7 +209,7 @@ The parameters come from the model bench, benches/model.tcl, which runs three bl
 | sf_cold | 5.504 ns | 5.636 ns | 2.34% | 0.357 / 0.504 ns | 1.1 mV/us | 0.1 mV | 745.7 us |
 | fs_hot | 5.521 ns | 5.684 ns | 2.87% | 0.401 / 0.521 ns | 10.6 mV/us | 0.5 mV | 112.7 us |
 
-The figures come from `make model` on the design of commit f623446 (model against the extracted column). The model reads 0.07 to 0.22 ns fast at every corner. The lone amplifier's inputs are held still at SE, while in the column the bit line is still moving, which is the likely cause; it was not analysed further. Its retention at ff_hot, 65.5 us, is shorter than the 72 to 84 us that the extracted column keeps over eight mismatch samples (Retention sweep below), since the model waits for the 40 mV band where the transistors still decide right below it, and the lone cell's schematic droops a little faster than the drawn one.
+The figures come from the model bench in `.ci/run` on commit aae7d5a (model against the extracted column). The model reads 0.07 to 0.22 ns fast at every corner. The lone amplifier's inputs are held still at SE, while in the column the bit line is still moving, which is the likely cause; it was not analysed further. Its retention at ff_hot, 65.5 us, is shorter than the 72 to 84 us that the extracted column keeps over eight mismatch samples (Retention sweep below), since the model waits for the 40 mV band where the transistors still decide right below it, and the lone cell's schematic droops a little faster than the drawn one.
 
 `make model` runs the bench at every corner and copies the parameters to model/params/CORNER.txt, which are committed; every sign-off run compares a fresh set with them (model_parameters). To use the model:
 
@@ -220,7 +220,7 @@ vvp -n run.vvp +params=model/params/ff_hot.txt
 
 The testbench drives VDD, VWH and VDUM with the parameter set's own dut.vdd_v, dut.vwh_v and dut.vdum_v, VSS with 0, and SE dut.t_rwl_ns + dut.se_after_rwl_ns after each rising CLK (tb/model_tb.sv shows it). dut.retention_us gives the model's retention at that corner.
 
-With the planted fault that draws MW as sg13_lv_nmos, in the layout script and the schematic alike, the model bench at ff_hot gives a '1' droop of 4.2 x 10^6 mV/us at the start of hold against 86 mV/us, and a retention of 0 us, so model_retention fails (a run of the patched copy of commit f623446, and the faults check of the sign-off).
+With the planted fault that draws MW as sg13_lv_nmos, in the layout script and the schematic alike, the model bench at ff_hot gives a '1' droop of 4.2 x 10^6 mV/us at the start of hold against 86 mV/us, and a retention of 0 us, so model_retention fails (`signoff sim` of the model bench at ff_hot on a patched copy of the working tree before commit f623446, and the faults check of `.ci/run` on commit aae7d5a).
 
 ## How the benches measure
 
@@ -239,7 +239,7 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 0132b3d, unless a row names another run. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
+The figures come from `.ci/run` on a clean clone of commit aae7d5a (93.5 minutes, SIGNOFF OPEN for the macro with only supply_current and droop open, SIGNOFF PASS for the drawn column, all four planted faults caught), unless a row names another run. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
 
 | row | limit | figure | corners | view | bench |
 |---|---|---|---|---|---|
@@ -249,11 +249,11 @@ The figures come from `.ci/run` on a clean clone of commit 0132b3d, unless a row
 | differential | at least 40 mV | 321.1 mV (tt), 230.9 mV (ss_cold), 338.5 mV (ff_hot), 238.5 mV (sf_cold) and 309.3 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
 | sense_decisions (project) | no wrong decision | 0 in 80 samples | all | extracted | differential |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 298.6 uA (283.6 from VDD, 15.1 from VWH), not met; 128 of 128 reads right | tt | extracted | current |
+| supply_current | at most 250 uA | 297.0 uA (281.8 from VDD, 15.2 from VWH), not met; 128 of 128 reads right | tt | extracted | current |
 | trim_table (project) | fresh search equals the table | equal at every process | all, at 27 C | extracted | trim |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
 | writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
-| pattern_low_voltage (stretch) | 1024 bits | 504, not met | tt at 0.9 V | extracted | pattern |
+| pattern_low_voltage (stretch) | 1024 bits | 784, not met | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
 | control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
 | wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | WWL rise at most 0.84 ns and fall at most 0.83 ns, WWL power-up peak at most 71 mV, no wrong decision and resolve at most 1.16 ns | all | schematic | wwl_driver, wwl_powerup, sense_amp |
@@ -262,6 +262,7 @@ The figures come from `.ci/run` on a clean clone of commit 0132b3d, unless a row
 | model_fresh_reads (project) | no wrong read | 0 | all | model | model |
 | model_retention (project) | at least 20 us | 65.5 us | ff_hot | model | model |
 | model_parameters (project) | fresh parameters equal the committed ones | equal within 2% at every corner | all | model | model |
+| planted faults | each fails its row | MS drain on VDD fails boost_ratio, MW drawn as sg13_lv_nmos fails model_retention (0 us), a refresh counter that skips row 15 fails refresh_bench, a missing RBL strap fails the column's LVS | | | faults check |
 | refresh_bench | no failure | 0 failures in 29,388 reads and 21,220 writes, longest row age 19.76 us at the longest interval | tt and ff_hot parameters | model and RTL | refresh_bench |
 | refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
 | refresh_setup_slack | at least 0 | 9.209 ns at the slow Liberty corner with 5% derate | | routed layout | refresh_flow |
@@ -269,7 +270,7 @@ The figures come from `.ci/run` on a clean clone of commit 0132b3d, unless a row
 | refresh_route | no violation | 0 | | routed layout | refresh_flow |
 | column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
 
-With the drawn column the 0.9 V pattern, a stretch row that the schematic column met, reads 264 of 512 bits right and leaves 240 of 512 storage levels fresh after writeback (the lowest '1' at -72.5 mV, the highest '0' at 545.5 mV): the extracted bit lines carry 21 fF of wire against the 9 fF estimated before, plus the ladder and trim changes, and the cause was not analysed further. The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and 298.5 uA after its periphery was compacted (doc/failures.md).
+At 0.9 V, a stretch row, every writeback leaves a fresh level (512 of 512, the lowest '1' at 829 mV), but only 272 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe. Since the writeback stores what the sense amplifier decided, the missed reads are late rather than wrong; this is read from the counts, and the Q waveform at 0.9 V was not examined. On the control before commit aae7d5a the same run gave 504 (264 reads and 240 writebacks). The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and to 297.0 uA after its periphery was compacted (doc/failures.md).
 
 ![differential](differential.png)
 
@@ -346,9 +347,9 @@ The worst sample reads right to 72 us and fails at 76 us, so the design target b
 
 | item | limit | best figure | status |
 |---|---|---|---|
-| supply_current | at most 250 uA at tt | 298.6 uA on the extracted columns | four attempts in doc/failures.md; the drawn column's wiring that switches in every read is the cause, and the next attempt has to change the sense amplifier and write driver |
+| supply_current | at most 250 uA at tt | 297.0 uA on the extracted columns | four attempts in doc/failures.md; the drawn column's wiring that switches in every read is the cause, and the next attempt has to change the sense amplifier and write driver |
 | droop (project) | at most 300 mV in 20 us at ff_hot | 416 mV | four sizings in doc/failures.md; every sizing that keeps boost_ratio at 1.3 droops by 400 mV or more, and retention is met with this droop |
-| pattern_low_voltage (stretch) | 1024 bits at 0.9 V | 504 | not analysed further |
+| pattern_low_voltage (stretch) | 1024 bits at 0.9 V | 784 | every writeback is right and 240 reads are late at the strobe; not analysed further |
 | retention_long (stretch) | at least 100 us at ff_hot | 72 us (the worst of 8 samples at the row's hold points) | the '1' margin falls by about 4 mV/us at 85 C |
 | retention design target | 80 us for the worst of 8 samples | 72 us | three attempts in doc/failures.md |
 
