@@ -236,6 +236,9 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 | boost | Boosted and conventional cell written through the real WWL driver, RWL ramped through a kit buffer with RBL held at 100 mV, currents 15 ns later. |
 | control_timing | Control block alone with its row drivers and column loads, at 50%, 45% and 55% clock duty and on the first cycle after CLK was held high for 100 ns. |
 | trim | The trim search at 27 C and each process corner's supply, compared with the table. |
+| model | Cell hold, column read and sense amplifier at the corner, the model's parameters, then the model in Icarus (see Model). |
+| refresh_bench, refresh_reset | The refresh controller around the model in Icarus, and its reset test (see Refresh). |
+| refresh_flow | The refresh controller through the stock OpenROAD flow, timed at the slow and fast Liberty corners (see Refresh). |
 
 ## Results
 
