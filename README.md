@@ -39,7 +39,7 @@ The figures come from `.ci/run` (the project's own tests, then `make check`) on 
 | writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
 | pattern_low_voltage (stretch) | 1024 bits | 784, not met | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
-| pattern_mismatch (make corners, project) | 1024 bits | 1024 in each of two fixed-seed samples at tt and at fs_hot (run of commit 0132b3d) | tt, fs_hot | extracted | pattern |
+| pattern_mismatch (make corners, project) | 1024 bits | 1024 in each of two fixed-seed samples at tt and at fs_hot (the pattern bench of benches/corners.toml at tt and fs_hot on commit aae7d5a) | tt, fs_hot | extracted | pattern |
 | retention sweep (make retention) | 80 us, a design target | worst of 8 samples reads right to 72 us and fails at 76 us, the best to 84 us (run of commit 20976ae), missed | ff_hot, 85 C | extracted | retention |
 | model_agreement | within 15% | 2.15% (model 5.408 ns, transistors 5.527 ns); 1.33 to 3.76% over the five corners | tt (all) | model against extracted | model |
 | model_retention (project) | at least 20 us | 65.5 us | ff_hot | model | model |
@@ -87,7 +87,7 @@ make check      # the project's own tests, then signoff run on every configurati
 | sense_amp, access, boost, droop, wwl_driver, wwl_powerup | 18 | under 0.7 | 3 |
 | column configuration (DRC, LVS, extraction, access, the planted fault) | 1 | under 1 | 1 |
 
-The pattern runs took 59.7 to 64.0 minutes in that run, against 49.4 to 56.1 minutes in the CI run of commit 0132b3d without other load, so the longest run sits at the 60-minute budget only when the machine carries nothing else. A machine with fewer cores was not tried; the six pattern runs set the critical path there too.
+The pattern runs took 59.7 to 64.0 minutes in that run, against 49.4 to 56.1 minutes in the CI run of commit 0132b3d without other load, and 47 to 53 minutes for eight pattern runs at once on commit aae7d5a (tt and fs_hot with their mismatch samples and 0.9 V runs), so the longest run stays within its 60-minute budget with all 8 cores busy on pattern runs, and exceeds it when other runs share the machine. A machine with fewer cores was not tried; the six pattern runs set the critical path there too.
 
 ## Layout of the repository
 

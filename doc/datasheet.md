@@ -281,20 +281,21 @@ The bit-line differential at SE of every mismatch sample at each corner, the wor
 
 ## Corners, mismatch and crossed corners
 
-`make corners` runs the pattern at the five corners and at 0.9 V, as the sign-off does, and adds two fixed-seed mismatch samples each at tt and fs_hot (benches/corners.toml). Its run on commit 0132b3d (extracted columns, ten runs at once on 8 cores at the lowest priority beside a CI run, 2 hours 17 minutes) read every bit right in every mismatch sample:
+`make corners` runs the pattern at the five corners and at 0.9 V, as the sign-off does, and adds two fixed-seed mismatch samples each at tt and fs_hot (benches/corners.toml). On the control of commit aae7d5a, the pattern bench at tt and fs_hot, with their mismatch samples and their 0.9 V runs (`signoff sim benches/corners.toml pattern --corner tt,fs_hot --samples 2`, eight runs at once on 8 cores, 47 to 53 minutes each), and the five corners of the CI run of that commit read every bit right in every mismatch sample:
 
 | run | bits right | lowest '1' after writeback | highest '0' after writeback |
 |---|---|---|---|
-| tt | 1024 of 1024 | 1141.9 mV | -71.3 mV |
-| tt, samples 1 and 2 | 1024 of 1024 in each | 1137.9 to 1138.8 mV | -69.8 mV |
-| fs_hot | 1024 of 1024 | 1013.6 mV | -74.3 mV |
-| fs_hot, samples 1 and 2 | 1024 of 1024 in each | 1013.5 to 1014.5 mV | -73.3 to -72.9 mV |
-| ss_cold | 1024 of 1024 | 1021.0 mV | -61.9 mV |
-| ff_hot | 1024 of 1024 | 1255.7 mV | -81.0 mV |
-| sf_cold | 1024 of 1024 | 1016.2 mV | -66.5 mV |
-| tt at 0.9 V (stretch) | 504 of 1024 | -72.5 mV | 545.5 mV |
+| tt | 1024 of 1024 | 1139.9 mV | -71.8 mV |
+| tt, samples 1 and 2 | 1024 of 1024 in each | 1138.3 to 1138.7 mV | -70.2 to -69.4 mV |
+| fs_hot | 1024 of 1024 | 1015.8 mV | -73.5 mV |
+| fs_hot, samples 1 and 2 | 1024 of 1024 in each | 1013.2 to 1013.9 mV | -72.8 to -71.3 mV |
+| ss_cold | 1024 of 1024 | 1021.2 mV | -62.1 mV |
+| ff_hot | 1024 of 1024 | 1255.7 mV | -80.9 mV |
+| sf_cold | 1024 of 1024 | 1017.1 mV | -71.0 mV |
+| tt at 0.9 V (stretch) | 784 of 1024 | 828.9 mV | -74.2 mV |
+| fs_hot at 0.9 V (outside the rows) | 784 of 1024 | 827.1 mV | -74.9 mV |
 
-Writeback restored and read all 16 drooped cells in every run but the 0.9 V one. A first run on commit 20976ae gave the same counts, but signoff could not judge its mismatch row, since the bench then printed counts alone (doc/failures.md).
+Writeback restored and read all 16 drooped cells in every run at 1.08 V and above. At 0.9 V all 512 writebacks are fresh but 240 reads miss the strobe, and only 8 of the 16 drooped cells read right (8 restored at fs_hot). On the control before, `make corners` on commit 0132b3d gave the same counts at 1.08 V and above and 504 at 0.9 V.
 
 `make crossed` runs each block's shortest bench at seven crossings of process, supply, temperature and the passives' corners (benches/crossed_corners.toml).
 
