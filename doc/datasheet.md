@@ -188,9 +188,9 @@ One bit cell is drawn once and placed sixteen times. The MIM sits above the cell
 
 ## Model
 
-model/ascgaincellbuffer.sv is a real-number model of the macro with its ports, in which VDD, VWH, VDUM and VSS are real inputs. It runs a long record in seconds where the transistors take an hour for a few microseconds, and the refresh controller's testbench runs on it.
+model/ascgaincellbuffer.sv is a real-number model of the macro with its ports, in which VDD, VWH, VDUM and VSS are real inputs. It runs a long record in seconds, where the whole macro on transistors takes about an hour for 67 cycles (1.3 us), and the refresh controller's testbench runs on it.
 
-Each cell holds a real storage level. A write or a writeback sets it to the corner's fresh level of its bit when the write window closes. In hold it moves as S(t) = S(0) - slope x ln(1 + t / knee), with WBL at the opposite level throughout: the storage gate's tunnelling grows exponentially with its voltage, so a '1' falls quickly at first and ever more slowly. A read turns the held level into the RBL level at SE through the column's read points, linearly between them, and compares it with RBLD. The read points come from reads of the extracted column, so they carry the lift that RWL gives a stored '1'. The bit is returned while the two differ by at least 40 mV, the specification's differential limit, and X inside that band, and Q follows SE by the sense time of the value read. The read access is therefore (SE - RWL 50%) plus the sense time. RE and WE together is a write. Q is X when SE rises earlier than the corner's placement, and when the supplies or VDUM differ from those of the parameter set.
+Each cell holds a real storage level. A write or a writeback sets it to the corner's fresh level of its bit when the write window closes. In hold it moves as S(t) = S(0) - slope x ln(1 + t / knee), with WBL at the opposite level throughout: the storage gate's tunnelling grows exponentially with its voltage, so a '1' falls quickly at first and ever more slowly. A read turns the held level into the RBL level at SE through the column's read points, linearly between them, and compares it with RBLD. The read points come from reads of the extracted column, so they carry the lift that RWL gives a stored '1'. The bit is returned while the two differ by at least 40 mV, the specification's differential limit, and X inside that band, and Q follows SE by the sense time of the value read. The read access is therefore (SE - RWL 50%) plus the sense time. RE and WE together is a write. Q is X when SE rises more than 0.5 ns ahead of the corner's placement, and when VDD, VWH or VDUM differ from those of the parameter set by more than 20, 50 or 10 mV.
 
 The parameters come from the model bench, benches/model.tcl, which runs three block simulations at the corner and then the model:
 
