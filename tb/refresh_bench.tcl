@@ -1,5 +1,6 @@
 # Refresh controller bench around the model in Icarus, at tt and at ff_hot with the longest interval
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib bench.tcl]
 
 proc fail {message} {
     puts stderr "refresh_bench: $message"
@@ -67,23 +68,10 @@ if {[llength $failed] > 0} {
     fail "simulation failed: [join $failed {, }]"
 }
 
-# Result lines
+# Result lines, read as the ngspice benches read theirs
 proc read_results {log} {
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    set results [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {(?i)\m(error|fatal)\M} $line]} {
-            fail "$log: $line"
-        }
-        if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> key value]} {
-            continue
-        }
-        if {![string is double -strict $value] || [dict exists $results $key]} {
-            fail "$log: garbled result line: $line"
-        }
-        dict set results $key $value
+    if {[catch {bench::parse_results [bench::read_file $log] $log} results]} {
+        fail $results
     }
     foreach key {failures reads_checked writes_checked refresh_cycles longest_row_age_us retention_us interval stretch_us} {
         if {![dict exists $results $key]} {

@@ -1,5 +1,6 @@
 # Reset test of the refresh controller in Icarus
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib bench.tcl]
 
 proc fail {message} {
     puts stderr "refresh_reset: $message"
@@ -38,26 +39,13 @@ if {[catch {exec vvp -n $image >& $run_log}]} {
     fail "simulation failed, see $run_log"
 }
 
-# Result lines
-set channel [open $run_log r]
-set text [read $channel]
-close $channel
-set results [dict create]
-foreach line [split $text \n] {
-    if {[regexp {(?i)\m(error|fatal)\M} $line]} {
-        fail "$run_log: $line"
-    }
-    if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> key value]} {
-        continue
-    }
-    if {![string is integer -strict $value] || [dict exists $results $key]} {
-        fail "$run_log: garbled result line: $line"
-    }
-    dict set results $key $value
+# Result lines, read as the ngspice benches read theirs
+if {[catch {bench::parse_results [bench::read_file $run_log] $run_log} results]} {
+    fail $results
 }
 foreach key {unknown_outputs refresh_reads} {
-    if {![dict exists $results $key]} {
-        fail "$run_log has no $key result"
+    if {![dict exists $results $key] || ![string is integer -strict [dict get $results $key]]} {
+        fail "$run_log has no whole $key result"
     }
 }
 
