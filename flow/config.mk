@@ -8,6 +8,10 @@ export SDC_FILE = $(DESIGN_DIR)/refresh_controller.sdc
 # Yosys's own frontend rejects the return statement in the RTL's function, so slang reads the RTL.
 export SYNTH_HDL_FRONTEND = slang
 
+# The stock synthesis script behind a wrapper that makes Yosys start a fresh ABC process per run
+# (see refresh_synth.tcl).
+export SYNTH_SCRIPT = $(DESIGN_DIR)/refresh_synth.tcl
+
 # floorplan and placement
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.60

@@ -19,7 +19,7 @@ if {![info exists env(FLOW_HOME)] || ![file exists [file join $env(FLOW_HOME) Ma
 set libraries [file join $env(FLOW_HOME) platforms ihp-sg13g2 lib]
 set slow_lib [file join $libraries sg13g2_stdcell_slow_1p08V_125C.lib]
 set fast_lib [file join $libraries sg13g2_stdcell_fast_1p32V_m40C.lib]
-foreach tool {make yosys openroad klayout} {
+foreach tool {make timeout yosys openroad klayout} {
     if {[auto_execok $tool] eq ""} { fail "$tool is not on PATH" }
 }
 
@@ -42,14 +42,33 @@ set env(HOME) [file join $run home]
 set env(TMPDIR) [file join $run tmp]
 set env(XDG_RUNTIME_DIR) [file join $run tmp]
 
-# synthesis to final
+# synthesis, then the rest to final
 set start [clock seconds]
 set flow_log [file join $run flow.log]
-set command [list make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=$config WORK_HOME=$run NUM_CORES=3 finish]
-if {[catch {exec {*}$command >& $flow_log}]} {
+file delete $flow_log
+set flow [list make -f [file join $env(FLOW_HOME) Makefile] DESIGN_CONFIG=$config WORK_HOME=$run NUM_CORES=3]
+
+proc stopped {} {
+    global flow_log
     catch {exec tail -n 30 $flow_log >@ stderr}
     fail "the flow stopped, see $flow_log"
 }
+
+# Synthesis takes about 10 s, so one still running after 4 minutes has hung (Yosys once sat waiting
+# on ABC until the bench's time-out). timeout ends it with its whole process group, Yosys and ABC
+# included, and synthesis runs once more.
+set synthesis_limit 240
+foreach attempt {1 2} {
+    set began [clock seconds]
+    if {![catch {exec timeout -k 10 $synthesis_limit {*}$flow synth >>& $flow_log} message options]} break
+    set seconds [expr {[clock seconds] - $began}]
+    if {[lindex [dict get $options -errorcode] end] ni {124 137}} { stopped }
+    if {$attempt == 2} { fail "synthesis hung again after $seconds s, see $flow_log" }
+    puts "refresh_flow: synthesis hung after $seconds s, retried"
+    if {[catch {exec {*}$flow clean_synth >>& $flow_log}]} { stopped }
+}
+
+if {[catch {exec {*}$flow finish >>& $flow_log}]} { stopped }
 set minutes [expr {([clock seconds] - $start) / 60.0}]
 
 set results [file join $run results ihp-sg13g2 refresh_controller base]
