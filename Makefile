@@ -48,18 +48,24 @@ retention: layout
 	-RETENTION_STEP_US=$(RETENTION_STEP) signoff sim $(CONFIG) retention --corner ff_hot --at temp=$(TEMP) --samples 8 -j $(JOBS) --out build/retention
 	tclsh benches/retention.tcl --record build/retention build/retention/record.txt 8
 
-# own tests, then the sign-off run of every configuration
-check: test signoff pending
+# own tests, then the sign-off run of every configuration; the pending list is printed
+# whatever the sign-off's outcome
+check: test
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 test:
 	tclsh tests/all.tcl
 
+# every configuration runs, and the target fails at the end if any of them failed
 signoff: layout
-	@for config in signoff/*.toml; do \
+	@failed=""; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed for:$$failed" >&2; exit 1; fi
 
 pending:
 	@echo "signoff/pending:"
