@@ -57,4 +57,5 @@ bench::figure margin_mv [format %.2f [expr {1000.0 * $margin}]]
 bench::figure margin_one_mv [format %.2f [expr {1000.0 * [measure::worst_one $ones]}]]
 bench::figure margin_zero_mv [format %.2f [expr {1000.0 * [measure::worst_zero $zeros]}]]
 bench::figure wrong_decisions [expr {[llength $samples] - $correct}]
+bench::settle_figure $results
 bench::figure vdum_code $code

@@ -78,7 +78,7 @@ foreach row $presets_rows level $preset_levels {
 }
 
 set measures {}
-set saves {v(rwl0) v(rwl1) v(wwl0) v(sen) v(q) v(vdum) v(xcol.rbl) v(xcol.rbld)}
+set saves [list v(rwl0) v(rwl1) v(wwl0) v(se) v(sen) v(q) v(xcol.rbl) v(xcol.rbld) {*}[bench::vdum_saves]]
 set write_start [lindex $starts 2]
 # the highest level a fresh '1' reaches while RWL lifts it, in the read after its write
 set peak_start [lindex $starts 4]
@@ -110,19 +110,23 @@ foreach operation $operations start $starts index [lsearch -all $operations *] {
     lappend reads $index
 }
 
+lappend measures {*}[bench::vdum_current_at first_read_tap [lindex $starts 1]]
+
 set body [join [list \
     ".param se_offset=6" \
     [bench::fast_options] \
-    [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
+    [column::vdum_source $code] \
     [column::netlist $signals {xcol} [concat {0 1} $presets_rows]] \
     ".ic [join $presets]" \
     ".save [join [lsort -unique $saves]]" \
     ".control" \
+    [bench::settle_vdum $code] \
     [column::place_se [lindex $starts 4] 0 $half] \
     [bench::tran $stop 1 uic] \
     {*}$measures \
     ".endc"] \n]
 set results [bench::simulate model_column {benches/vdum_ladder.spice} $body]
+set column_results $results
 set write_end [expr {1e9 * [bench::get $results t_wwl_fall] - $write_start}]
 set vdum_level [bench::get $results at_vdum4]
 set sn_peak [bench::get $results at_sn_peak]
@@ -157,7 +161,9 @@ set rbld_zero [bench::get $results at_rbld5]
 # RBL and RBLD at the levels of the column read at SE. The bit lines carry the
 # extracted wire capacitance, sixteen idle read devices and the predischarge, each
 # held through 20 kOhm, about a read cell's output resistance at SE. Q drives the
-# write driver, an output buffer and 10 fF of wire, as in the column bench.
+# write driver, an output buffer and 10 fF of wire, as in the column bench. SEN comes through
+# the control's sense gate and driver and carries the other fourteen amplifiers and sixteen
+# columns' SEN wire, so its edge is the macro's.
 set rbl_wire [model::net_capacitance $netlist column rbl]
 set rbld_wire [model::net_capacitance $netlist column rbld]
 set period 20.0
@@ -166,8 +172,12 @@ set lines [list \
     "vdd vdd 0 pwl(0 0 15n \{vdd\})" \
     "vbench vbench 0 pwl(0 0 15n \{vdd\})" \
     "vsen sen_src 0 pwl(0 0 [expr {$period + $sense_at}]n 0 [expr {$period + $sense_at + 0.1}]n \{vdd\} [expr {$period + 10}]n \{vdd\} [expr {$period + 10.1}]n 0 [expr {2 * $period + $sense_at}]n 0 [expr {2 * $period + $sense_at + 0.1}]n \{vdd\} [expr {2 * $period + 10}]n \{vdd\} [expr {2 * $period + 10.1}]n 0)" \
-    "xsenbuf sen sen_src vbench 0 sg13g2_buf_4" \
-    "vpre pre 0 0" "vwb wb 0 \{vdd\}" "vwle wle 0 0" "vdl dl 0 0"]
+    "xsebuf se sen_src vbench 0 sg13g2_buf_4" \
+    "vpre pre 0 0" "vwb wb 0 \{vdd\}" "vwle wle 0 0" "vdl dl 0 0" \
+    "xsense_gate sense_gated se wb vdd 0 sg13g2_and2_1" \
+    "xsense_drive sen sense_gated vdd 0 sg13g2_buf_4" \
+    "xsenload sen 0 wb senload_q vdd 0 gc_sense_amp m=14" \
+    "xsenwire sen 0 cparasitic c=76.8f"]
 foreach {instance first second} [list one $rbl_zero/$rbld_zero $rbl_one/$rbld_one zero $rbl_one/$rbld_one $rbl_zero/$rbld_zero] {
     lassign [split $first /] first_rbl first_rbld
     lassign [split $second /] second_rbl second_rbld
@@ -252,3 +262,4 @@ if {[file exists $committed]} {
     }
 }
 bench::figure vdum_code $code
+bench::settle_figure $column_results

@@ -39,7 +39,8 @@ for {set row 0} {$row < 16} {incr row} {
 }
 
 set checks [macro::expected_reads $operations]
-set stop [expr {[sequence::edge_time [llength $operations]] + 1.0}]
+set stop_cycle [llength $operations]
+set stop [expr {[sequence::edge_time $stop_cycle] + 1.0}]
 
 # After the writeback, 19 ns into the read cycle, the storage node must hold a
 # freshly written level (measure::level_fresh).
@@ -75,6 +76,24 @@ for {set bit 0} {$bit < 16} {incr bit} {
     lappend drooped_reads [list $drooped_cycle $bit [expr {($drooped_word >> $bit) & 1}]]
 }
 
+# the reference line at every read: VDUM's kick and column 0's RBLD at SEN
+set reference {}
+set read_cycles {}
+foreach check $checks {
+    lappend read_cycles [lindex $check 0]
+}
+foreach cycle [lsort -integer -unique [concat $drooped_cycle $read_cycles]] {
+    lappend reference {*}[macro::reference_measures $cycle $half]
+}
+lappend reference {*}[bench::vdum_current_at first_read_tap [sequence::edge_time $drooped_cycle]]
+
+# The mean tap current over the inverse's read-after-write cycles, which with the source's
+# resistance sets how far VDUM sits below its tap in continuous operation
+set busy_from [sequence::edge_time [expr {$stop_cycle - 32}]]
+set busy_to [sequence::edge_time $stop_cycle]
+lappend reference "meas tran vdum_load avg i(vvdum_sense) from=${busy_from}n to=${busy_to}n" \
+    "echo RESULT vdum_load \$&vdum_load"
+
 set body [join [list \
     ".param se_offset=6" \
     [macro::options] \
@@ -82,11 +101,13 @@ set body [join [list \
     ".ic [join $presets]" \
     [macro::save_lines [lsort -unique $saves]] \
     ".control" \
+    [bench::settle_vdum $code] \
     [macro::place_se 2 0 $half] \
     [macro::tran $stop] \
     [macro::strobe_measures [concat $drooped_reads $checks]] \
     {*}$storage \
     {*}$drooped \
+    {*}$reference \
     "rusage time tranpoints traniter" \
     ".endc"] \n]
 
@@ -127,3 +148,18 @@ foreach check $drooped_reads {
 bench::figure writeback_restored $restored
 bench::figure writeback_read [measure::count_correct $reads $vdd]
 bench::figure vdum_code $code
+
+# reference line
+set kicks {}
+set rbld {}
+foreach cycle [lsort -integer -unique [concat $drooped_cycle $read_cycles]] {
+    lappend kicks [list [bench::get $results vdum_before$cycle] [bench::get $results vdum_se$cycle]]
+    lappend rbld [bench::get $results rbld_se$cycle]
+}
+bench::figure vdum_kick_mv [format %.2f [expr {1000.0 * [measure::largest_kick $kicks]}]]
+lassign [measure::spread $rbld] lowest mean highest
+bench::figure rbld_se_mv [format %.1f [expr {1000.0 * $mean}]]
+bench::figure rbld_se_low_mv [format %.1f [expr {1000.0 * $lowest}]]
+bench::figure rbld_se_high_mv [format %.1f [expr {1000.0 * $highest}]]
+bench::figure vdum_load_na [format %.2f [expr {1e9 * [bench::get $results vdum_load]}]]
+bench::settle_figure $results

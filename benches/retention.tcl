@@ -102,6 +102,9 @@ proc sweep {name holds} {
     set results [bench::simulate $name {
         benches/vdum_ladder.spice
     } $body]
+    if {$name eq "retention"} {
+        bench::settle_figure $results
+    }
 
     set outcome [dict create]
     dict for {hold series} $read_series {

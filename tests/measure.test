@@ -252,4 +252,56 @@ test pwl-3 "touching intervals merge" {
     sequence::merge {{37 57} {17 37}}
 } {{17 57}}
 
+# VDUM settling, kick and spread
+test settle-1 "10 nA still flowing into VDUM behind 32 kOhm puts it 0.32 mV low" {
+    format %.3e [measure::settle_distance 10e-9 32e3]
+} -3.200e-04
+test settle-2 "a current out of VDUM puts it high" {
+    format %.3e [measure::settle_distance -25e-9 32e3]
+} 8.000e-04
+test settle-3 "a garbled current or a resistance of zero is an error" -body {
+    list [catch {measure::settle_distance failed 32e3}] [catch {measure::settle_distance 1e-9 0}]
+} -result {1 1}
+test settle-4 "a missing resistance is an error" -body {
+    measure::settle_distance 1e-9 ""
+} -returnCodes error -match glob -result "*not a number*"
+test kick-1 "the largest kick of three reads, in either order" {
+    list [format %.3f [measure::largest_kick {{0.600 0.612} {0.601 0.631} {0.600 0.605}}]] \
+        [format %.3f [measure::largest_kick {{0.600 0.605} {0.600 0.612} {0.601 0.631}}]]
+} {0.030 0.030}
+test kick-2 "a VDUM that falls at SE gives a negative kick, not its size" {
+    format %.3f [measure::largest_kick {{0.620 0.600}}]
+} -0.020
+test kick-3 "no samples, a garbled or a short sample is an error" -body {
+    list [catch {measure::largest_kick {}}] [catch {measure::largest_kick {{0.6 x}}}] \
+        [catch {measure::largest_kick {{0.6}}}]
+} -result {1 1 1}
+test spread-1 "lowest, mean and highest in either order" {
+    set result {}
+    foreach levels {{0.40 0.38 0.45} {0.45 0.40 0.38}} {
+        lassign [measure::spread $levels] lowest mean highest
+        lappend result [format "%.2f %.3f %.2f" $lowest $mean $highest]
+    }
+    set result
+} {{0.38 0.410 0.45} {0.38 0.410 0.45}}
+test spread-2 "no levels or a garbled level is an error" -body {
+    list [catch {measure::spread {}}] [catch {measure::spread {0.4 n/a}}]
+} -result {1 1}
+
+# VDUM decoupling line of the top netlist
+test decap-1 "the decoupling MIM is found with its size" {
+    bench::vdum_decap "XCTL CLK A0 control\nXVDUMDEC VDUM VSS cap_cmim w=40u l=40u\nXCOL0 RWL0 VDUM VDD VSS column"
+} {xvdumdec {w=40u l=40u}}
+test decap-2 "a netlist without it, or with two, is an error" -body {
+    list [catch {bench::vdum_decap "XCTL CLK A0 control"}] \
+        [catch {bench::vdum_decap "XA VDUM VSS cap_cmim w=4u l=4u\nXB VDUM VSS cap_cmim w=4u l=4u"}]
+} -result {1 1}
+test decap-3 "a garbled size or a MIM to another net is an error" -body {
+    list [catch {bench::vdum_decap "XA VDUM VSS cap_cmim w=big l=4u"}] \
+        [catch {bench::vdum_decap "XA VDUM VDD cap_cmim w=4u l=4u"}]
+} -result {1 1}
+test decap-4 "the product's top netlist holds exactly one" {
+    llength [bench::vdum_decap]
+} 2
+
 cleanupTests

@@ -36,19 +36,22 @@ foreach {name index} {zero 4 one 6} {
     lappend measures "meas tran rbld_$name find v(xcol.rbld) when v(sen)=$half rise=1 td=${start}n"
     lappend measures "echo RESULT rbl_$name \$&rbl_$name" "echo RESULT rbld_$name \$&rbld_$name"
 }
+lappend measures {*}[bench::vdum_current_at first_read_tap [lindex $starts 1]]
 
 # The SE placement does not depend on the code, so the first run measures it
 # and the others reuse it.
 set margins [dict create]
+set unsettled 0.0
 set placement [column::place_se [lindex $starts 1] 0 $half]
 for {set code 0} {$code < 8} {incr code} {
     set body [join [list \
         ".param se_offset=6" \
         $options \
-        [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
+        [column::vdum_source $code] \
         $netlist \
-        ".save v(rwl0) v(sen) v(xcol.rbl) v(xcol.rbld)" \
+        ".save v(rwl0) v(se) v(sen) v(xcol.rbl) v(xcol.rbld) [bench::vdum_saves]" \
         ".control" \
+        [bench::settle_vdum $code] \
         $placement \
         [bench::tran $stop 200 uic] \
         {*}$measures \
@@ -63,6 +66,8 @@ for {set code 0} {$code < 8} {incr code} {
     set zero [expr {[bench::get $results rbld_zero] - [bench::get $results rbl_zero]}]
     set one [expr {[bench::get $results rbl_one] - [bench::get $results rbld_one]}]
     dict set margins $code [list $zero $one]
+    set distance [measure::settle_distance [bench::get $results first_read_tap] [bench::get $results vdum_source_r]]
+    set unsettled [expr {max($unsettled, abs($distance))}]
     bench::figure margin_zero_code${code}_mv [format %.1f [expr {1000.0 * $zero}]]
     bench::figure margin_one_${hold_us}us_code${code}_mv [format %.1f [expr {1000.0 * $one}]]
 }
@@ -72,6 +77,7 @@ bench::figure code $code
 bench::figure margin_mv [format %.1f [expr {1000.0 * $margin}]]
 bench::figure spare_codes [expr {min($code, 7 - $code)}]
 bench::figure committed_code $committed
+bench::figure vdum_distance_mv [format %.3f [expr {1000.0 * $unsettled}]]
 bench::figure table_mismatch [expr {$code != $committed}]
 
 # the choice for make trim, which collects one file per process into the table

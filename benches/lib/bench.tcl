@@ -58,23 +58,127 @@ proc bench::trim_code {process} {
 
 # VDUM source
 # The ladder runs from its own copy of the supply, so its 10 uA never counts as macro current.
-# A kit MIM decouples the pin, as a reference pin would be on the chip. The unused taps get a
-# small MIM each: an open tap stopped one retention sample with "timestep too small" during
-# the power-up ramp.
-proc bench::vdum_source {code {supply "\{vdd\}"}} {
-    set node vdum
+# VDUM's decoupling is the macro's own, so the pin sees the tap alone, through a 0 V source that
+# measures the tap's current. The unused taps get a small MIM each: an open tap stopped one
+# retention sample with "timestep too small" during the power-up ramp.
+# The ladder is on from the start and every tap starts at its nominal level. VDUM starts at
+# vdum_ic, which bench::settle_vdum sets so that VDUM sits at the sample's own settled level
+# once the supplies are up, because behind about 30 kOhm the macro's decoupling would take
+# several hundred ns to settle.
+# plates lists the inner nodes of the MIMs on VDUM, which need the same start. The used tap
+# takes VDUM's start through the 0 V source; a start of its own makes the run fail.
+proc bench::vdum_source {code {plates {}}} {
     set taps {}
-    set lines [list "vladder vdum_ref 0 $supply"]
+    set lines [list "vladder vdum_ref 0 \{vdd\}" "vvdum_sense vdum_tap$code vdum 0"]
+    set starts {}
     for {set tap 0} {$tap < 8} {incr tap} {
+        lappend taps vdum_tap$tap
         if {$tap == $code} {
-            lappend taps $node
             continue
         }
-        lappend taps vdum_tap$tap
+        lappend starts "v(vdum_tap$tap)=\{[tap_ratio $tap]*vdd\}"
         lappend lines "xtap_decap$tap vdum_tap$tap 0 cap_cmim w=2u l=2u"
     }
-    lappend lines "xladder vdum_ref 0 [join $taps] vdum_ladder" "xvdum_decap $node 0 cap_cmim w=20u l=20u"
+    lappend lines "xladder vdum_ref 0 [join $taps] vdum_ladder"
+    lappend lines ".param vdum_ic=[vdum_start $code]"
+    foreach node [concat vdum $plates] {
+        lappend starts "v($node)=\{vdum_ic\}"
+    }
+    lappend lines ".ic [join $starts]"
     return [join $lines \n]
+}
+
+# nominal tap level as a fraction of the ladder's supply (benches/vdum_ladder.spice)
+proc bench::tap_ratio {tap} {
+    return [format %.4f [expr {0.4846 + 0.037 * $tap}]]
+}
+
+# VDUM's start, from which the pre-runs of bench::settle_vdum begin
+proc bench::vdum_start {code} {
+    return [format %.4f [expr {[tap_ratio $code] * [setting VDD]}]]
+}
+
+# Two pre-runs up to just past the supply ramp find VDUM's start that leaves it at its settled
+# level there. At the start the MIM shares charge with the wire loads, and the ramp couples
+# into VDUM. Both shifts hardly depend on the start, so VDUM at the end of the pre-run is a
+# straight line of its start, and two runs 20 mV apart fix it. The settled level is VDUM plus
+# the tap's current times the tap's source resistance, the two ladder halves in parallel.
+proc bench::settle_vdum {code {at 19}} {
+    set start [vdum_start $code]
+    set second [format %.4f [expr {$start + 0.02}]]
+    set lines {}
+    foreach {run value} [list first $start second $second] {
+        lappend lines \
+            "alterparam vdum_ic = $value" \
+            "reset" \
+            "tran 0.1n ${at}n 0 0.1n uic" \
+            "meas tran vdum_$run find v(vdum) at=${at}n" \
+            "set vdum_$run = \"\$&vdum_$run\""
+    }
+    lappend lines \
+        "meas tran ladder_top find v(vdum_ref) at=${at}n" \
+        "meas tran ladder_current find i(vladder) at=${at}n" \
+        "meas tran tap_current find i(vvdum_sense) at=${at}n" \
+        "let vdum_source_r = vdum_second * (ladder_top - vdum_second) / (-ladder_current * ladder_top)" \
+        "let vdum_settled = vdum_second + tap_current * vdum_source_r" \
+        "let vdum_slope = (\$vdum_second - \$vdum_first) / 0.02" \
+        "let vdum_begin = $start + (vdum_settled - \$vdum_first) / vdum_slope" \
+        "echo RESULT vdum_source_r \$&vdum_source_r" \
+        "echo RESULT vdum_settled \$&vdum_settled" \
+        "echo RESULT vdum_slope \$&vdum_slope" \
+        "alterparam vdum_ic = \$&vdum_begin" \
+        "reset"
+    return [join $lines \n]
+}
+
+# nodes that the VDUM pre-run and the settling figure read
+proc bench::vdum_saves {} {
+    return "v(vdum) v(vdum_ref) i(vladder) i(vvdum_sense)"
+}
+
+# The macro's VDUM decoupling MIM, as {instance parameters} from the top netlist's line
+# "XNAME VDUM VSS cap_cmim ...", so the column benches carry the same one.
+proc bench::vdum_decap {{text {}}} {
+    variable root
+    if {$text eq ""} {
+        set text [read_file [file join $root design ascgaincellbuffer.spice]]
+    }
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string toupper [lindex $words 1]] ne "VDUM" || [string tolower [lindex $words 3]] ne "cap_cmim"} {
+            continue
+        }
+        set parameters [lrange $words 4 end]
+        if {[string toupper [lindex $words 2]] ne "VSS" || [llength $parameters] == 0} {
+            error "VDUM decoupling line is garbled: $line"
+        }
+        foreach parameter $parameters {
+            if {![regexp {^[a-z]+=[0-9.]+u$} $parameter]} {
+                error "VDUM decoupling line is garbled: $line"
+            }
+        }
+        lappend found [list [string tolower [lindex $words 0]] [join $parameters]]
+    }
+    if {[llength $found] != 1} {
+        error "the top netlist has [llength $found] VDUM decoupling MIMs, not one"
+    }
+    return [lindex $found 0]
+}
+
+# VDUM's distance from its settled level at the first read, in mV, from the tap current that
+# bench::vdum_current_at measured under the name first_read_tap
+proc bench::settle_figure {results} {
+    set distance [measure::settle_distance [get $results first_read_tap] [get $results vdum_source_r]]
+    figure vdum_distance_mv [format %.3f [expr {1000.0 * abs($distance)}]]
+}
+
+# meas lines for the tap's current at time_ns, which with vdum_source_r gives VDUM's distance
+# from its settled level (measure::settle_distance)
+proc bench::vdum_current_at {name time_ns} {
+    return [list \
+        "meas tran $name find i(vvdum_sense) at=${time_ns}n" \
+        "echo RESULT $name \$&$name"]
 }
 
 # deck assembly

@@ -171,17 +171,37 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
     lappend lines "xrwld rseld rwld vdd 0 rwl_driver"
     lappend lines "xrwldwire rwld 0 cparasitic c=$rwld_wire"
 
+    # Reference lines of the columns not simulated, lumped as one set of m = others: their
+    # reference cells on RWLD and VDUM, and an RBLD with its predischarge, idle read devices,
+    # amplifier input and wire, so the reference cells lift VDUM as the macro's do. Their RBL
+    # stays predischarged. Wire from the extracted column: 21.0 fF of RBLD, 21.2 fF of RBL,
+    # 2.4 fF of VDUM and 4.8 fF of SEN.
+    lappend lines "xrefload rwld vdum rbld_load 0 gc3t_dummy m=$others"
+    lappend lines "xrefidle 0 0 rbld_load 0 sg13_lv_nmos w=0.5u l=0.3u m=[expr {15 * $others}]"
+    lappend lines "xrefpre pre rbl_load rbld_load 0 predischarge m=$others"
+    lappend lines "xrefsense sen rbl_load rbld_load refsense_q vdd 0 gc_sense_amp m=$others"
+    lappend lines "xrbldwire rbld_load 0 cparasitic c=[format %.1ff [expr {21.0 * $others}]]"
+    lappend lines "xrblwire rbl_load 0 cparasitic c=[format %.1ff [expr {21.2 * $others}]]"
+    lappend lines "xvdumwire vdum 0 cparasitic c=[format %.1ff [expr {2.4 * $others}]]"
+    lappend lines "xsenwire sen 0 cparasitic c=[format %.1ff [expr {4.8 * $others}]]"
+
+    # the macro's own VDUM decoupling
+    lassign [bench::vdum_decap] instance parameters
+    lappend lines "$instance vdum 0 cap_cmim $parameters"
+
     # column controls, buffered as in the control block
     lappend lines "vpre pre_n_src 0 [pwl [sequence::merge [dict get $signals pre_low]]]"
     lappend lines "xprebuf pre pre_n_src vbench 0 sg13g2_inv_4"
-    foreach name {wb wle sen} {
-        set intervals [dict get $signals $name]
-        if {$name ne "sen"} {
-            set intervals [sequence::merge $intervals]
-        }
-        lappend lines "v$name ${name}_src 0 [pwl $intervals]"
+    foreach name {wb wle} {
+        lappend lines "v$name ${name}_src 0 [pwl [sequence::merge [dict get $signals $name]]]"
         lappend lines "x${name}buf $name ${name}_src vbench 0 sg13g2_buf_4"
     }
+
+    # SE pin through the control's sense gate and driver, gated by the read as RE gates it
+    lappend lines "vse se_src 0 [pwl [dict get $signals sen]]"
+    lappend lines "xsebuf se se_src vbench 0 sg13g2_buf_4"
+    lappend lines "xsense_gate sense_gated se wb vdd 0 sg13g2_and2_1"
+    lappend lines "xsense_drive sen sense_gated vdd 0 sg13g2_buf_4"
     lappend lines "vdl dl_src 0 [pwl [sequence::merge [dict get $signals dl]]]"
     lappend lines "xdlbuf dl dl_src vbench 0 sg13g2_buf_1"
 
@@ -212,26 +232,34 @@ proc column::data_node {instance} {
     return dl_$instance
 }
 
-# SE placement on the first read of row first_read_row
+# SE placement on the first read of row first_read_row, at the SE pin as in the macro
 proc column::place_se {first_read_start first_read_row half} {
-    return [bench::place_se rwl$first_read_row sen $first_read_start $half]
+    return [bench::place_se rwl$first_read_row se $first_read_start $half]
+}
+
+# VDUM source with the inner plate of the macro's decoupling MIM
+proc column::vdum_source {code} {
+    set instance [lindex [bench::vdum_decap] 0]
+    return [bench::vdum_source $code [list $instance.1]]
 }
 
 # Deck body of the benches that read two columns at once: xcol takes DL and xcol2 its
 # inverse, so every read gives one '1' and one '0'. SE is placed on the read of row 0
-# that starts at first_read.
+# that starts at first_read, where VDUM's distance from its settled level is measured too.
 proc column::pair_body {signals code half first_read largest measures} {
     return [join [list \
         ".param se_offset=6" \
         [bench::fast_options] \
-        [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"] \
+        [vdum_source $code] \
         [netlist $signals {xcol xcol2}] \
         "xdl2buf dl_xcol2 dl_src vbench 0 sg13g2_inv_1" \
-        ".save v(rwl0) v(sen) v(q) v(xcol2_q) v(xcol.rbl) v(xcol.rbld) v(xcol2.rbl) v(xcol2.rbld)" \
+        ".save v(rwl0) v(se) v(sen) v(q) v(xcol2_q) v(xcol.rbl) v(xcol.rbld) v(xcol2.rbl) v(xcol2.rbld) [bench::vdum_saves]" \
         ".control" \
+        [bench::settle_vdum $code] \
         [place_se $first_read 0 $half] \
         [bench::tran [dict get $signals end] $largest uic] \
         {*}$measures \
+        {*}[bench::vdum_current_at first_read_tap $first_read] \
         "rusage time tranpoints traniter" \
         ".endc"] \n]
 }

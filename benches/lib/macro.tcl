@@ -88,7 +88,7 @@ proc macro::netlist {operations code} {
     # point of the whole macro takes longer to find than many cycles of transient.
     # The idle cycles that follow settle every latch.
     lappend lines "vdd vdd 0 pwl(0 0 15n \{vdd\})" "vwh vwh 0 pwl(0 0 15n \{vwh\})" "vbench vbench 0 pwl(0 0 15n \{vdd\})"
-    lappend lines [bench::vdum_source $code "pwl(0 0 15n \{vdd\})"]
+    lappend lines [vdum_source $code]
 
     # clock, 50% duty, through a kit buffer
     set high {}
@@ -116,6 +116,26 @@ proc macro::netlist {operations code} {
         lappend lines "xqwire$bit q$bit 0 cparasitic c=10f"
     }
     return [join $lines \n]
+}
+
+# VDUM source with the inner plate of the macro's decoupling MIM
+proc macro::vdum_source {code} {
+    set instance [lindex [bench::vdum_decap] 0]
+    return [bench::vdum_source $code [list xtop.$instance.1]]
+}
+
+# meas lines of VDUM just before the read that starts at start_ns and at its SEN, and of
+# column 0's RBLD at SEN, named by the cycle
+proc macro::reference_measures {cycle half} {
+    set start [sequence::edge_time $cycle]
+    set lines {}
+    lappend lines "meas tran vdum_before$cycle find v(vdum) at=${start}n"
+    lappend lines "meas tran vdum_se$cycle find v(vdum) when v(xtop.sen)=$half rise=1 td=${start}n"
+    lappend lines "meas tran rbld_se$cycle find v(xtop.xcol0.rbld) when v(xtop.sen)=$half rise=1 td=${start}n"
+    foreach name [list vdum_before$cycle vdum_se$cycle rbld_se$cycle] {
+        lappend lines "echo RESULT $name \$&$name"
+    }
+    return $lines
 }
 
 # SE placement on the read of row read_row in cycle read_cycle
@@ -152,7 +172,7 @@ proc macro::strobe_measures {checks} {
 
 proc macro::save_lines {extra} {
     variable bits
-    set nodes {v(se) v(clk)}
+    set nodes [list v(se) v(clk) v(xtop.sen) v(xtop.xcol0.rbld) {*}[bench::vdum_saves]]
     for {set bit 0} {$bit < $bits} {incr bit} { lappend nodes v(q$bit) v(xtop.rwl$bit) }
     return ".save [join [concat $nodes $extra]]"
 }

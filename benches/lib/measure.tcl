@@ -253,3 +253,47 @@ proc measure::level_extremes {levels} {
     }
     return [list $lowest_one $highest_zero]
 }
+
+# VDUM's distance from its settled level, in volts and signed: the tap current flowing into
+# VDUM still charges it, so VDUM lies below its settled level by that current times the tap's
+# source resistance.
+proc measure::settle_distance {current resistance} {
+    number $current "tap current"
+    number $resistance "tap source resistance"
+    if {$resistance <= 0} {
+        error "tap source resistance $resistance is not positive"
+    }
+    return [expr {-$current * $resistance}]
+}
+
+# The largest rise of VDUM from before a read to its SE, from a list of {before at_se}
+proc measure::largest_kick {reads} {
+    if {[llength $reads] == 0} {
+        error "no VDUM samples"
+    }
+    set largest -Inf
+    foreach read $reads {
+        if {[llength $read] != 2} {
+            error "VDUM sample '$read' is not {before at_se}"
+        }
+        lassign $read before at_se
+        number $before "VDUM before the read"
+        number $at_se "VDUM at SE"
+        set largest [expr {max($largest, $at_se - $before)}]
+    }
+    return $largest
+}
+
+# lowest, mean and highest of a list of levels
+proc measure::spread {levels} {
+    if {[llength $levels] == 0} {
+        error "no levels"
+    }
+    set sum 0.0
+    foreach level $levels {
+        number $level "level"
+        set sum [expr {$sum + $level}]
+    }
+    set sorted [lsort -real $levels]
+    return [list [lindex $sorted 0] [expr {$sum / [llength $levels]}] [lindex $sorted end]]
+}
