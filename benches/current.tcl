@@ -1,7 +1,187 @@
-# Supply current of the macro in continuous read-writeback at 50 MHz
+# Supply current of the macro in continuous read-writeback at 50 MHz, total and per block
 set here [file dirname [file normalize [info script]]]
 foreach library {bench measure sequence macro} {
     source [file join $here lib $library.tcl]
+}
+
+namespace eval current {
+    variable top ascgaincellbuffer
+    variable split ascgaincellbuffer_split
+}
+
+# Blocks on VDD, as {figure pin instances}. The WWL drivers' VWH pin stays on VWH.
+proc current::blocks {rows} {
+    foreach prefix {XRD XWD XCOL} {
+        set instances($prefix) {}
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend instances($prefix) $prefix$row
+        }
+    }
+    return [list \
+        [list control_ua VDD_CONTROL XCTL] \
+        [list rwl_drivers_ua VDD_RWL $instances(XRD)] \
+        [list rwld_driver_ua VDD_RWLD XRDD] \
+        [list wwl_drivers_vdd_ua VDD_WWL $instances(XWD)] \
+        [list columns_ua VDD_COLUMNS $instances(XCOL)]]
+}
+
+# Top subcircuit with one VDD pin per block
+# TEXT is the top's netlist file, BLOCKS a list of {pin instances}. The subcircuit TOP
+# becomes NAME, with its VDD port replaced by the block pins in the order of BLOCKS and
+# each instance's VDD by its block's pin; nothing else changes. A + line belongs to the
+# element above it. Anything unexpected is an error, so that no current goes uncounted:
+# an element in no block that uses VDD, a block instance that is missing, repeated or
+# without VDD, or a VDD port that is not there exactly once.
+proc current::split_supply {text name blocks top} {
+    set owners [dict create]
+    set pins {}
+    foreach block $blocks {
+        lassign $block pin instances
+        lappend pins $pin
+        foreach instance $instances {
+            dict set owners [string tolower $instance] $pin
+        }
+    }
+    set vdd {(^|\s)VDD(?=\s|$)}
+    set found [dict create]
+    set ports 0
+    set state outside
+    set lines {}
+    foreach line [split $text \n] {
+        set trimmed [string trim $line]
+        set first [string index $trimmed 0]
+
+        # outside the top, unchanged
+        if {$state ne "inside"} {
+            if {$state eq "outside" && [regexp -nocase "^\\s*\\.subckt\\s+${top}(\\s|\$)" $line]} {
+                regsub -nocase "^(\\s*\\.subckt\\s+)$top" $line "\\1$name" line
+                incr ports [regsub -all -nocase $vdd $line "\\1[join $pins]" line]
+                set state inside
+                set owner .subckt
+            }
+            lappend lines $line
+            continue
+        }
+
+        # comments, blank lines and the end
+        if {$trimmed eq "" || $first eq "*"} {
+            lappend lines $line
+            continue
+        }
+        if {[regexp -nocase {^\.ends(\s|$)} $trimmed]} {
+            regsub -nocase "^(\\s*\\.ends\\s+)${top}(\\s|\$)" $line "\\1$name\\2" line
+            set state after
+            lappend lines $line
+            continue
+        }
+
+        # element lines and their continuations
+        if {$first ne "+"} {
+            set owner [string tolower [lindex [regexp -inline {\S+} $trimmed] 0]]
+            if {$first ne "."} {
+                if {[dict exists $found $owner]} {
+                    error "$top has $owner twice"
+                }
+                dict set found $owner 0
+            }
+        }
+        if {$owner eq ".subckt"} {
+            incr ports [regsub -all -nocase $vdd $line "\\1[join $pins]" line]
+        } elseif {[regexp -nocase $vdd $line]} {
+            if {[string index $owner 0] eq "."} {
+                error "$top uses VDD in a $owner card: $trimmed"
+            }
+            if {![dict exists $owners $owner]} {
+                error "$top instance $owner uses VDD and belongs to no block: $trimmed"
+            }
+            dict incr found $owner [regsub -all -nocase $vdd $line "\\1[dict get $owners $owner]" line]
+        }
+        lappend lines $line
+    }
+
+    # checks
+    if {$state eq "outside"} {
+        error "the netlist has no subcircuit $top"
+    }
+    if {$state eq "inside"} {
+        error "subcircuit $top has no .ends"
+    }
+    if {$ports != 1} {
+        error "subcircuit $top has $ports VDD ports, not one"
+    }
+    foreach block $blocks {
+        lassign $block pin instances
+        foreach instance $instances {
+            set key [string tolower $instance]
+            if {![dict exists $found $key]} {
+                error "$top has no $instance for $pin"
+            }
+            if {[dict get $found $key] == 0} {
+                error "$top instance $instance has no VDD pin"
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# Bench netlist on the split top
+# The macro instance xtop moves to NAME with its vdd pin replaced by NODES, and each node
+# gets a source of its own name with the waveform of the vdd source, so a node must begin
+# with v. Use separate sources, not 0 V sources in series with vdd: those stopped the
+# power-up ramp with "timestep too small" at an unused VDUM ladder tap. The vdd source
+# stays for anything else of the bench on that node.
+proc current::split_bench {netlist name nodes top} {
+    set sources {}
+    set instances {}
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\s*vdd\s+vdd\s+0\s+(.*\S)\s*$} $line -> waveform]} {
+            lappend sources $waveform
+        }
+        if {[regexp -nocase {^\s*xtop\s} $line]} {
+            lappend instances $line
+        }
+    }
+    if {[llength $sources] != 1} {
+        error "the bench netlist has [llength $sources] sources 'vdd vdd 0', not one"
+    }
+    if {[llength $instances] != 1} {
+        error "the bench netlist has [llength $instances] xtop instances, not one"
+    }
+    set words [regexp -all -inline {\S+} [lindex $instances 0]]
+    if {![string equal -nocase [lindex $words end] $top]} {
+        error "xtop is not an instance of $top: [lindex $instances 0]"
+    }
+    set at [lsearch -all -exact -nocase $words vdd]
+    if {[llength $at] != 1} {
+        error "xtop has [llength $at] vdd pins, not one: [lindex $instances 0]"
+    }
+    foreach node $nodes {
+        if {![string match -nocase v* $node]} {
+            error "supply node $node does not begin with v, so it cannot name its source"
+        }
+    }
+    set words [lreplace $words $at $at {*}$nodes]
+    lset words end $name
+
+    set lines {}
+    foreach line [split $netlist \n] {
+        if {$line eq [lindex $instances 0]} {
+            lappend lines [join $words]
+            continue
+        }
+        lappend lines $line
+        if {[regexp -nocase {^\s*vdd\s+vdd\s+0\s} $line]} {
+            foreach node $nodes {
+                lappend lines "$node $node 0 [lindex $sources 0]"
+            }
+        }
+    }
+    return [join $lines \n]
+}
+
+# bench, unless sourced by the tests
+if {[info script] ne $::argv0} {
+    return
 }
 
 lassign [bench::context] vdd half code
@@ -17,32 +197,62 @@ set stop [expr {[sequence::edge_time [llength $operations]] + 1.0}]
 set from [sequence::edge_time $first_read]
 set to [sequence::edge_time [llength $operations]]
 
+# split top in the run folder
+set blocks [current::blocks $macro::rows]
+set pins {}
+set nodes {}
+foreach block $blocks {
+    lassign $block figure pin instances
+    lappend pins [list $pin $instances]
+    lappend nodes [string tolower $pin]
+}
+set product [bench::read_file [file join $bench::root design $current::top.spice]]
+set split_file [file join [bench::setting DIR] $current::split.spice]
+set channel [open $split_file w]
+puts $channel "* $current::top with one VDD pin per block, written by benches/current.tcl"
+puts -nonewline $channel [current::split_supply $product $current::split $pins $current::top]
+close $channel
+
+# deck
+set supplies [concat $nodes vwh]
 set checks [macro::expected_reads $operations]
+set saves {}
+set measures {}
+foreach supply $supplies {
+    lappend saves i($supply)
+    lappend measures "meas tran charge_$supply integ i($supply) from=${from}n to=${to}n" "echo RESULT charge_$supply \$&charge_$supply"
+}
 set body [join [list \
     ".param se_offset=6" \
     [macro::options] \
-    [macro::netlist $operations $code] \
-    [macro::save_lines {i(vdd) i(vwh)}] \
+    [current::split_bench [macro::netlist $operations $code] $current::split $nodes $current::top] \
+    [macro::save_lines $saves] \
     ".control" \
+    [bench::settle_vdum $code] \
     [macro::place_se 2 0 $half] \
     [macro::tran $stop] \
-    "meas tran charge_vdd integ i(vdd) from=${from}n to=${to}n" \
-    "meas tran charge_vwh integ i(vwh) from=${from}n to=${to}n" \
-    "echo RESULT charge_vdd \$&charge_vdd" \
-    "echo RESULT charge_vwh \$&charge_vwh" \
+    {*}$measures \
+    {*}[bench::vdum_current_at first_read_tap [sequence::edge_time 2]] \
     [macro::strobe_measures $checks] \
     ".endc"] \n]
 
-set results [bench::simulate current {
-    design/ascgaincellbuffer.spice
-    design/control.spice
-    benches/vdum_ladder.spice
-} $body]
+set results [bench::simulate current [list \
+    $split_file \
+    design/control.spice \
+    benches/vdum_ladder.spice] $body]
 
+# figures
 # Source currents are negative when they deliver, so the drawn charge is -integral.
 set seconds [expr {($to - $from) * 1e-9}]
-set vdd_ua [expr {-1e6 * [bench::get $results charge_vdd] / $seconds}]
-set vwh_ua [expr {-1e6 * [bench::get $results charge_vwh] / $seconds}]
+set currents [dict create]
+foreach supply $supplies {
+    dict set currents $supply [expr {-1e6 * [bench::get $results charge_$supply] / $seconds}]
+}
+set vdd_ua 0.0
+foreach node $nodes {
+    set vdd_ua [expr {$vdd_ua + [dict get $currents $node]}]
+}
+set vwh_ua [dict get $currents vwh]
 set samples {}
 foreach check $checks {
     lassign $check cycle bit expected
@@ -52,6 +262,10 @@ foreach check $checks {
 }
 bench::figure total_ua [format %.2f [expr {$vdd_ua + $vwh_ua}]]
 bench::figure vdd_ua [format %.2f $vdd_ua]
+foreach block $blocks node $nodes {
+    bench::figure [lindex $block 0] [format %.2f [dict get $currents $node]]
+}
 bench::figure vwh_ua [format %.2f $vwh_ua]
 bench::figure reads_correct [measure::count_correct $samples $vdd]
 bench::figure reads_checked [llength $samples]
+bench::settle_figure $results
