@@ -35,8 +35,7 @@ set body [join [list \
     [column::netlist $signals {xcol} {0 1}] \
     ".save v(rwl0) v(rwl1) v(se) v(sen) v(q) v(xcol.rbl) v(xcol.rbld) [bench::vdum_saves]" \
     ".control" \
-    [bench::settle_vdum $code] \
-    [column::place_se [lindex $starts 4] 0 $half] \
+    [column::place_se [lindex $starts 4] 0 $half $code] \
     [bench::tran $stop 1 uic] \
     {*}$measures \
     "set wr_singlescale" \

@@ -228,8 +228,7 @@ set body [join [list \
     [current::split_bench [macro::netlist $operations $code] $current::split $nodes $current::top] \
     [macro::save_lines $saves] \
     ".control" \
-    [bench::settle_vdum $code] \
-    [macro::place_se 2 0 $half] \
+    [macro::place_se 2 0 $half $code] \
     [macro::tran $stop] \
     {*}$measures \
     {*}[bench::vdum_current_at first_read_tap [sequence::edge_time 2]] \

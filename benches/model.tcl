@@ -120,8 +120,7 @@ set body [join [list \
     ".ic [join $presets]" \
     ".save [join [lsort -unique $saves]]" \
     ".control" \
-    [bench::settle_vdum $code] \
-    [column::place_se [lindex $starts 4] 0 $half] \
+    [column::place_se [lindex $starts 4] 0 $half $code] \
     [bench::tran $stop 1 uic] \
     {*}$measures \
     ".endc"] \n]

@@ -101,8 +101,7 @@ set body [join [list \
     ".ic [join $presets]" \
     [macro::save_lines [lsort -unique $saves]] \
     ".control" \
-    [bench::settle_vdum $code] \
-    [macro::place_se 2 0 $half] \
+    [macro::place_se 2 0 $half $code] \
     [macro::tran $stop] \
     [macro::strobe_measures [concat $drooped_reads $checks]] \
     {*}$storage \

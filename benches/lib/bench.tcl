@@ -59,8 +59,9 @@ proc bench::trim_code {process} {
 # VDUM source
 # The ladder runs from its own copy of the supply, so its 10 uA never counts as macro current.
 # VDUM's decoupling is the macro's own, so the pin sees the tap alone, through a 0 V source that
-# measures the tap's current. The unused taps get a small MIM each: an open tap stopped one
-# retention sample with "timestep too small" during the power-up ramp.
+# measures the tap's current. Every tap gets a small MIM: an open tap stopped runs with
+# "timestep too small" during the power-up ramp, once an unused tap and once the used one
+# behind the 0 V source.
 # The ladder is on from the start and every tap starts at its nominal level. VDUM starts at
 # vdum_ic, which bench::settle_vdum sets so that VDUM sits at the sample's own settled level
 # once the supplies are up, because behind about 30 kOhm the macro's decoupling would take
@@ -73,11 +74,10 @@ proc bench::vdum_source {code {plates {}}} {
     set starts {}
     for {set tap 0} {$tap < 8} {incr tap} {
         lappend taps vdum_tap$tap
-        if {$tap == $code} {
-            continue
-        }
-        lappend starts "v(vdum_tap$tap)=\{[tap_ratio $tap]*vdd\}"
         lappend lines "xtap_decap$tap vdum_tap$tap 0 cap_cmim w=2u l=2u"
+        if {$tap != $code} {
+            lappend starts "v(vdum_tap$tap)=\{[tap_ratio $tap]*vdd\}"
+        }
     }
     lappend lines "xladder vdum_ref 0 [join $taps] vdum_ladder"
     lappend lines ".param vdum_ic=[vdum_start $code]"
@@ -103,32 +103,52 @@ proc bench::vdum_start {code} {
 # into VDUM. Both shifts hardly depend on the start, so VDUM at the end of the pre-run is a
 # straight line of its start, and two runs 20 mV apart fix it. The settled level is VDUM plus
 # the tap's current times the tap's source resistance, the two ladder halves in parallel.
-proc bench::settle_vdum {code {at 19}} {
+# The benches that place SE take their second run from the SE pre-run (bench::place_se).
+proc bench::settle_vdum {code {largest 1}} {
+    variable settle_ns
+    return [join [list \
+        {*}[vdum_first_run $code $largest] \
+        "reset" \
+        [tran $settle_ns $largest uic] \
+        {*}[vdum_solve $code] \
+        "reset"] \n]
+}
+
+# time of the settling measure, past the 15 ns supply ramp
+namespace eval bench {
+    variable settle_ns 19
+}
+
+# first pre-run from the nominal start, and the second start for the run that follows
+proc bench::vdum_first_run {code largest} {
+    variable settle_ns
     set start [vdum_start $code]
-    set second [format %.4f [expr {$start + 0.02}]]
-    set lines {}
-    foreach {run value} [list first $start second $second] {
-        lappend lines \
-            "alterparam vdum_ic = $value" \
-            "reset" \
-            "tran 0.1n ${at}n 0 0.1n uic" \
-            "meas tran vdum_$run find v(vdum) at=${at}n" \
-            "set vdum_$run = \"\$&vdum_$run\""
-    }
-    lappend lines \
-        "meas tran ladder_top find v(vdum_ref) at=${at}n" \
-        "meas tran ladder_current find i(vladder) at=${at}n" \
-        "meas tran tap_current find i(vvdum_sense) at=${at}n" \
+    return [list \
+        "alterparam vdum_ic = $start" \
+        "reset" \
+        [tran $settle_ns $largest uic] \
+        "meas tran vdum_first find v(vdum) at=${settle_ns}n" \
+        "set vdum_first = \"\$&vdum_first\"" \
+        "alterparam vdum_ic = [format %.4f [expr {$start + 0.02}]]"]
+}
+
+# VDUM's start from the second pre-run, which is the current plot
+proc bench::vdum_solve {code} {
+    variable settle_ns
+    set at ${settle_ns}n
+    return [list \
+        "meas tran vdum_second find v(vdum) at=$at" \
+        "meas tran ladder_top find v(vdum_ref) at=$at" \
+        "meas tran ladder_current find i(vladder) at=$at" \
+        "meas tran tap_current find i(vvdum_sense) at=$at" \
         "let vdum_source_r = vdum_second * (ladder_top - vdum_second) / (-ladder_current * ladder_top)" \
         "let vdum_settled = vdum_second + tap_current * vdum_source_r" \
-        "let vdum_slope = (\$vdum_second - \$vdum_first) / 0.02" \
-        "let vdum_begin = $start + (vdum_settled - \$vdum_first) / vdum_slope" \
+        "let vdum_slope = (vdum_second - \$vdum_first) / 0.02" \
+        "let vdum_begin = [vdum_start $code] + (vdum_settled - \$vdum_first) / vdum_slope" \
         "echo RESULT vdum_source_r \$&vdum_source_r" \
         "echo RESULT vdum_settled \$&vdum_settled" \
         "echo RESULT vdum_slope \$&vdum_slope" \
-        "alterparam vdum_ic = \$&vdum_begin" \
-        "reset"
-    return [join $lines \n]
+        "alterparam vdum_ic = \$&vdum_begin"]
 }
 
 # nodes that the VDUM pre-run and the settling figure read
@@ -296,10 +316,15 @@ proc bench::get {results key} {
 # SE placement
 # A pre-run of the same netlist up to 9 ns after the read that starts at start_ns
 # measures the RWL 50% point and the SE pin, then moves SE to 5.0 ns after RWL and
-# resets for the full run, keeping the sample's mismatch.
-proc bench::place_se {rwl_node se_node start_ns half {largest 1}} {
+# resets for the full run, keeping the sample's mismatch. With a trim code, a first
+# pre-run of VDUM goes ahead, and this pre-run is VDUM's second (bench::settle_vdum).
+proc bench::place_se {rwl_node se_node start_ns half {largest 1} {code {}}} {
     set stop [expr {$start_ns + 9.0}]
-    return [join [list \
+    set lines {}
+    if {$code ne ""} {
+        lappend lines {*}[vdum_first_run $code $largest]
+    }
+    lappend lines \
         "alterparam se_offset = 6" \
         "reset" \
         [tran $stop $largest uic] \
@@ -307,8 +332,12 @@ proc bench::place_se {rwl_node se_node start_ns half {largest 1}} {
         "meas tran pre_se when v($se_node)=$half rise=1 td=${start_ns}n" \
         "let se_new = 6 + (pre_rwl + 5e-9 - pre_se) * 1e9" \
         "echo RESULT se_offset_ns \$&se_new" \
-        "alterparam se_offset = \$&se_new" \
-        "reset"] \n]
+        "alterparam se_offset = \$&se_new"
+    if {$code ne ""} {
+        lappend lines {*}[vdum_solve $code]
+    }
+    lappend lines "reset"
+    return [join $lines \n]
 }
 
 # corner context of a command bench: supply, half supply and trim code

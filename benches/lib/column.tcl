@@ -232,9 +232,10 @@ proc column::data_node {instance} {
     return dl_$instance
 }
 
-# SE placement on the first read of row first_read_row, at the SE pin as in the macro
-proc column::place_se {first_read_start first_read_row half} {
-    return [bench::place_se rwl$first_read_row se $first_read_start $half]
+# SE placement on the first read of row first_read_row, at the SE pin as in the macro, with
+# VDUM's pre-runs when a trim code is given
+proc column::place_se {first_read_start first_read_row half {code {}}} {
+    return [bench::place_se rwl$first_read_row se $first_read_start $half 1 $code]
 }
 
 # VDUM source with the inner plate of the macro's decoupling MIM
@@ -255,8 +256,7 @@ proc column::pair_body {signals code half first_read largest measures} {
         "xdl2buf dl_xcol2 dl_src vbench 0 sg13g2_inv_1" \
         ".save v(rwl0) v(se) v(sen) v(q) v(xcol2_q) v(xcol.rbl) v(xcol.rbld) v(xcol2.rbl) v(xcol2.rbld) [bench::vdum_saves]" \
         ".control" \
-        [bench::settle_vdum $code] \
-        [place_se $first_read 0 $half] \
+        [place_se $first_read 0 $half $code] \
         [bench::tran [dict get $signals end] $largest uic] \
         {*}$measures \
         {*}[bench::vdum_current_at first_read_tap $first_read] \

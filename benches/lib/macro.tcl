@@ -138,9 +138,10 @@ proc macro::reference_measures {cycle half} {
     return $lines
 }
 
-# SE placement on the read of row read_row in cycle read_cycle
-proc macro::place_se {read_cycle read_row half} {
-    return [bench::place_se xtop.rwl$read_row se [sequence::edge_time $read_cycle] $half 0.3]
+# SE placement on the read of row read_row in cycle read_cycle, with VDUM's pre-runs when a
+# trim code is given
+proc macro::place_se {read_cycle read_row half {code {}}} {
+    return [bench::place_se xtop.rwl$read_row se [sequence::edge_time $read_cycle] $half 0.3 $code]
 }
 
 # The macro runs with the column benches' loose tolerances (bench::fast_options) and a
