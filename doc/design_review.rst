@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below names its failing case, how serious it was, what changed, and the bench or run that covers it now. A later review of the plan added WB1, and a review of the first circuit as built added CR1 to CR11.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below names its failing case, how serious it was, what changed, and the bench or run that covers it now. A later review of the plan added WB1, a review of the first circuit as built added CR1 to CR11, and a review of the drawn column added the DC rows.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,23 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - a met binding row at risk after layout
      - The control block went from 72.8 to 57.0 uA, and the column's periphery was compacted. On the extracted columns the macro still draws 299 uA against 250 uA.
      - supply_current, pending with its attempts in doc/failures.md
+   * - DC1
+     - The column benches did not give the reference line the macro's surroundings. In the macro all sixteen reference cells hang on VDUM and RWLD and lift VDUM at every read, and only the bench decoupled VDUM. A whole-macro run had VDUM 54 to 64 mV high at SE and RBLD at 397 to 408 mV, where the column benches gave about 375 mV.
+     - trim, differential, retention and model taken about one code away from the macro's reference
+     - The macro holds a 45 x 45 um MIM on VDUM (design/generate.tcl), and the bench drives the pin from the ladder tap alone. The column benches load VDUM and RWLD with the other columns' reference cells, RBLD loads and SEN loads, and carry the same MIM. The trim, differential, retention, access and model benches were run again, and the ladder moved 0.2 of a step (doc/failures.md).
+     - vdum_kick at every corner (pattern); RBLD at SEN of the access and pattern benches at tt side by side in doc/datasheet.md
+   * - DC3
+     - VDUM had not settled when the first reads were taken: 77 mV below its tap at the drooped-row read of the macro, 27 mV low in the model's parameters at ss_cold.
+     - writeback rows, trim and model read at a wrong reference
+     - The ladder is on from the start, and two short pre-runs set VDUM's start so that it sits at the sample's settled level once the supplies are up (bench::settle_vdum). Every column and macro bench prints VDUM's distance from its settled level at its first read.
+     - the vdum_settled rows of the pattern, current, access, differential, retention, trim and model benches (at most 1 mV)
+   * - DC8
+     - A split of the supply current by block through 0 V sources in series with VDD stopped the power-up ramp with "timestep too small".
+     - a bench change could stop a macro run for no design reason
+     - The current bench gives each block its own supply source with the same ramp, from a copy of the top netlist in its run folder whose VDD pins are split by block. The VDUM ladder no longer ramps and VDUM starts settled.
+     - current at tt, with its per-block figures in doc/datasheet.md
+   * - DC9
+     - A clean-clone CI run hung in the refresh controller's synthesis, in Yosys's wait for ABC's prompt, until the bench's time-out, and make check then skipped the column's configuration.
+     - CI fails at random, and the column's sign-off is skipped when it does
+     - ABC is named through a wrapper, so Yosys starts a fresh ABC for every run, and synthesis runs under a 4-minute limit with one retry. make check runs every configuration and fails at the end if any failed.
+     - five runs of the flow on a busy machine in doc/failures.md; .ci/run

@@ -2,7 +2,7 @@
 
 ascgaincellbuffer is a 256-bit gain-cell eDRAM macro, 16 rows by 16 columns, for the line buffer of a CMOS image sensor on IHP SG13G2. Every bit is a boosted 3T cell: the storage and read devices (sg13_lv_nmos) sit in series from the read word line RWL to the read bit line RBL, with the storage drain on RWL. When RWL rises, the inverted channel of a storage device that holds a '1' couples its gate up, so a '1' reads with extra overdrive while a '0' barely moves. The write device is a long sg13_hv_nmos on a 2.5 V write word line, which passes a full '1' and leaks little at zero gate. One 20 ns cycle at 50 MHz either reads a row and writes it back, or writes a new line, and every row must be read or written within 20 us.
 
-The macro is designed at transistor level and simulated in ngspice. One column (sixteen cells, the reference cell, predischarge, sense amplifier and write driver) is drawn by a Magic script, passes the kit's DRC and netgen LVS, and is extracted; every bench that contains a column simulates the extracted netlist. The row drivers and the control are schematics with estimated wire loads. A real-number SystemVerilog model takes its parameters from block simulations at each corner, and a refresh controller in SystemVerilog, verified around the model in Icarus, goes through the kit's OpenROAD flow. doc/datasheet.md is the datasheet.
+The macro is designed at transistor level and simulated in ngspice. One column (sixteen cells, the reference cell, predischarge, sense amplifier and write driver) is drawn by a Magic script, passes the kit's DRC and netgen LVS, and is extracted; every bench that contains a column simulates the extracted netlist. The row drivers and the control are schematics with estimated wire loads. The macro holds its own decoupling on the VDUM pin, and the column benches give each column the reference lines, SEN path and decoupling that the macro gives it, so their figures are the macro's. A real-number SystemVerilog model takes its parameters from block simulations at each corner, and a refresh controller in SystemVerilog, verified around the model in Icarus, goes through the kit's OpenROAD flow. doc/datasheet.md is the datasheet.
 
 ```
  CLK A[3:0] RE WE D[15:0]                      SE    VDUM    VWH
@@ -24,30 +24,32 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit aae7d5a, unless a row names another run. That run ended in SIGNOFF OPEN for the macro, with supply_current and droop open and listed in signoff/pending, and SIGNOFF PASS for the drawn column; all four planted faults were caught. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 484661d, unless a row names another run. That run ended in SIGNOFF PASS for the drawn column, with all four planted faults caught, and in SIGNOFF FAIL for the macro: one differential sample stopped in the power-up ramp at a ladder tap (fixed in commit f131f88), and the writeback rows missed at ss_cold (now on signoff/pending with supply_current and droop). Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical | 1024 bits | 1024 | tt | extracted | pattern |
 | pattern_corners | 1024 bits | 1024 at each of the five corners | all | extracted | pattern |
-| read_access | at most 8 ns | 5.85 ns | ss_cold | extracted | access |
-| retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 267.3 mV | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 321.1 mV (tt), 230.9 mV (ss_cold), 338.5 mV (ff_hot), 238.5 mV (sf_cold) and 309.3 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
+| read_access | at most 8 ns | 6.371 ns, SE-to-SEN delay included | ss_cold | extracted | access |
+| retention | at least 20 us | 72 us in 7 samples and 90 us in one, worst '1' margin at 20 us 267.9 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 316.2 mV (tt), 238.6 mV (ss_cold), 330.5 mV (ff_hot), 234.8 mV (sf_cold, run of commit f131f88) and 305.4 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 297.0 uA (281.8 from VDD, 15.2 from VWH), not met | tt | extracted | current |
+| supply_current | at most 250 uA | 295.6 uA (280.5 from VDD, 15.1 from VWH), not met; columns 153.0, control 70.9, RWLD driver 29.1, RWL drivers 25.9 uA | tt | extracted | current |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
-| pattern_low_voltage (stretch) | 1024 bits | 784, not met | tt at 0.9 V | extracted | pattern |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at four corners, 8 of 16 at ss_cold, not met | all | extracted | pattern |
+| vdum_kick (project) | at most 20 mV | 16.1 mV (ff_hot) | all | extracted | pattern |
+| vdum_settled rows (project) | at most 1 mV | at most 0.31 mV | all | extracted | every column and macro bench |
+| pattern_low_voltage (stretch) | 1024 bits | 776, not met | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
 | pattern_mismatch (make corners, project) | 1024 bits | 1024 in each of two fixed-seed samples at tt and at fs_hot (the pattern bench of benches/corners.toml at tt and fs_hot on commit aae7d5a) | tt, fs_hot | extracted | pattern |
 | retention sweep (make retention) | 80 us, a design target | worst of 8 samples reads right to 72 us and fails at 76 us, the best to 84 us (run of commit 20976ae), missed | ff_hot, 85 C | extracted | retention |
-| model_agreement | within 15% | 2.15% (model 5.408 ns, transistors 5.527 ns); 1.33 to 3.76% over the five corners | tt (all) | model against extracted | model |
-| model_retention (project) | at least 20 us | 65.5 us | ff_hot | model | model |
-| refresh_bench | no failure | 0 in 29,388 reads and 21,220 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
+| model_agreement | within 15% | 2.03% (model 5.736 ns, transistors 5.855 ns); 1.29 to 3.09% over the five corners | tt (all) | model against extracted | model |
+| model_retention (project) | at least 20 us | 65.6 us | ff_hot | model | model |
+| refresh_bench | no failure | 0 in 29,373 reads and 21,215 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
 | refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
 | refresh_setup_slack, refresh_hold_slack | at least 0 | 9.209 ns (slow) and 0.118 ns (fast), 5% derate | | routed layout | refresh_flow |
 | refresh_route | no violation | 0 | | routed layout | refresh_flow |
-| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | | drawn column | drc, lvs |
+| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 6.383 ns at ss_cold, the planted missing-strap fault caught | | drawn column | drc, lvs |
 
 ## Set-up
 
@@ -71,23 +73,24 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-`.ci/run` on a clean clone of commit aae7d5a took 93.5 minutes on this machine with 8 cores, with one ngspice thread a run; the macro's spec checks took 92.3 minutes of it. For its first 35 minutes up to three control_timing runs of the control's last attempts shared the machine, and for its last 12 minutes a `make corners` run at the lowest priority. The CI run of commit 0132b3d, with the control before, took 79 minutes on its own.
+`.ci/run` on a clean clone of commit 484661d took 111 minutes on this machine with 8 cores, with one ngspice thread a run and nothing else on the machine. Its runs added up to 836 CPU-minutes, as the runs' folders time them:
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| pattern (whole macro with extracted columns, 67 cycles and the SE pre-run) | 6 | 59.7 to 64.0 | 372 |
-| retention (two extracted columns, 218 us, 12 hold points) | 8 | 12.1 to 17.5 | 114 |
-| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.2 to 1.7 | 117 |
-| current (whole macro, 15 cycles) | 1 | 20.3 | 20 |
-| trim (8 codes of a short column run, tight tolerances) | 5 | 5.7 to 6.0 | 29 |
-| control_timing (control block, 18 cycles) | 5 | 7.8 to 8.7 | 41 |
-| model (cell hold, column read and sense amplifier, then Icarus) | 5 | 0.8 | 4 |
-| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 3.7 | 4 |
-| refresh_bench, refresh_reset (Icarus) | 2 | under 0.7 | 1 |
-| sense_amp, access, boost, droop, wwl_driver, wwl_powerup | 18 | under 0.7 | 3 |
+| pattern (whole macro with extracted columns, 67 cycles and the pre-runs) | 6 | 57.9 to 62.9 | 363 |
+| differential (two extracted columns, 16 samples at 5 corners) | 80 | 0.9 to 2.5 | 184 |
+| retention (two extracted columns, 218 us, 12 hold points) | 8 | 18.1 to 21.1 | 156 |
+| trim (8 codes of a short column run, tight tolerances) | 5 | 10.6 to 10.8 | 54 |
+| control_timing (control block, 18 cycles) | 5 | 8.4 to 9.3 | 44 |
+| current (whole macro, 15 cycles) | 1 | 19.4 | 19 |
+| model (cell hold, column read and sense amplifier, then Icarus) | 5 | 1.1 to 1.2 | 6 |
+| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 4.0 | 4 |
+| access, sense_amp, refresh_bench, refresh_reset, boost, droop, wwl_driver, wwl_powerup | 24 | under 0.7 | 7 |
 | column configuration (DRC, LVS, extraction, access, the planted fault) | 1 | under 1 | 1 |
 
-The pattern runs took 59.7 to 64.0 minutes in that run, against 49.4 to 56.1 minutes in the CI run of commit 0132b3d without other load, and 47 to 53 minutes for eight pattern runs at once on commit aae7d5a (tt and fs_hot with their mismatch samples and 0.9 V runs), so the longest run stays within its 60-minute budget with all 8 cores busy on pattern runs, and exceeds it when other runs share the machine. A machine with fewer cores was not tried; the six pattern runs set the critical path there too.
+The six pattern runs start first and set the critical path: they end after about an hour, and the differential runs, the trim and the control then fill the machine for another 50 minutes, the last two control runs alone for their final 7 minutes. Commit f131f88 cuts the column benches' pre-runs (a differential run at tt from 144 to 127 s alone) and starts the control and trim runs before the project's other rows.
+
+On a machine of this kind with 2 cores, 836 CPU-minutes take at least 7 hours, and even a CI that ran only the pattern rows would need about 3 hours, so CI does not fit its 120 minutes there. The runs that cost the most are the six pattern runs (43% of the sum), the 80 differential samples (22%) and the 8 retention samples (19%). signoff/pending lists it (ci-two-cores).
 
 ## Layout of the repository
 

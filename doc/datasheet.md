@@ -13,13 +13,13 @@ ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG1
 | D[15:0] | in | write data, registered only in write cycles |
 | Q[15:0] | out | read data, held until the next read |
 | SE | in | sense enable from the bench, 5.0 ns after RWL 50% |
-| VDUM | in | reference-cell gate bias, one of eight taps of a ladder on VDD |
+| VDUM | in | reference-cell gate bias, one of eight taps of a ladder on VDD, from a source of at most 100 kOhm |
 | VWH | supply | write word-line supply, 2.5 V |
 | VDD, VSS | supply | 1.08 to 1.32 V, and ground |
 
 ## Operation
 
-A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles. The row decoder is predecoded: the two low address bits select one of four lines, and each group of four selects is gated by its own phase line, so a phase edge moves one group line and four selects. In a read cycle the predischarge (PRE) is released, the selected RWL and the reference word line RWLD rise about 1 ns after the clock (1.6 ns at ss_cold), and the bit line RBL of a '1' climbs while a '0' stays near 0.05 V. The reference line RBLD settles in between. SE, gated inside the macro by the registered RE, fires the sense amplifiers 5.0 ns after RWL 50%, and an SR latch holds Q.
+A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles. The row decoder is predecoded: the two low address bits select one of four lines, and each group of four selects is gated by its own phase line, so a phase edge moves one group line and four selects. In a read cycle the predischarge (PRE) is released, the selected RWL and the reference word line RWLD rise about 1 ns after the clock (1.6 ns at ss_cold), and the bit line RBL of a '1' climbs while a '0' stays near 0.05 V. The reference line RBLD settles in between. SE comes 5.0 ns after RWL 50%. Gated inside the macro by the registered RE, it fires the sense amplifiers through an and2 and a buf_4 that drive all sixteen columns, so SEN follows SE by 0.27 ns at tt (0.20 ns at ff_hot, 0.42 ns at ss_cold, from the model bench's column runs of `make model` on commit c0c3669), and an SR latch holds Q.
 
 The read phase ends one gate after CLK falls, and RWL falls with it. The write window opens once the read clock has fallen and closes on a timer that starts at the CLK fall: a 180 um rppd charges a 4 x 4 um MIM, and a long PMOS-heavy inverter senses it. An NMOS empties the MIM from the window's close to the next CLK fall, so every window starts from 0 V whatever the duty cycle or a clock stop before it. In the window the write driver's latch opens (WLE), WBL takes the sense data (writeback) or D (write), and WWL rises to VWH. WLE closes a buffer and three dlygate4sd3 after the window, once WWL is low, and PRE returns a dlygate4sd1 after WLE.
 
@@ -148,23 +148,48 @@ From `signoff sim` of the boost bench at tt and the droop bench at ff_hot, cell 
 
 ## Reference and trim
 
-RBLD carries the reference cell, whose storage gate sits at VDUM, fifteen idle read devices and wire that match RBL. The reference cell is built from four cell-size MS and four cell-size MR, two in series and two in parallel as separate instances, so it keeps the cell's current and halves its threshold sigma (design/gc3t_dummy.spice). VDUM comes from eight taps of an rhigh ladder on the bench's copy of VDD, at 0.492 to 0.751 of VDD in steps of 3.7% (benches/vdum_ladder.spice), so a held code follows the supply. One code moves RBLD by about 40 mV at ff and 1.32 V.
+RBLD carries the reference cell, whose storage gate sits at VDUM, fifteen idle read devices and wire that match RBL. The reference cell is built from four cell-size MS and four cell-size MR, two in series and two in parallel as separate instances, so it keeps the cell's current and halves its threshold sigma (design/gc3t_dummy.spice). VDUM comes from eight taps of an rhigh ladder on the bench's copy of VDD, at 0.485 to 0.744 of VDD in steps of 3.7% (benches/vdum_ladder.spice), so a held code follows the supply. One code moves RBLD by about 40 mV at ff and 1.32 V.
 
-For each process corner the trim search (trim/trim_search.tcl) writes a '1' into row 0 and a '0' into row 1 of one extracted column at 27 C and that corner's own supply, reads the '0' at once and the '1' after 20 us of hold with WBL low, and keeps the code with the larger worse margin. The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run. The margins of every code, '0' / '1' after 20 us in mV, from the `make trim` run that wrote the table of commit 595133b (extracted column):
+### VDUM pin
+
+All sixteen reference cells hang on VDUM, and every read couples RWLD's rise through their storage gates into it. The macro therefore holds its own decoupling, a 45 x 45 um MIM (about 3 pF) from VDUM to VSS, placed above the row drivers and the control, which wire on the lower metals. Behind a ladder tap of about 30 kOhm, VDUM rises by at most 16.1 mV from just before a read to its SEN (vdum_kick, at most 20 mV), and the column benches carry the same MIM, so they see the same kick.
+
+| corner | VDUM rise at SEN, largest over the pattern's reads | mean current into the macro in read-after-write cycles |
+|---|---|---|
+| tt | 13.6 mV | 12.1 nA |
+| ss_cold | 9.8 mV | 8.1 nA |
+| ff_hot | 16.1 mV | 14.1 nA |
+| sf_cold | 10.7 mV | 9.1 nA |
+| fs_hot | 12.9 mV | 11.7 nA |
+| tt at 0.9 V | 8.1 mV | 6.5 nA |
+
+The figures come from the pattern runs of `.ci/run` on commit 484661d (whole macro, extracted columns, VDUM from the trimmed tap). The source feeding the pin must stay at or below 100 kOhm. That limit is an estimate from these runs and was not simulated as such. The mean current of 14.1 nA then lowers VDUM by at most 1.4 mV in continuous operation (0.4 mV behind the ladder's own 30 kOhm). The kick is set by the MIM's share of the coupled charge, because the source returns only about 5% of it in the 5 ns from RWLD to SEN (time constant 90 ns behind 30 kOhm), so a weaker source adds at most about 1 mV to it. After power-up VDUM needs about 7RC to come within 1 mV of its tap, 0.6 us behind 30 kOhm and 2.1 us behind 100 kOhm, before the first read.
+
+The column benches give the reference line the macro's surroundings: the other columns' reference cells on VDUM and RWLD, with their RBLD loads (predischarge, idle read devices, sense-amplifier inputs and wire), their SEN loads and the macro's MIM. RBLD at SEN then agrees between the access bench (one extracted column) and the pattern bench (the whole macro) within 4 mV at every corner (`.ci/run` on commit 484661d, mean over each bench's reads):
+
+| corner | access bench | pattern bench, column 0 (range over its reads) |
+|---|---|---|
+| tt | 369.1 mV | 366.3 mV (362.5 to 371.3) |
+| ss_cold | 285.6 mV | 285.2 mV (282.3 to 288.7) |
+| ff_hot | 384.2 mV | 383.5 mV (378.2 to 389.4) |
+| sf_cold | 282.8 mV | 278.8 mV (275.9 to 282.6) |
+| fs_hot | 351.2 mV | 351.0 mV (347.1 to 356.1) |
+
+For each process corner the trim search (trim/trim_search.tcl) writes a '1' into row 0 and a '0' into row 1 of one extracted column at 27 C and that corner's own supply, reads the '0' at once and the '1' after 20 us of hold with WBL low, and keeps the code with the larger worse margin. The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run. The margins of every code, '0' / '1' after 20 us in mV, from the `make trim` run that wrote the table of commit c0c3669 (extracted column, the macro's reference surroundings):
 
 | process | supply | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | chosen |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 V | 185 / 464 | 217 / 432 | 250 / 398 | 284 / 364 | **320 / 328** | 356 / 292 | 392 / 255 | 428 / 219 | 4 |
-| ss | 1.08 V | 98 / 412 | 118 / 391 | 143 / 366 | 170 / 339 | 199 / 310 | 230 / 280 | **262 / 250** | 295 / 218 | 6 |
-| ff | 1.32 V | 280 / 368 | **319 / 329** | 358 / 289 | 398 / 248 | 438 / 207 | 479 / 166 | 519 / 124 | 560 / 83 | 1 |
-| sf | 1.08 V | 123 / 417 | 148 / 392 | 175 / 366 | 203 / 337 | 233 / 307 | **264 / 276** | 295 / 245 | 327 / 213 | 5 |
-| fs | 1.08 V | 168 / 398 | 196 / 370 | 226 / 340 | 256 / 309 | **287 / 278** | 319 / 246 | 351 / 214 | 383 / 181 | 4 |
+| tt | 1.20 V | 187 / 469 | 220 / 436 | 254 / 402 | 289 / 366 | **324 / 330** | 360 / 293 | 397 / 256 | 433 / 218 | 4 |
+| ss | 1.08 V | 105 / 420 | 128 / 398 | 154 / 373 | 182 / 345 | 211 / 315 | 241 / 285 | **272 / 253** | 303 / 221 | 6 |
+| ff | 1.32 V | 281 / 370 | **320 / 330** | 360 / 288 | 401 / 247 | 442 / 205 | 483 / 162 | 524 / 120 | 566 / 78 | 1 |
+| sf | 1.08 V | 124 / 423 | 150 / 398 | 177 / 370 | 206 / 341 | 237 / 310 | **268 / 279** | 299 / 247 | 331 / 214 | 5 |
+| fs | 1.08 V | 171 / 404 | 200 / 375 | 230 / 344 | 261 / 313 | **292 / 280** | 324 / 248 | 356 / 214 | 389 / 181 | 4 |
 
-Every chosen code leads the next best by at least 19.6 mV and has a code to spare at each end of the ladder. Because the choice is made at 27 C, where a '1' droops far less than at 85 C, the ff code leaves about 330 mV of '0' margin unused at ff_hot.
+Every chosen code leads the next best by at least 11.9 mV (ss) and has a code to spare at each end of the ladder. Because the choice is made at 27 C, where a '1' droops far less than at 85 C, the ff code leaves about 330 mV of '0' margin unused at ff_hot.
 
 ![trim margins](trim_margins.png)
 
-The margins of every code at each process corner, with the chosen code marked (doc/plots/trim_margins.py, from the trim runs of `.ci/run` on commit 0132b3d, extracted column, within 2 mV of the table above).
+The margins of every code at each process corner, with the chosen code marked (doc/plots/trim_margins.py, from the trim runs of `.ci/run` on commit 484661d, extracted column, within 1 mV of the table above).
 
 ## Column layout
 
@@ -224,15 +249,15 @@ With the planted fault that draws MW as sg13_lv_nmos, in the layout script and t
 
 ## How the benches measure
 
-Every bench powers up from an all-zero start with its supplies ramped in 15 ns, runs idle cycles and a conditioning read, and places SE 5.0 ns after the RWL 50% point that a short pre-run of the same netlist measured at that corner and sample. Inputs come through kit buffers (row selects of the column benches through 2 kOhm), the macro's inputs change 1 ns after the rising edge, outputs carry a kit buffer and 10 fF, and VDUM comes from the ladder with the code that trim/vdum_trim.txt gives for the corner's process. The column benches play the control's phases with its latest read select over the corners (1.64 ns, ss_cold) and its narrowest write window (3.45 ns, fs_hot), and load the rows with the wire and gates of the columns they do not simulate. All long runs use loosened tolerances, and the macro runs a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro").
+Every bench powers up from an all-zero start with its supplies ramped in 15 ns, runs idle cycles and a conditioning read, and places SE 5.0 ns after the RWL 50% point that a short pre-run of the same netlist measured at that corner and sample. Inputs come through kit buffers (row selects of the column benches through 2 kOhm), the macro's inputs change 1 ns after the rising edge, outputs carry a kit buffer and 10 fF, and VDUM comes from the ladder with the code that trim/vdum_trim.txt gives for the corner's process. The ladder is on from the start, and two short pre-runs of the same netlist set VDUM's start so that it sits at its settled level once the supplies are up; every column and macro bench prints VDUM's distance from that level at its first read (at most 0.31 mV in the CI run of commit 484661d, against the 1 mV of the vdum_settled rows). The column benches play the control's phases with its latest read select over the corners (1.64 ns, ss_cold) and its narrowest write window (3.45 ns, fs_hot). They load the rows with the wire and gates of the columns they do not simulate, and VDUM, RWLD and SEN with those columns' reference lines and sense amplifiers, and they carry the macro's VDUM decoupling. SE reaches SEN through the control's own sense gate and driver (an and2_1 and a buf_4 with sixteen columns' load), as in the macro, so the read access includes the SE-to-SEN delay. All long runs use loosened tolerances, and the macro runs a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro").
 
 | bench | what it does |
 |---|---|
-| pattern | Whole macro. Checkerboard written to all 16 rows and read back with writeback, then for each row the inverse written and read at once. Each of the 512 bit reads counts once when Q is within 10% of its rail at 9.5 ns, and once more when the bit's storage node holds a fresh level 19 ns into the cycle, after the writeback ('1' at least VDD - 0.15 V, '0' at most 0.1 V): 1024 checks. Odd rows are written with RE and WE both high. Row 0 starts from drooped levels ('1' near VDD - 0.4 V, '0' at 0.2 V), and the conditioning read must read it right and leave fresh levels (writeback_restore and writeback_read). The bench also prints the lowest '1' and the highest '0' of those storage levels, which show a mismatch sample's effect beside the counts. |
+| pattern | Whole macro. Checkerboard written to all 16 rows and read back with writeback, then for each row the inverse written and read at once. Each of the 512 bit reads counts once when Q is within 10% of its rail at 9.5 ns, and once more when the bit's storage node holds a fresh level 19 ns into the cycle, after the writeback ('1' at least VDD - 0.15 V, '0' at most 0.1 V): 1024 checks. Odd rows are written with RE and WE both high. Row 0 starts from drooped levels ('1' near VDD - 0.4 V, '0' at 0.2 V), and the conditioning read must read it right and leave fresh levels (writeback_restore and writeback_read). The bench also prints the lowest '1' and the highest '0' of those storage levels, which show a mismatch sample's effect beside the counts, and VDUM's rise from before each read to its SEN, RBLD of column 0 at SEN and the mean current into VDUM. |
 | differential | Two columns, one holding '1' and the other '0' in all 16 rows, both written by one WWL pulse per row and read row by row without writeback. RBL - RBLD at SE, worse of the two values, and Q checked on the same reads. |
-| access | One column, alternating '1' and '0' reads, RWL 50% to Q 50% on reads where Q changes. |
+| access | One column, alternating '1' and '0' reads, RWL 50% to Q 50% on reads where Q changes. It also prints RBLD at SEN. |
 | retention | Two columns hold all '1' (WBL low) and all '0' (WBL high), read without writeback at 20, 25, 31, 38, 47, 58, 72, 90, 112, 140, 175 and 218 us after the write. The figure is the last hold at which all 32 reads were right, 0 if the first fails, and the bench prints the worst '1' margin at 20 us. |
-| current | Whole macro, eight read-writeback cycles of checkerboard rows at 50 MHz, charge from VDD and VWH over those cycles. |
+| current | Whole macro, eight read-writeback cycles of checkerboard rows at 50 MHz, charge from VDD and VWH over those cycles. A copy of the top netlist in the run folder gives each block its own VDD pin, and each pin its own source with the same ramp, so the bench prints each block's current beside the total. |
 | boost | Boosted and conventional cell written through the real WWL driver, RWL ramped through a kit buffer with RBL held at 100 mV, currents 15 ns later. |
 | control_timing | Control block alone with its row drivers and column loads, at 50%, 45% and 55% clock duty and on the first cycle after CLK was held high for 100 ns. |
 | trim | The trim search at 27 C and each process corner's supply, compared with the table. |
@@ -242,38 +267,56 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit aae7d5a (93.5 minutes, SIGNOFF OPEN for the macro with only supply_current and droop open, SIGNOFF PASS for the drawn column, all four planted faults caught), unless a row names another run. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
+The figures come from `.ci/run` on a clean clone of commit 484661d (111 minutes, SIGNOFF PASS for the drawn column, all four planted faults caught), unless a row names another run. That run ended in SIGNOFF FAIL for the macro on three counts: one differential sample at sf_cold stopped with "timestep too small" at the used ladder tap during the power-up ramp, the writeback rows missed at ss_cold, and supply_current and droop stayed open. The tap got a small MIM of its own in commit f131f88, on which `signoff sim signoff/ascgaincellbuffer.toml differential --corner sf_cold --samples 16` ran all 16 sf_cold samples (the sf_cold figures below). The writeback rows are on signoff/pending (see What is not met). "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
 
 | row | limit | figure | corners | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all | extracted | pattern |
-| read_access | at most 8 ns | 5.85 ns | ss_cold | extracted | access |
-| retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 267.3 mV | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 321.1 mV (tt), 230.9 mV (ss_cold), 338.5 mV (ff_hot), 238.5 mV (sf_cold) and 309.3 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
+| read_access | at most 8 ns | 6.371 ns, SE-to-SEN delay included | ss_cold | extracted | access |
+| retention | at least 20 us | 72 us in 7 samples and 90 us in one, worst '1' margin at 20 us 267.9 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 316.2 mV (tt), 238.6 mV (ss_cold), 330.5 mV (ff_hot), 234.8 mV (sf_cold) and 305.4 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
 | sense_decisions (project) | no wrong decision | 0 in 80 samples | all | extracted | differential |
+| vdum_kick (project) | at most 20 mV | 16.1 mV (ff_hot), 9.8 to 13.6 mV elsewhere | all | extracted | pattern |
+| vdum_settled rows (project) | at most 1 mV | at most 0.31 mV in every run of the pattern, current, access, differential, retention, trim and model benches | all | extracted | those benches |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 297.0 uA (281.8 from VDD, 15.2 from VWH), not met; 128 of 128 reads right | tt | extracted | current |
+| supply_current | at most 250 uA | 295.6 uA (280.5 from VDD, 15.1 from VWH), not met; 128 of 128 reads right; by block in Supply current below | tt | extracted | current |
 | trim_table (project) | fresh search equals the table | equal at every process | all, at 27 C | extracted | trim |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 and 16 of 16 at every corner | all | extracted | pattern |
-| pattern_low_voltage (stretch) | 1024 bits | 784, not met | tt at 0.9 V | extracted | pattern |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at tt, ff_hot, sf_cold and fs_hot; 8 of 16 at ss_cold, not met | all | extracted | pattern |
+| pattern_low_voltage (stretch) | 1024 bits | 776, not met | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
 | control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
 | wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | WWL rise at most 0.84 ns and fall at most 0.83 ns, WWL power-up peak at most 71 mV, no wrong decision and resolve at most 1.16 ns | all | schematic | wwl_driver, wwl_powerup, sense_amp |
-| model_agreement | within 15% | 2.15% (model 5.408 ns, transistors 5.527 ns) | tt | model against extracted | model |
-| model_agreement_corners (project) | within 5% | 1.33 to 3.76%, the largest at ss_cold | all | model against extracted | model |
+| model_agreement | within 15% | 2.03% (model 5.736 ns, transistors 5.855 ns) | tt | model against extracted | model |
+| model_agreement_corners (project) | within 5% | 1.29 to 3.09%, the largest at ss_cold | all | model against extracted | model |
 | model_fresh_reads (project) | no wrong read | 0 | all | model | model |
-| model_retention (project) | at least 20 us | 65.5 us | ff_hot | model | model |
+| model_retention (project) | at least 20 us | 65.6 us | ff_hot | model | model |
 | model_parameters (project) | fresh parameters equal the committed ones | equal within 2% at every corner | all | model | model |
 | planted faults | each fails its row | MS drain on VDD fails boost_ratio, MW drawn as sg13_lv_nmos fails model_retention (0 us), a refresh counter that skips row 15 fails refresh_bench, a missing RBL strap fails the column's LVS | | | faults check |
-| refresh_bench | no failure | 0 failures in 29,388 reads and 21,220 writes, longest row age 19.76 us at the longest interval | tt and ff_hot parameters | model and RTL | refresh_bench |
+| refresh_bench | no failure | 0 failures in 29,373 reads and 21,215 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
 | refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
 | refresh_setup_slack | at least 0 | 9.209 ns at the slow Liberty corner with 5% derate | | routed layout | refresh_flow |
 | refresh_hold_slack | at least 0 | 0.118 ns at the fast Liberty corner with 5% derate | | routed layout | refresh_flow |
 | refresh_route | no violation | 0 | | routed layout | refresh_flow |
-| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 5.82 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
+| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 6.383 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
 
-At 0.9 V, a stretch row, every writeback leaves a fresh level (512 of 512, the lowest '1' at 829 mV), but only 272 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe. Since the writeback stores what the sense amplifier decided, the missed reads are late rather than wrong; this is read from the counts, and the Q waveform at 0.9 V was not examined. On the control before commit aae7d5a the same run gave 504 (264 reads and 240 writebacks). The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and to 297.0 uA after its periphery was compacted (doc/failures.md).
+At 0.9 V, a stretch row, every writeback leaves a fresh level (512 of 512, the lowest '1' at 829 mV), but only 264 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe. Since the writeback stores what the sense amplifier decided, the missed reads are late rather than wrong; this is read from the counts, and the Q waveform at 0.9 V was not examined. With VDUM settled, 8 more reads miss the strobe than in the run of commit aae7d5a (784). The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and to 297.0 uA after its periphery was compacted (doc/failures.md).
+
+### Supply current
+
+The current bench gives each block its own supply source (How the benches measure). At tt, 1.2 V and 27 C in continuous read-writeback at 50 MHz (`.ci/run` on commit 484661d, extracted columns):
+
+| block | current |
+|---|---|
+| sixteen columns (sense amplifiers, write drivers, predischarge, bit lines) | 153.0 uA |
+| control | 70.9 uA |
+| RWLD driver | 29.1 uA |
+| sixteen RWL drivers | 25.9 uA |
+| sixteen WWL drivers, from VDD | 1.6 uA |
+| VWH (WWL drivers) | 15.1 uA |
+| total | 295.6 uA |
+
+The one RWLD driver draws more than the sixteen data-row drivers together, because RWLD rises in every read and carries the sixteen reference cells.
 
 ![differential](differential.png)
 
@@ -351,9 +394,10 @@ The worst sample reads right to 72 us and fails at 76 us, so the design target b
 
 | item | limit | best figure | status |
 |---|---|---|---|
-| supply_current | at most 250 uA at tt | 297.0 uA on the extracted columns | four attempts in doc/failures.md; the drawn column's wiring that switches in every read is the cause, and the next attempt has to change the sense amplifier and write driver |
+| supply_current | at most 250 uA at tt | 295.6 uA on the extracted columns | four attempts in doc/failures.md; the columns and the control draw three quarters of it (Supply current), and the next attempt has to size the periphery to its margin |
+| writeback_restore, writeback_read (project) | 16 cells at every corner | 8 of 16 at ss_cold | with VDUM settled, ss's reference reads a '1' drooped to about VDD - 0.4 V as '0'; attempt 1 in doc/failures.md |
 | droop (project) | at most 300 mV in 20 us at ff_hot | 416 mV | four sizings in doc/failures.md; every sizing that keeps boost_ratio at 1.3 droops by 400 mV or more, and retention is met with this droop |
-| pattern_low_voltage (stretch) | 1024 bits at 0.9 V | 784 | every writeback is right and 240 reads are late at the strobe; not analysed further |
+| pattern_low_voltage (stretch) | 1024 bits at 0.9 V | 776 | every writeback is right and 248 reads are late at the strobe; not analysed further |
 | retention_long (stretch) | at least 100 us at ff_hot | 72 us (the worst of 8 samples at the row's hold points) | the '1' margin falls by about 4 mV/us at 85 C |
 | retention design target | 80 us for the worst of 8 samples | 72 us | three attempts in doc/failures.md |
 

@@ -96,13 +96,15 @@ Each DRC or LVS failure below took more than one try while layout/column.tcl was
 
 The first retention-aware ladder, 0.49 to 0.77 of VDD, was centred on balance points from a loose scan with an ideal VDUM on the schematic. On the extracted column tt and sf then landed midway between two codes (tt codes 3 and 4 at 303.8 and 302.2 mV), a 1.6 mV lead that a small change of the netlist could flip. A second ladder, 0.465 to 0.745 of VDD in steps of 4%, gave leads of at least 11.7 mV on that column, but after the periphery was compacted and the column benches took the narrowest write window, tt and sf were down to 2.4 and 2.5 mV again. The final ladder, 0.492 to 0.751 of VDD in steps of 3.7%, was placed from the balance points of that run, and its trim search leads by 19.6 mV or more at every process. The trim's own tolerances were a second cause: the column benches' loose settings moved the margins by 28 mV and ngspice's defaults by 13 mV against a run at reltol=1e-5, so the trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of it at 30 s a code.
 
+The fourth ladder came with the macro's reference surroundings in the column benches (the other columns' reference lines on VDUM and RWLD, the macro's VDUM decoupling, SE through the control's sense gate). They raised RBLD at SEN by a few mV and moved ss to midway between codes 5 and 6, with worse margins of 247.3 and 246.8 mV in the first `make trim` run, a 0.5 mV lead. The taps moved 0.2 of a step lower, to 0.485 to 0.744 of VDD, by shortening the bottom resistor and lengthening the top one by 0.65 um, so the step and the ladder's current stay. The next `make trim` chose the committed codes again, with leads of 31.4 (tt), 11.9 (ss), 32.0 (ff), 21.2 (sf) and 19.4 mV (fs).
+
 ## Retention below its 80 us target
 
 The design target before drawing was 80 us at ff_hot for the worst of 8 samples. Attempt 1, the first retention-aware ladder (ff at 0.53 of VDD): the worst sample read right at 60 us and failed at 80 us. Attempt 2, the second ladder (ff at 0.506 of VDD) with the column before its compaction: the worst sample read right to 84 us and failed at 88 us on a 4 us sweep, while the row's own hold points (at most 25% apart) gave 72 us. Attempt 3, the final ladder (ff at 0.529 of VDD) on the compacted drawn column: `make retention TEMP=85` on commit 20976ae gives 72 us for the worst sample (first failure at 76 us) and 84 us for the best, and four of the 8 samples fail before 80 us (record in doc/datasheet.md). The trim criterion works at 27 C, where a '1' droops far less than at 85 C, so at ff_hot about 330 mV of '0' margin goes unused while the '1' runs out, and the sense amplifier needs about 50 mV in a bad sample. A lower ff code would add retention, but the trim rule does not choose it, so the rule stands as specified and the target stays missed after three attempts. The retention row (20 us) is met with 72 us in every sample.
 
 ## Open ladder tap in the power-up ramp
 
-In the sign-off run of commit 595133b, sample 4 of the retention row and sample 4 of the differential row at ff_hot stopped at 6.7 ns with "timestep too small" at vdum_tap0, an unused tap of the bench's VDUM ladder, while the supplies ramped up. Both runs draw the same resistor mismatch, and the new ladder's segment lengths brought it out. The bench's VDUM source now puts a 2 x 2 um MIM on every unused tap, as it already had on VDUM itself. That does not move any DC level. The pre-run of the failing retention deck then passed the ramp, and so did the failing differential deck, and the retention row was run again on all 8 samples of commit 1ab105f (72 us in each). Dropping abstol and vntol from the loose run settings also got past the ramp, but would have changed every column bench.
+In the sign-off run of commit 595133b, sample 4 of the retention row and sample 4 of the differential row at ff_hot stopped at 6.7 ns with "timestep too small" at vdum_tap0, an unused tap of the bench's VDUM ladder, while the supplies ramped up. Both runs draw the same resistor mismatch, and the new ladder's segment lengths brought it out. The bench's VDUM source now puts a 2 x 2 um MIM on every unused tap, as it already had on VDUM itself. That does not move any DC level. The pre-run of the failing retention deck then passed the ramp, and so did the failing differential deck, and the retention row was run again on all 8 samples of commit 1ab105f (72 us in each). Dropping abstol and vntol from the loose run settings also got past the ramp, but would have changed every column bench. Once VDUM reached its tap through a 0 V source that measures the tap's current, the used tap, which had no MIM, stopped differential sample 15 at sf_cold the same way at 12.6 ns in the CI run of commit 484661d. Every tap now has its MIM, and the 16 sf_cold samples ran on commit f131f88.
 
 ## Mismatch pattern runs that showed no mismatch
 
@@ -129,3 +131,43 @@ The model bench first named its measures after the nets (rwl4 for RWL's crossing
 3. PRE through a buf_1 after the WLE tap, the window start's dlygate4sd1 removed and a 180 um timer: every corner passed, but PRE followed WLE by only 25 ps at ff_hot_wcs.
 4. The committed control (commit aae7d5a): WLE closes a buf_1 and three dlygate4sd3 after the window, whose delay grows 1.7 times from ff_hot to ss_hot, close to the WWL fall's 1.8, and PRE returns a dlygate4sd1 after that. At the five corners and the seven crossings the window is at least 3.190 ns (ff_cold), WLE closes at least 0.203 ns and PRE returns at least 0.291 ns after WWL is low (ff_hot_wcs), the window ends at least 2.792 ns before the next rising CLK (ss_hot), and PRE stays above 90% of VDD for at least 1.303 ns between two reads (ss_hot), where a standalone deck gives 0.67 ns for one predischarge NMOS to take 40 fF from 1.08 V to 10 mV. Three project rows now hold the order and the predischarge at the five corners.
 
+
+## VDUM decoupling in the macro
+
+Each read lifts VDUM through the storage gates of the sixteen reference cells as RWLD rises. Only the benches held a decoupling MIM on VDUM (20 x 20 um), and a whole-macro run with it still had VDUM 54 to 64 mV high at SE. The MIM now sits in the macro (XVDUMDEC, written by design/generate.tcl), and the bench drives the pin from the ladder tap alone. Its size came from two short macro runs of eight cycles with three reads (a scratch bench, not committed), with VDUM from the trimmed ladder tap. A 30 x 30 um MIM let VDUM rise by 28.5 mV at tt and 33.2 mV at ff_hot from before the read to SEN. A 45 x 45 um MIM (about 3 pF) cut that to 13.7 and 16.2 mV, and that size was kept.
+
+## VDUM not settled at the first read
+
+Behind the tap's 30 kOhm the macro's 3 pF settles with a time constant near 90 ns, too slow to start from 0 V at power-up. In the first attempt the ladder was on from the start and VDUM started at the sample's settled level, found by a 2 ns pre-run from the tap's current. The access bench at tt still had VDUM 20.4 mV low at its first read (the distance is the tap's current times its source resistance). At the first time step the MIM shares its charge with wire loads on VDUM that start at 0 V, which cost 11 mV, and the supply ramp pulled VDUM down by about 15 mV more. Now two pre-runs run to 19 ns, just past the ramp, from two starts 20 mV apart (bench::settle_vdum). Both shifts hardly depend on the start, so the start that leaves VDUM at its settled level at 19 ns follows from a straight line. The same access bench then read with VDUM 0.24 mV from its settled level. An initial condition on the used tap as well as on VDUM, the two ends of the 0 V source that measures the tap's current, stopped ngspice with "out of memory", so the used tap has none.
+
+## Model sense time with a light SEN
+
+Once the column benches drove SEN through the control's sense gate and driver, with the SEN load of sixteen columns, the column's read access grew by the SE-to-SEN delay (5.855 ns at tt). The model takes SE to SEN from the same bench, but it still timed the sense amplifier with SEN driven by a buffer that carried two amplifiers. Its sense time was therefore short, and model_agreement_corners missed its 5% at ss_cold with 5.04% (model 6.050 ns, transistors 6.371 ns). The model bench now drives the timed amplifiers' SEN through the same sense gate and driver, loaded with fourteen more amplifiers and sixteen columns' SEN wire. The agreement at ss_cold went to 3.09% and at tt to 2.03%.
+
+## Reference loads in the column configuration
+
+The access bench of signoff/column.toml needs the reference cells, predischarge and sense amplifiers that stand for the other columns. With those blocks in the bench's cell list, the analog configuration judged read_access "met on the schematic" and failed it, because the blocks have no layout of their own. They are loads of the bench and not the column under test, so they now come in through the configuration's [spice] include, as the row drivers and the row load already did. The configuration then passed with the access at 6.383 ns at ss_cold.
+
+## Synthesis hung in CI
+
+A clean-clone CI run stopped in the refresh controller's synthesis, right after Yosys extracted the netlist for the ABC step of its generic synth pass, and sat there until the bench's 20-minute time-out, while the same flow alone finished in 2.8 minutes with the same figures. Yosys 0.69 keeps its own yosys-abc process alive between ABC runs and waits on a pipe for ABC's prompt, so a prompt that never arrives stops synthesis for good. For any other ABC executable Yosys starts a fresh ABC for every run and reads it to the end, so the flow now names ABC through a wrapper (SYNTH_SCRIPT in flow/config.mk, flow/refresh_synth.tcl, flow/refresh_abc.tcl). A trace of the processes that synthesis started shows the wrapper running with a script file for both ABC runs, and the synthesised netlist is unchanged byte for byte. As a second guard, flow/refresh_flow.tcl runs synthesis under a 4-minute limit, kills it with its Yosys and ABC processes when the limit expires, runs it once more with a line in the bench's output, and fails the bench if it hangs again. A copy of the flow with a 20 s limit and an ABC that never answers retried once and failed the second time.
+
+The hang never happened on this machine, so five runs of the flow alone show that the change breaks nothing, not that it removes the hang. They ran one after another while the column and macro benches kept the 8 cores busy (load 2.5 to 8.5), with the shell wrapper that came first:
+
+| run | wall time | retry | setup slack | hold slack | route violations | cells |
+|---|---|---|---|---|---|---|
+| 1 | 196 s | no | 9.209 ns | 0.118 ns | 0 | 507 |
+| 2 | 183 s | no | 9.209 ns | 0.118 ns | 0 | 507 |
+| 3 | 166 s | no | 9.209 ns | 0.118 ns | 0 | 507 |
+| 4 | 205 s | no | 9.209 ns | 0.118 ns | 0 | 507 |
+| 5 | 165 s | no | 9.209 ns | 0.118 ns | 0 | 507 |
+
+The wrapper was then rewritten in Tcl, and a sixth run with it gave the same figures.
+
+## Drooped row at ss_cold with VDUM settled
+
+Attempt 1 (the macro's reference surroundings, commit 484661d): the pattern bench's drooped row reads 8 of 16 cells right at ss_cold and writes the other 8 back as '0', so writeback_restore and writeback_read miss at that corner and hold 16 of 16 at the other four. The 8 are the '1' cells, preset to VDD - 0.3 V, which settle near VDD - 0.4 V (about 0.68 V) once the storage gate has its share. On the model's read map at ss_cold (extracted column) RBL reaches ss's RBLD of 285 mV only with a stored level of about 0.70 V, so those cells read as '0'. The rows were met before only because VDUM sat 77 mV below its tap at that read, as it had not settled. A '1' at ss_cold droops by about 10 mV in 20 us (the model's 0.53 mV/us), so in use no cell reaches that level there, but the rows' preset stays as it is. The rows are pending. The fix must come from the reference's place at ss or from the sense amplifier's threshold in the column, both of which are redone with the periphery.
+
+## CI time with the macro's reference surroundings
+
+The clean-clone CI run of commit 484661d took 111 minutes, against 93.5 minutes before (836 CPU-minutes of runs). The other columns' sense amplifiers on SEN cost about 12% of each column run, and the two 19 ns pre-runs of VDUM at a 0.1 ns step another 12%. The trim took 10.7 minutes a corner, against 5.7 before, and the control and trim runs started last, after all 80 differential runs. Commit f131f88 takes VDUM's second pre-run from the SE pre-run and runs the pre-runs at each bench's own step (a differential run at tt from 144 to 127 s), and lists the control and trim rows first among the project's rows.
