@@ -2,6 +2,8 @@
 
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    # time of VDUM's settling measure in its pre-runs, past the 15 ns supply ramp, ns
+    variable settle_ns 19
 }
 
 # corner settings from signoff
@@ -112,11 +114,6 @@ proc bench::settle_vdum {code {largest 1}} {
         [tran $settle_ns $largest uic] \
         {*}[vdum_solve $code] \
         "reset"] \n]
-}
-
-# time of the settling measure, past the 15 ns supply ramp
-namespace eval bench {
-    variable settle_ns 19
 }
 
 # first pre-run from the nominal start, and the second start for the run that follows

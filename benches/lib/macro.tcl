@@ -124,8 +124,8 @@ proc macro::vdum_source {code} {
     return [bench::vdum_source $code [list xtop.$instance.1]]
 }
 
-# meas lines of VDUM just before the read that starts at start_ns and at its SEN, and of
-# column 0's RBLD at SEN, named by the cycle
+# meas lines of VDUM at the rising edge of read cycle CYCLE, about 1 ns before RWLD rises, and
+# at its SEN, and of column 0's RBLD at SEN, named by the cycle
 proc macro::reference_measures {cycle half} {
     set start [sequence::edge_time $cycle]
     set lines {}
