@@ -94,13 +94,13 @@ Each DRC or LVS failure below took more than one try while layout/column.tcl was
 
 ## Trim on the extracted column
 
-The first retention-aware ladder, 0.49 to 0.77 of VDD, was centred on balance points from a loose scan with an ideal VDUM on the schematic. On the extracted column tt and sf then landed midway between two codes (tt codes 3 and 4 at 303.8 and 302.2 mV), a 1.6 mV lead that a small change of the netlist could flip. A second ladder, 0.465 to 0.745 of VDD in steps of 4%, gave leads of at least 11.7 mV on that column, but after the periphery was compacted and the column benches took the narrowest write window, tt and sf were down to 2.4 and 2.5 mV again. The final ladder, 0.492 to 0.751 of VDD in steps of 3.7%, was placed from the balance points of that run, and its trim search leads by 19.6 mV or more at every process. The trim's own tolerances were a second cause: the column benches' loose settings moved the margins by 28 mV and ngspice's defaults by 13 mV against a run at reltol=1e-5, so the trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of it at 30 s a code.
+The first retention-aware ladder, 0.49 to 0.77 of VDD, was centred on balance points from a loose scan with an ideal VDUM on the schematic. On the extracted column tt and sf then landed midway between two codes (tt codes 3 and 4 at 303.8 and 302.2 mV), a 1.6 mV lead that a small change of the netlist could flip. A second ladder, 0.465 to 0.745 of VDD in steps of 4%, gave leads of at least 11.7 mV on that column, but after the periphery was compacted and the column benches took the narrowest write window, tt and sf were down to 2.4 and 2.5 mV again. A third ladder, 0.492 to 0.751 of VDD in steps of 3.7%, was placed from the balance points of that run, and its trim search led by 19.6 mV or more at every process. The trim's own tolerances were a second cause: the column benches' loose settings moved the margins by 28 mV and ngspice's defaults by 13 mV against a run at reltol=1e-5, so the trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of it at 30 s a code.
 
-The fourth ladder came with the macro's reference surroundings in the column benches (the other columns' reference lines on VDUM and RWLD, the macro's VDUM decoupling, SE through the control's sense gate). They raised RBLD at SEN by a few mV and moved ss to midway between codes 5 and 6, with worse margins of 247.3 and 246.8 mV in the first `make trim` run, a 0.5 mV lead. The taps moved 0.2 of a step lower, to 0.485 to 0.744 of VDD, by shortening the bottom resistor and lengthening the top one by 0.65 um, so the step and the ladder's current stay. The next `make trim` chose the committed codes again, with leads of 31.4 (tt), 11.9 (ss), 32.0 (ff), 21.2 (sf) and 19.4 mV (fs).
+The present ladder came with the macro's reference surroundings in the column benches (the other columns' reference lines on VDUM and RWLD, the macro's VDUM decoupling, SE through the control's sense gate). They raised RBLD at SEN by a few mV and moved ss to midway between codes 5 and 6, with worse margins of 247.3 and 246.8 mV in the first `make trim` run, a 0.5 mV lead. The taps moved 0.2 of a step lower, to 0.485 to 0.744 of VDD, by shortening the bottom resistor and lengthening the top one by 0.65 um, so the step and the ladder's current stay. The next `make trim` chose the committed codes again, with leads of 31.4 (tt), 11.9 (ss), 32.0 (ff), 21.2 (sf) and 19.4 mV (fs).
 
 ## Retention below its 80 us target
 
-The design target before drawing was 80 us at ff_hot for the worst of 8 samples. Attempt 1, the first retention-aware ladder (ff at 0.53 of VDD): the worst sample read right at 60 us and failed at 80 us. Attempt 2, the second ladder (ff at 0.506 of VDD) with the column before its compaction: the worst sample read right to 84 us and failed at 88 us on a 4 us sweep, while the row's own hold points (at most 25% apart) gave 72 us. Attempt 3, the final ladder (ff at 0.529 of VDD) on the compacted drawn column: `make retention TEMP=85` on commit 20976ae gives 72 us for the worst sample (first failure at 76 us) and 84 us for the best, and four of the 8 samples fail before 80 us (record in doc/datasheet.md). The trim criterion works at 27 C, where a '1' droops far less than at 85 C, so at ff_hot about 330 mV of '0' margin goes unused while the '1' runs out, and the sense amplifier needs about 50 mV in a bad sample. A lower ff code would add retention, but the trim rule does not choose it, so the rule stands as specified and the target stays missed after three attempts. The retention row (20 us) is met with 72 us in every sample.
+The design target before drawing was 80 us at ff_hot for the worst of 8 samples. Attempt 1, the first retention-aware ladder (ff at 0.53 of VDD): the worst sample read right at 60 us and failed at 80 us. Attempt 2, the second ladder (ff at 0.506 of VDD) with the column before its compaction: the worst sample read right to 84 us and failed at 88 us on a 4 us sweep, while the row's own hold points (at most 25% apart) gave 72 us. Attempt 3, the third ladder (ff at 0.529 of VDD) on the compacted drawn column: `make retention TEMP=85` on commit 20976ae gives 72 us for the worst sample (first failure at 76 us) and 84 us for the best, and four of the 8 samples fail before 80 us (record in doc/datasheet.md). The trim criterion works at 27 C, where a '1' droops far less than at 85 C, so at ff_hot about 330 mV of '0' margin goes unused while the '1' runs out, and the sense amplifier needs about 50 mV in a bad sample. A lower ff code would add retention, but the trim rule does not choose it, so the rule stands as specified and the target stays missed after three attempts. The retention row (20 us) is met with 72 us in every sample. With the macro's reference surroundings and the present ladder (ff at 0.522 of VDD) the row's hold points give 72 us in 7 samples and 90 us in one (CI run of commit 484661d); the fine sweep was not rerun.
 
 ## Open ladder tap in the power-up ramp
 
