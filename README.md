@@ -24,21 +24,21 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 484661d, unless a row names another run. That run ended in SIGNOFF PASS for the drawn column, with all four planted faults caught, and in SIGNOFF FAIL for the macro: one differential sample stopped in the power-up ramp at a ladder tap (fixed in commit f131f88), and the writeback rows missed at ss_cold (now on signoff/pending with supply_current and droop). Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 4ef4cd2, unless a row names another run. That run was green: SIGNOFF OPEN for the macro, with supply_current, droop and the two writeback rows open and listed in signoff/pending, and SIGNOFF PASS for the drawn column; all four planted faults were caught. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical | 1024 bits | 1024 | tt | extracted | pattern |
 | pattern_corners | 1024 bits | 1024 at each of the five corners | all | extracted | pattern |
 | read_access | at most 8 ns | 6.371 ns, SE-to-SEN delay included | ss_cold | extracted | access |
-| retention | at least 20 us | 72 us in 7 samples and 90 us in one, worst '1' margin at 20 us 267.9 mV | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 316.2 mV (tt), 238.6 mV (ss_cold), 330.5 mV (ff_hot), 234.8 mV (sf_cold, run of commit f131f88) and 305.4 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
+| retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 263.2 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 316.1 mV (tt), 240.7 mV (ss_cold), 331.5 mV (ff_hot), 234.8 mV (sf_cold) and 305.3 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
 | supply_current | at most 250 uA | 295.6 uA (280.5 from VDD, 15.1 from VWH), not met; columns 153.0, control 70.9, RWLD driver 29.1, RWL drivers 25.9 uA | tt | extracted | current |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
 | writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at four corners, 8 of 16 at ss_cold, not met | all | extracted | pattern |
 | vdum_kick (project) | at most 20 mV | 16.1 mV (ff_hot) | all | extracted | pattern |
-| vdum_settled rows (project) | at most 1 mV | at most 0.31 mV | all | extracted | every column and macro bench |
+| vdum_settled rows (project) | at most 1 mV | at most 0.37 mV | all | extracted | every column and macro bench |
 | pattern_low_voltage (stretch) | 1024 bits | 776, not met | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
 | pattern_mismatch (make corners, project) | 1024 bits | 1024 in each of two fixed-seed samples at tt and at fs_hot (the pattern bench of benches/corners.toml at tt and fs_hot on commit aae7d5a) | tt, fs_hot | extracted | pattern |
@@ -73,24 +73,24 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 484661d took 111 minutes on this machine with 8 cores, with one ngspice thread a run and nothing else on the machine. Its runs added up to 836 CPU-minutes, as the runs' folders time them:
+`.ci/run` on a clean clone of commit 4ef4cd2 took 96.1 minutes on this machine with 8 cores, with one ngspice thread a run and nothing else on the machine; the longest run took 54.0 minutes. Its runs added up to 711 CPU-minutes, as the runs' folders time them:
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| pattern (whole macro with extracted columns, 67 cycles and the pre-runs) | 6 | 57.9 to 62.9 | 363 |
-| differential (two extracted columns, 16 samples at 5 corners) | 80 | 0.9 to 2.5 | 184 |
-| retention (two extracted columns, 218 us, 12 hold points) | 8 | 18.1 to 21.1 | 156 |
-| trim (8 codes of a short column run, tight tolerances) | 5 | 10.6 to 10.8 | 54 |
-| control_timing (control block, 18 cycles) | 5 | 8.4 to 9.3 | 44 |
-| current (whole macro, 15 cycles) | 1 | 19.4 | 19 |
-| model (cell hold, column read and sense amplifier, then Icarus) | 5 | 1.1 to 1.2 | 6 |
-| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 4.0 | 4 |
-| access, sense_amp, refresh_bench, refresh_reset, boost, droop, wwl_driver, wwl_powerup | 24 | under 0.7 | 7 |
+| pattern (whole macro with extracted columns, 67 cycles and the pre-runs) | 6 | 49.4 to 54.0 | 309 |
+| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.5 to 2.2 | 155 |
+| retention (two extracted columns, 218 us, 12 hold points) | 8 | 15.8 to 17.9 | 135 |
+| trim (8 codes of a short column run, tight tolerances) | 5 | 7.7 to 9.1 | 43 |
+| control_timing (control block, 18 cycles) | 5 | 7.8 to 8.3 | 40 |
+| current (whole macro, 15 cycles) | 1 | 15.6 | 16 |
+| model (cell hold, column read and sense amplifier, then Icarus) | 5 | 0.8 to 1.0 | 5 |
+| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 3.5 | 4 |
+| access, sense_amp, refresh_bench, refresh_reset, boost, droop, wwl_driver, wwl_powerup | 24 | under 0.5 | 5 |
 | column configuration (DRC, LVS, extraction, access, the planted fault) | 1 | under 1 | 1 |
 
-The six pattern runs start first and set the critical path: they end after about an hour, and the differential runs, the trim and the control then fill the machine for another 50 minutes, the last two control runs alone for their final 7 minutes. Commit f131f88 cuts the column benches' pre-runs (a differential run at tt from 144 to 127 s alone) and starts the control and trim runs before the project's other rows.
+The six pattern runs start first and set the critical path: they end after about 54 minutes, and the differential runs, the control and the trim then fill the machine to the end. The CI run of commit 484661d took 111 minutes and 836 CPU-minutes, because VDUM's two pre-runs then ran at a 0.1 ns step through the supply ramp and the control and trim runs started last (doc/failures.md).
 
-On a machine of this kind with 2 cores, 836 CPU-minutes take at least 7 hours, and even a CI that ran only the pattern rows would need about 3 hours, so CI does not fit its 120 minutes there. The runs that cost the most are the six pattern runs (43% of the sum), the 80 differential samples (22%) and the 8 retention samples (19%). signoff/pending lists it (ci-two-cores).
+On a machine of this kind with 2 cores, 711 CPU-minutes take at least 6 hours, and the six pattern runs alone would take about 2.6 hours, so CI does not fit its 120 minutes there. The runs that cost the most are the six pattern runs (43% of the sum), the 80 differential samples (22%) and the 8 retention samples (19%). signoff/pending lists it (ci-two-cores).
 
 ## Layout of the repository
 

@@ -249,7 +249,7 @@ With the planted fault that draws MW as sg13_lv_nmos, in the layout script and t
 
 ## How the benches measure
 
-Every bench powers up from an all-zero start with its supplies ramped in 15 ns, runs idle cycles and a conditioning read, and places SE 5.0 ns after the RWL 50% point that a short pre-run of the same netlist measured at that corner and sample. Inputs come through kit buffers (row selects of the column benches through 2 kOhm), the macro's inputs change 1 ns after the rising edge, outputs carry a kit buffer and 10 fF, and VDUM comes from the ladder with the code that trim/vdum_trim.txt gives for the corner's process. The ladder is on from the start, and two short pre-runs of the same netlist set VDUM's start so that it sits at its settled level once the supplies are up; every column and macro bench prints VDUM's distance from that level at its first read (at most 0.31 mV in the CI run of commit 484661d, against the 1 mV of the vdum_settled rows). The column benches play the control's phases with its latest read select over the corners (1.64 ns, ss_cold) and its narrowest write window (3.45 ns, fs_hot). They load the rows with the wire and gates of the columns they do not simulate, and VDUM, RWLD and SEN with those columns' reference lines and sense amplifiers, and they carry the macro's VDUM decoupling. SE reaches SEN through the control's own sense gate and driver (an and2_1 and a buf_4 with sixteen columns' load), as in the macro, so the read access includes the SE-to-SEN delay. All long runs use loosened tolerances, and the macro runs a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro").
+Every bench powers up from an all-zero start with its supplies ramped in 15 ns, runs idle cycles and a conditioning read, and places SE 5.0 ns after the RWL 50% point that a short pre-run of the same netlist measured at that corner and sample. Inputs come through kit buffers (row selects of the column benches through 2 kOhm), the macro's inputs change 1 ns after the rising edge, outputs carry a kit buffer and 10 fF, and VDUM comes from the ladder with the code that trim/vdum_trim.txt gives for the corner's process. The ladder is on from the start, and two short pre-runs of the same netlist set VDUM's start so that it sits at its settled level once the supplies are up; every column and macro bench prints VDUM's distance from that level at its first read (at most 0.37 mV in the CI run of commit 4ef4cd2, against the 1 mV of the vdum_settled rows). The column benches play the control's phases with its latest read select over the corners (1.64 ns, ss_cold) and its narrowest write window (3.45 ns, fs_hot). They load the rows with the wire and gates of the columns they do not simulate, and VDUM, RWLD and SEN with those columns' reference lines and sense amplifiers, and they carry the macro's VDUM decoupling. SE reaches SEN through the control's own sense gate and driver (an and2_1 and a buf_4 with sixteen columns' load), as in the macro, so the read access includes the SE-to-SEN delay. All long runs use loosened tolerances, and the macro runs a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro").
 
 | bench | what it does |
 |---|---|
@@ -267,17 +267,17 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 484661d (111 minutes, SIGNOFF PASS for the drawn column, all four planted faults caught), unless a row names another run. That run ended in SIGNOFF FAIL for the macro on three counts: one differential sample at sf_cold stopped with "timestep too small" at the used ladder tap during the power-up ramp, the writeback rows missed at ss_cold, and supply_current and droop stayed open. The tap got a small MIM of its own in commit f131f88, on which `signoff sim signoff/ascgaincellbuffer.toml differential --corner sf_cold --samples 16` ran all 16 sf_cold samples (the sf_cold figures below). The writeback rows are on signoff/pending (see What is not met). "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
+The figures come from `.ci/run` on a clean clone of commit 4ef4cd2 (96.1 minutes, SIGNOFF OPEN for the macro with supply_current, droop and the two writeback rows open, SIGNOFF PASS for the drawn column, all four planted faults caught), unless a row names another run. The VDUM pin's tables and the supply current by block come from the run of commit 484661d, as they say. That earlier run ended in SIGNOFF FAIL, because one differential sample at sf_cold stopped with "timestep too small" at the used ladder tap during the power-up ramp (the tap got a MIM of its own in commit f131f88) and the writeback rows were not yet on signoff/pending. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
 
 | row | limit | figure | corners | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all | extracted | pattern |
 | read_access | at most 8 ns | 6.371 ns, SE-to-SEN delay included | ss_cold | extracted | access |
-| retention | at least 20 us | 72 us in 7 samples and 90 us in one, worst '1' margin at 20 us 267.9 mV | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 316.2 mV (tt), 238.6 mV (ss_cold), 330.5 mV (ff_hot), 234.8 mV (sf_cold) and 305.4 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
+| retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 263.2 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 316.1 mV (tt), 240.7 mV (ss_cold), 331.5 mV (ff_hot), 234.8 mV (sf_cold) and 305.3 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
 | sense_decisions (project) | no wrong decision | 0 in 80 samples | all | extracted | differential |
 | vdum_kick (project) | at most 20 mV | 16.1 mV (ff_hot), 9.8 to 13.6 mV elsewhere | all | extracted | pattern |
-| vdum_settled rows (project) | at most 1 mV | at most 0.31 mV in every run of the pattern, current, access, differential, retention, trim and model benches | all | extracted | those benches |
+| vdum_settled rows (project) | at most 1 mV | at most 0.37 mV in every run of the pattern, current, access, differential, retention, trim and model benches | all | extracted | those benches |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
 | supply_current | at most 250 uA | 295.6 uA (280.5 from VDD, 15.1 from VWH), not met; 128 of 128 reads right; by block in Supply current below | tt | extracted | current |
 | trim_table (project) | fresh search equals the table | equal at every process | all, at 27 C | extracted | trim |

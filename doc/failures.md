@@ -170,4 +170,4 @@ Attempt 1 (the macro's reference surroundings, commit 484661d): the pattern benc
 
 ## CI time with the macro's reference surroundings
 
-The clean-clone CI run of commit 484661d took 111 minutes, against 93.5 minutes before (836 CPU-minutes of runs). The other columns' sense amplifiers on SEN cost about 12% of each column run, and the two 19 ns pre-runs of VDUM at a 0.1 ns step another 12%. The trim took 10.7 minutes a corner, against 5.7 before, and the control and trim runs started last, after all 80 differential runs. Commit f131f88 takes VDUM's second pre-run from the SE pre-run and runs the pre-runs at each bench's own step (a differential run at tt from 144 to 127 s), and lists the control and trim rows first among the project's rows.
+The clean-clone CI run of commit 484661d took 111 minutes, against 93.5 minutes before (836 CPU-minutes of runs). The other columns' sense amplifiers on SEN cost about 12% of each column run, and the two 19 ns pre-runs of VDUM at a 0.1 ns step another 12%. The trim took 10.7 minutes a corner, against 5.7 before, and the control and trim runs started last, after all 80 differential runs. Commit f131f88 takes VDUM's second pre-run from the SE pre-run and runs the pre-runs at each bench's own step (a differential run at tt from 144 to 127 s), and lists the control and trim rows first among the project's rows. The clean-clone CI run of commit 4ef4cd2 then took 96.1 minutes and 711 CPU-minutes, with the pattern runs at 49.4 to 54.0 minutes.
