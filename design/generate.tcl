@@ -95,7 +95,7 @@ lappend lines "XWRWLD RWLD VSS cparasitic c=2f"
 lappend lines ""
 
 # Each read couples RWLD's rise through the sixteen reference cells' storage gates into VDUM.
-# The MIM holds that kick at SE under 20 mV behind the 32 kOhm of a reference ladder tap. It is
+# The MIM holds that kick at SEN under 20 mV behind the 30 kOhm of a reference ladder tap. It is
 # placed above the row drivers and the control, which wire on the lower metals.
 lappend lines "* VDUM decoupling"
 lappend lines "XVDUMDEC VDUM VSS cap_cmim w=${vdum_decap_side}u l=${vdum_decap_side}u"
