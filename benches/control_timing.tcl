@@ -31,8 +31,14 @@ set cycles {
     {duty55 11 20 {write_re 9 0x0F0F}}
     {restart 100 109 {read 9}}
     {duty55 11 20 {read 14}}
+    {duty50 10 20 {read 0}}
+    {duty50 10 20 {read 1}}
+    {duty50 10 20 {read 2}}
+    {duty50 10 20 {read 3}}
     {duty50 10 20 idle}
 }
+# The supply current is taken over the four reads in a row at the end.
+set current_cycles 4
 set first_edge 20.0
 set read_strobe 5.0
 set sense_strobe 8.0
@@ -53,6 +59,8 @@ if {[lindex $cycles end 3] ne "idle"} {
 }
 set stop [expr {$time + 1.0}]
 set count [llength $cycles]
+set current_from [lindex $rises [expr {$count - 1 - $current_cycles}]]
+set current_to [lindex $rises [expr {$count - 1}]]
 
 proc rise {k} { lindex $::rises $k }
 proc fall {k} { expr {[lindex $::rises $k] + [lindex $::cycles $k 1]} }
@@ -80,7 +88,11 @@ proc level_intervals {bits} {
 
 # sources
 set lines {}
-lappend lines "vdd vdd 0 pwl(0 0 5n \{vdd\})" "vbench vbench 0 pwl(0 0 5n \{vdd\})" "vwh vwh 0 pwl(0 0 5n \{vwh\})"
+# The control and the read word-line drivers have supplies of their own, so their currents can be read.
+foreach supply {vdd vbench vdd_control vdd_rwl vdd_rwld} {
+    lappend lines "$supply $supply 0 pwl(0 0 5n \{vdd\})"
+}
+lappend lines "vwh vwh 0 pwl(0 0 5n \{vwh\})"
 set clock_high {}
 set sense_high {}
 for {set k 0} {$k < $count} {incr k} {
@@ -99,7 +111,7 @@ set rows {}
 for {set row 0} {$row < 16} {incr row} { lappend rows $row }
 set pins [list clk a0 a1 a2 a3 re we {*}[lmap bit $rows {set bit d$bit}] se]
 lappend pins {*}[lmap row $rows {set row rsel$row}] rseld {*}[lmap row $rows {set row wsel$row}]
-lappend pins pre wb sen wle {*}[lmap bit $rows {set bit dl$bit}] vdd 0
+lappend pins pre wb sen {*}[lmap bit $rows {set bit dl$bit}] vdd_control 0
 lappend lines "xctl [join $pins] control"
 
 # row drivers and row loads
@@ -109,7 +121,8 @@ lappend lines "xctl [join $pins] control"
 foreach row [concat $rows d] {
     set wire [expr {$row eq "d" ? "64f" : "42f"}]
     set gates [expr {$row eq "d" ? 64 : 16}]
-    lappend lines "xrwl_driver$row rsel$row rwl$row vdd 0 rwl_driver"
+    set supply [expr {$row eq "d" ? "vdd_rwld" : "vdd_rwl"}]
+    lappend lines "xrwl_driver$row rsel$row rwl$row $supply 0 rwl_driver"
     lappend lines "xrwl_wire$row rwl$row 0 cparasitic c=$wire"
     lappend lines "xrwl_cells$row 0 rwl$row 0 0 sg13_lv_nmos w=0.5u l=0.3u m=$gates"
 }
@@ -120,8 +133,10 @@ foreach row $rows {
 }
 
 # column control loads
-# Wire and gate capacitance of sixteen extracted columns, the gates at about 14 fF/um2.
-foreach {net load} {pre 80f wb 110f sen 170f wle 115f} {
+# Wire and gate capacitance of sixteen extracted columns. A column puts 2.9 fF of wire and two
+# predischarge NMOS on PRE, 4.1 fF and three write-driver gates on WB, and 4.8 fF and the sense
+# amplifier's enable inverter on SEN. That inverter takes 3.8 fC for a full swing at tt, 3.1 fF.
+foreach {net load} {pre 80f wb 100f sen 125f} {
     lappend lines "xload_$net $net 0 cparasitic c=$load"
 }
 foreach bit $rows {
@@ -143,15 +158,16 @@ for {set k 0} {$k < $count} {incr k} {
     set td [fall $k]n
     measure wsel_rise$k "when v(wsel$row)=$half rise=1 td=$td"
     measure wsel_fall$k "when v(wsel$row)=$half fall=1 td=$td"
-    measure wle_rise$k "when v(wle)=$half rise=1 td=$td"
-    measure wle_fall$k "when v(wle)=$half fall=1 td=$td"
     measure wwl_rise$k "when v(wwl$row)=$wwl_low rise=1 td=$td"
     measure wwl_fall$k "when v(wwl$row)=$wwl_low fall=1 td=$td"
     if {[reading $k]} {
         set td [expr {[rise $k] - 0.5}]n
         measure rsel_rise$k "when v(rsel$row)=$half rise=1 td=$td"
         measure pre_fall$k "when v(pre)=$low fall=1 td=$td"
-        measure rwl_fall$k "when v(rwl$row)=$low fall=1 td=[fall $k]n"
+        measure sen_rise$k "when v(sen)=$half rise=1 td=$td"
+        measure rwl_leave$k "when v(rwl$row)=$high_level fall=1 td=[expr {[rise $k] + 1.0}]n"
+        measure rwl_fall$k "when v(rwl$row)=$low fall=1 td=[expr {[rise $k] + 1.0}]n"
+        measure rwld_fall$k "when v(rwld)=$low fall=1 td=[expr {[rise $k] + 1.0}]n"
         measure pre_rise$k "when v(pre)=$low rise=1 td=[fall $k]n"
         measure pre_high$k "when v(pre)=$high_level rise=1 td=[fall $k]n"
         measure pre_release$k "when v(pre)=$high_level fall=1 td=$td"
@@ -217,7 +233,6 @@ for {set k 0} {$k < $count} {incr k} {
     foreach row $rows {
         lappend strobes [list wsel$row $window [expr {[active $k] && $row == [row $k]}]]
     }
-    lappend strobes [list wle $window [active $k]]
     lappend strobes [list pre [expr {[rise [expr {$k + 1}]] - 0.5}] 1]
 }
 set index 0
@@ -227,7 +242,11 @@ foreach strobe $strobes {
     incr index
 }
 
-set saves {v(clk) v(pre) v(wle) v(wb) v(sen) v(rseld)}
+foreach supply {vdd_control vdd_rwl vdd_rwld} {
+    measure charge_$supply "integ i($supply) from=${current_from}n to=${current_to}n"
+}
+
+set saves {v(clk) v(pre) v(wb) v(sen) v(rseld) v(rwld) i(vdd_control) i(vdd_rwl) i(vdd_rwld)}
 foreach row $rows {
     lappend saves v(rsel$row) v(wsel$row) v(rwl$row) v(wwl$row) v(dl$row)
 }
@@ -247,12 +266,12 @@ proc result {name} { expr {1e9 * [bench::get $::results $name]} }
 # figures by case
 set cases {duty50 duty45 duty55 restart}
 foreach case $cases {
-    foreach name {end width pre wle} { set worst($case,$name) Inf }
+    foreach name {end width pre} { set worst($case,$name) Inf }
 }
 set rsel_delay -Inf
 set rwl_to_wwl Inf
-set wle_lead Inf
-set wle_after_wwl Inf
+set rwl_hold Inf
+set rwl_fall -Inf
 set pre_after_wwl Inf
 set pre_lead Inf
 set predischarge Inf
@@ -266,9 +285,6 @@ for {set k 0} {$k < $count} {incr k} {
     set fall_time [result wsel_fall$k]
     set worst($case,end) [expr {min($worst($case,end), [result clock_rise$next] - $fall_time)}]
     set worst($case,width) [expr {min($worst($case,width), $fall_time - $rise_time)}]
-    set worst($case,wle) [expr {min($worst($case,wle), [result wle_fall$k] - $fall_time)}]
-    set wle_lead [expr {min($wle_lead, $rise_time - [result wle_rise$k])}]
-    set wle_after_wwl [expr {min($wle_after_wwl, [result wle_fall$k] - [result wwl_fall$k])}]
     if {$case eq "duty50"} {
         lappend wsel_rises [expr {$rise_time - [result clock_rise$k]}]
         lappend wsel_falls [expr {$fall_time - [result clock_rise$k]}]
@@ -276,7 +292,9 @@ for {set k 0} {$k < $count} {incr k} {
     if {[reading $k]} {
         set worst($case,pre) [expr {min($worst($case,pre), [result rsel_rise$k] - [result pre_fall$k])}]
         set rsel_delay [expr {max($rsel_delay, [result rsel_rise$k] - [result clock_rise$k])}]
-        set rwl_to_wwl [expr {min($rwl_to_wwl, [result wwl_rise$k] - [result rwl_fall$k])}]
+        set rwl_to_wwl [expr {min($rwl_to_wwl, [result wwl_rise$k] - max([result rwl_fall$k], [result rwld_fall$k]))}]
+        set rwl_hold [expr {min($rwl_hold, [result rwl_leave$k] - [result sen_rise$k])}]
+        set rwl_fall [expr {max($rwl_fall, [result rwl_fall$k] - [result sen_rise$k])}]
         set pre_after_wwl [expr {min($pre_after_wwl, [result pre_rise$k] - [result wwl_fall$k])}]
         set pre_lead [expr {min($pre_lead, [result clock_rise$next] - [result pre_rise$k])}]
         # predischarge between two reads, PRE above 90% of VDD
@@ -314,21 +332,28 @@ proc mean {values} { expr {[tcl::mathop::+ {*}$values] / [llength $values]} }
 bench::figure wwl_end_margin_ns [ns [worst_of end]]
 bench::figure wwl_width_ns [ns [worst_of width]]
 bench::figure pre_margin_ns [ns [worst_of pre]]
-bench::figure wle_after_wsel_ns [ns [worst_of wle]]
 bench::figure wrong_selects $wrong
 foreach case $cases {
     bench::figure wwl_end_margin_${case}_ns [ns $worst($case,end)]
     bench::figure wwl_width_${case}_ns [ns $worst($case,width)]
     bench::figure pre_margin_${case}_ns [ns $worst($case,pre)]
-    bench::figure wle_after_wsel_${case}_ns [ns $worst($case,wle)]
 }
 bench::figure wsel_rise_ns [ns [mean $wsel_rises]]
 bench::figure wsel_fall_ns [ns [mean $wsel_falls]]
 bench::figure rsel_delay_ns [ns $rsel_delay]
 bench::figure rwl_to_wwl_ns [ns $rwl_to_wwl]
-bench::figure wle_lead_ns [ns $wle_lead]
-bench::figure wle_after_wwl_ns [ns $wle_after_wwl]
+bench::figure rwl_hold_after_sen_ns [ns $rwl_hold]
+bench::figure rwl_fall_after_sen_ns [ns $rwl_fall]
 bench::figure pre_after_wwl_ns [ns $pre_after_wwl]
 bench::figure pre_lead_ns [ns $pre_lead]
 bench::figure predischarge_ns [ns $predischarge]
 bench::figure select_glitch_v [format %.3f $glitch]
+
+# mean supply currents over the reads in a row
+proc microamps {supply} {
+    set charge [bench::get $::results charge_$supply]
+    format %.2f [expr {-1e6 * $charge / (1e-9 * ($::current_to - $::current_from))}]
+}
+bench::figure control_current_ua [microamps vdd_control]
+bench::figure rwl_drivers_current_ua [microamps vdd_rwl]
+bench::figure rwld_driver_current_ua [microamps vdd_rwld]

@@ -9,7 +9,9 @@ namespace eval current {
     variable split ascgaincellbuffer_split
 }
 
-# Blocks on VDD, as {figure pin instances}. The WWL drivers' VWH pin stays on VWH.
+# Blocks on VDD, as {figures pins instances}. The WWL drivers' VWH pin stays on VWH. The
+# columns take two pins, one for their sense amplifiers and one for their write drivers
+# (current::split_column).
 proc current::blocks {rows} {
     foreach prefix {XRD XWD XCOL} {
         set instances($prefix) {}
@@ -22,7 +24,16 @@ proc current::blocks {rows} {
         [list rwl_drivers_ua VDD_RWL $instances(XRD)] \
         [list rwld_driver_ua VDD_RWLD XRDD] \
         [list wwl_drivers_vdd_ua VDD_WWL $instances(XWD)] \
-        [list columns_ua VDD_COLUMNS $instances(XCOL)]]
+        [list {sense_amplifiers_ua write_drivers_ua} {VDD_SA VDD_WD} $instances(XCOL)]]
+}
+
+# The columns' instances in a split top take the split column.
+proc current::split_instances {text name} {
+    set count [regsub -all -line -nocase {(\sVDD_SA VDD_WD VSS\s+)column\s*$} $text "\\1$name" text]
+    if {$count == 0} {
+        error "the split top has no column instance on VDD_SA and VDD_WD"
+    }
+    return $text
 }
 
 # Top subcircuit with one VDD pin per block
@@ -130,6 +141,118 @@ proc current::split_supply {text name blocks top} {
 # with v. Use separate sources, not 0 V sources in series with vdd: those stopped the
 # power-up ramp with "timestep too small" at an unused VDUM ladder tap. The vdd source
 # stays for anything else of the bench on that node.
+# Column subcircuit with VDD split between the sense amplifier and the write driver
+# TEXT holds the subcircuit column, either the schematic (instances XS and XW of the
+# two blocks) or the extracted netlist, which is flat and keeps the schematic's names for
+# the blocks' inner nets (xs_... and xw_..., and WBL for the write driver). Returns the
+# subcircuit NAME with VDD replaced by the ports VDD_SA VDD_WD and every element on VDD
+# moved to its block's port. A device on VDD belongs to the block of its other nets. A
+# capacitor from VDD to a net of neither block (another supply, a port) goes to VDD_SA:
+# the benches read charge over whole cycles, over which such a net returns to its level.
+# A device of both blocks or of neither, or a column without VDD as a port, is an error.
+proc current::split_column {text name} {
+    set body {}
+    set inside 0
+    set header {}
+    foreach line [split $text \n] {
+        if {!$inside} {
+            if {[regexp -nocase {^\s*\.subckt\s+column(\s|$)} $line]} {
+                set inside 1
+                set header $line
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*\+} $line] && [llength $body] == 0} {
+            append header " [string trimleft [string trim $line] +]"
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            set inside 2
+            break
+        }
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || [string index $trimmed 0] eq "*"} {
+            continue
+        }
+        if {[string index $trimmed 0] eq "+"} {
+            if {[llength $body] == 0} {
+                error "column: a continuation line before any element"
+            }
+            lset body end "[lindex $body end] [string range $trimmed 1 end]"
+            continue
+        }
+        lappend body $trimmed
+    }
+    if {$inside != 2} {
+        error "the netlist has no complete subcircuit column"
+    }
+    set ports [lrange [regexp -all -inline {\S+} $header] 2 end]
+    set at [lsearch -all -exact -nocase $ports VDD]
+    if {[llength $at] != 1} {
+        error "column has [llength $at] VDD ports, not one"
+    }
+    set ports [lreplace $ports $at $at VDD_SA VDD_WD]
+
+    set lines [list ".subckt $name [join $ports]"]
+    foreach element $body {
+        set words [regexp -all -inline {\S+} $element]
+        set nodes {}
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        if {$kind eq "x"} {
+            set plain [lsearch -all -inline -not -glob [lrange $words 1 end] *=*]
+            set nodes [lrange $plain 0 end-1]
+            set model [string tolower [lindex $plain end]]
+        } elseif {$kind in {c r}} {
+            set nodes [lrange $words 1 2]
+            set model $kind
+        } else {
+            error "column: unknown element '$element'"
+        }
+        if {[lsearch -exact -nocase $nodes VDD] < 0} {
+            lappend lines $element
+            continue
+        }
+        set owners {}
+        if {$model eq "gc_sense_amp"} {
+            lappend owners VDD_SA
+        } elseif {$model eq "write_driver"} {
+            lappend owners VDD_WD
+        } else {
+            foreach node $nodes {
+                set node [string tolower $node]
+                if {[string match xs_* $node] || [string match xs.* $node]} {
+                    lappend owners VDD_SA
+                } elseif {[string match xw_* $node] || [string match xw.* $node] || $node eq "wbl"} {
+                    lappend owners VDD_WD
+                }
+            }
+        }
+        set owners [lsort -unique $owners]
+        set supplies_only 1
+        foreach node $nodes {
+            if {[string tolower $node] ni {vdd vss}} {
+                set supplies_only 0
+            }
+        }
+        if {[llength $owners] == 0 && ($model eq "c" || $supplies_only)} {
+            set owners VDD_SA
+        }
+        if {[llength $owners] != 1} {
+            error "column: [llength $owners] blocks own the VDD element '$element'"
+        }
+        set index 0
+        foreach word $words {
+            if {$index > 0 && [string equal -nocase $word VDD] && ($kind ne "x" || [string first = $word] < 0)} {
+                lset words $index $owners
+            }
+            incr index
+        }
+        lappend lines [join $words]
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
 proc current::split_bench {netlist name nodes top} {
     set sources {}
     set instances {}
@@ -201,16 +324,23 @@ set to [sequence::edge_time [llength $operations]]
 set blocks [current::blocks $macro::rows]
 set pins {}
 set nodes {}
+set figures {}
 foreach block $blocks {
-    lassign $block figure pin instances
+    lassign $block names pin instances
     lappend pins [list $pin $instances]
-    lappend nodes [string tolower $pin]
+    foreach word $pin figure $names {
+        lappend nodes [string tolower $word]
+        lappend figures $figure
+    }
 }
 set product [bench::read_file [file join $bench::root design $current::top.spice]]
 set split_file [file join [bench::setting DIR] $current::split.spice]
+set split_top [current::split_supply $product $current::split $pins $current::top]
+set split_top [current::split_instances $split_top column_split]
 set channel [open $split_file w]
 puts $channel "* $current::top with one VDD pin per block, written by benches/current.tcl"
-puts -nonewline $channel [current::split_supply $product $current::split $pins $current::top]
+puts $channel $split_top
+puts $channel [current::split_column [bench::read_file [bench::setting NETLIST]] column_split]
 close $channel
 
 # deck
@@ -261,9 +391,10 @@ foreach check $checks {
 }
 bench::figure total_ua [format %.2f [expr {$vdd_ua + $vwh_ua}]]
 bench::figure vdd_ua [format %.2f $vdd_ua]
-foreach block $blocks node $nodes {
-    bench::figure [lindex $block 0] [format %.2f [dict get $currents $node]]
+foreach figure $figures node $nodes {
+    bench::figure $figure [format %.2f [dict get $currents $node]]
 }
+bench::figure columns_ua [format %.2f [expr {[dict get $currents vdd_sa] + [dict get $currents vdd_wd]}]]
 bench::figure vwh_ua [format %.2f $vwh_ua]
 bench::figure reads_correct [measure::count_correct $samples $vdd]
 bench::figure reads_checked [llength $samples]

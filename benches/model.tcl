@@ -172,11 +172,11 @@ set lines [list \
     "vbench vbench 0 pwl(0 0 15n \{vdd\})" \
     "vsen sen_src 0 pwl(0 0 [expr {$period + $sense_at}]n 0 [expr {$period + $sense_at + 0.1}]n \{vdd\} [expr {$period + 10}]n \{vdd\} [expr {$period + 10.1}]n 0 [expr {2 * $period + $sense_at}]n 0 [expr {2 * $period + $sense_at + 0.1}]n \{vdd\} [expr {2 * $period + 10}]n \{vdd\} [expr {2 * $period + 10.1}]n 0)" \
     "xsebuf se sen_src vbench 0 sg13g2_buf_4" \
-    "vpre pre 0 0" "vwb wb 0 \{vdd\}" "vwle wle 0 0" "vdl dl 0 0" \
+    "vpre pre 0 0" "vwb wb 0 \{vdd\}" "vdl dl 0 0" \
     "xsense_gate sense_gated se wb vdd 0 sg13g2_and2_1" \
     "xsense_drive sen sense_gated vdd 0 sg13g2_buf_4" \
     "xsenload sen 0 wb senload_q vdd 0 gc_sense_amp m=14" \
-    "xsenwire sen 0 cparasitic c=76.8f"]
+    "xsenwire sen 0 cparasitic c=64.0f"]
 foreach {instance first second} [list one $rbl_zero/$rbld_zero $rbl_one/$rbld_one zero $rbl_one/$rbld_one $rbl_zero/$rbld_zero] {
     lassign [split $first /] first_rbl first_rbld
     lassign [split $second /] second_rbl second_rbld
@@ -190,7 +190,7 @@ foreach {instance first second} [list one $rbl_zero/$rbld_zero $rbl_one/$rbld_on
     }
     lappend lines "xpre$instance pre rbl_$instance rbld_$instance 0 predischarge"
     lappend lines "xsa$instance sen rbl_$instance rbld_$instance q_$instance vdd 0 gc_sense_amp"
-    lappend lines "xwd$instance wb dl q_$instance wle wbl_$instance vdd 0 write_driver"
+    lappend lines "xwd$instance wb dl q_$instance wbl_$instance vdd 0 write_driver"
     lappend lines "xwbl$instance wbl_$instance 0 cparasitic c=20f"
     lappend lines "xqload$instance qout_$instance q_$instance vbench 0 sg13g2_buf_1"
     lappend lines "xqwire$instance q_$instance 0 cparasitic c=10f"

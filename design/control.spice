@@ -2,7 +2,7 @@
 .subckt control CLK A0 A1 A2 A3 RE WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SE RSEL0
 + RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7 RSEL8 RSEL9 RSEL10 RSEL11 RSEL12 RSEL13 RSEL14 RSEL15
 + RSELD WSEL0 WSEL1 WSEL2 WSEL3 WSEL4 WSEL5 WSEL6 WSEL7 WSEL8 WSEL9 WSEL10 WSEL11 WSEL12 WSEL13
-+ WSEL14 WSEL15 PRE WB SEN WLE DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
++ WSEL14 WSEL15 PRE WB SEN DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + VDD VSS
 
 * tie-offs
@@ -56,21 +56,27 @@ xpredecode1 row_n1 a0_q a1_n VDD VSS sg13g2_nand2_1
 xpredecode2 row_n2 a0_n a1_q VDD VSS sg13g2_nand2_1
 xpredecode3 row_n3 a0_q a1_q VDD VSS sg13g2_nand2_1
 
-* read clock
-* CLKD trails clock-to-Q plus one gate, so rd and the decode are settled before it opens the selects.
-* Its last stage ANDs in clock_addr, so the delay acts on the rising edge alone. The read phase ends
-* one gate after CLK falls, and the write window behind it opens up to 1 ns sooner at ss.
-xclock_delay0 clock_delay1 clock_addr VDD VSS sg13g2_dlygate4sd1_1
-xclock_delay1 clock_delay2 clock_delay1 VDD VSS sg13g2_dlygate4sd1_1
-xclock_delay2 clock_delay3 clock_delay2 VDD VSS sg13g2_dlygate4sd1_1
-xclock_delay3 clock_delay4 clock_delay3 VDD VSS sg13g2_dlygate4sd1_1
-xclock_delay4 clock_delay5 clock_delay4 VDD VSS sg13g2_buf_1
-xclock_delay5 clock_delayed clock_delay5 clock_addr VDD VSS sg13g2_and2_1
-xread_group0 read_group_n0 clock_delayed rd a2_n a3_n VDD VSS sg13g2_nand4_1
-xread_group1 read_group_n1 clock_delayed rd a2_q a3_n VDD VSS sg13g2_nand4_1
-xread_group2 read_group_n2 clock_delayed rd a2_n a3_q VDD VSS sg13g2_nand4_1
-xread_group3 read_group_n3 clock_delayed rd a2_q a3_q VDD VSS sg13g2_nand4_1
-xread_dummy read_dummy_n clock_delayed rd tie_high tie_high VDD VSS sg13g2_nand4_1
+* read phase
+* The selects open a buffer after PRE has fallen, so the columns are clear before RWL rises at every
+* corner. PRE falls in read cycles alone and is back high well before every rising edge, so no delay
+* chain runs on the clock. The read phase closes at read_done or one gate after CLK falls.
+xpre_delay pre_delayed PRE VDD VSS sg13g2_buf_1
+xread_phase read_phase pre_delayed clock_bar read_done VDD VSS sg13g2_nor3_2
+xread_group0 read_group_n0 read_phase rd a2_n a3_n VDD VSS sg13g2_nand4_1
+xread_group1 read_group_n1 read_phase rd a2_q a3_n VDD VSS sg13g2_nand4_1
+xread_group2 read_group_n2 read_phase rd a2_n a3_q VDD VSS sg13g2_nand4_1
+xread_group3 read_group_n3 read_phase rd a2_q a3_q VDD VSS sg13g2_nand4_1
+xread_dummy read_dummy_n read_phase rd tie_high tie_high VDD VSS sg13g2_nand4_1
+
+* read end
+* RWL falls a fixed delay after SE has passed the sense gate, once the amplifier has decided. The
+* latch is set by the delayed SE and cleared while CLK is low, so RSEL cannot rise again in the same
+* cycle, and CLK's fall still ends the read phase when no SE comes.
+xread_end_delay0 read_end_delay1 sense_gated VDD VSS sg13g2_dlygate4sd3_1
+xread_end_delay1 read_end_delay2 read_end_delay1 VDD VSS sg13g2_dlygate4sd3_1
+xread_end_delay2 sense_late read_end_delay2 VDD VSS sg13g2_dlygate4sd1_1
+xread_done read_done clock_bar read_done_n VDD VSS sg13g2_nor2_1
+xread_done_bar read_done_n sense_late read_done VDD VSS sg13g2_nor2_1
 
 * read selects, nor2 to one RWL driver each
 xrsel0 RSEL0 row_n0 read_group_n0 VDD VSS sg13g2_nor2_1
@@ -92,10 +98,10 @@ xrsel15 RSEL15 row_n3 read_group_n3 VDD VSS sg13g2_nor2_1
 xrsel_dummy RSELD tie_low read_dummy_n VDD VSS sg13g2_nor2_1
 
 * write window
-* The window opens once the read clock has fallen, so WSEL rises after RSEL is low and RWL on its
-* way down. It closes on a timer that starts at the CLK fall.
-xwrite_start_invert clock_delayed_n clock_delayed VDD VSS sg13g2_inv_1
-xwrite_start write_start_n clock_bar clock_delayed_n VDD VSS sg13g2_nand2_1
+* The window opens once CLK has fallen and the read phase has ended, so WSEL rises after RSEL is low
+* and RWL on its way down. It closes on a timer that starts at the CLK fall.
+xwrite_start_invert read_phase_n read_phase VDD VSS sg13g2_inv_1
+xwrite_start write_start_n clock_bar read_phase_n VDD VSS sg13g2_nand2_1
 xwrite_window write_phase write_start_n write_end VDD VSS sg13g2_nor2_1
 
 * window end timer
@@ -136,29 +142,23 @@ xwsel13 WSEL13 row_n1 write_group_n3 VDD VSS sg13g2_nor2_1
 xwsel14 WSEL14 row_n2 write_group_n3 VDD VSS sg13g2_nor2_1
 xwsel15 WSEL15 row_n3 write_group_n3 VDD VSS sg13g2_nor2_1
 
-* write latch enable, own gate so WLE opens ahead of WSEL
-* WLE closes a buffer and three dlygate4sd3 after the window, once WWL is low, so the latch's closing
-* edge never meets an open row. The WWL driver's fall barely speeds up with VDD, so the chain is sized
-* at ff and 1.32 V and runs about 0.5 ns past WWL at ss_hot. The sd3 delay grows 1.7 times from ff_hot
-* to ss_hot, close to the WWL fall, where the sd1's grows 2.3 times.
-xlatch_end_delay0 latch_end_delay1 write_end VDD VSS sg13g2_buf_1
-xlatch_end_delay1 latch_end_delay2 latch_end_delay1 VDD VSS sg13g2_dlygate4sd3_1
+* predischarge return
+* PRE returns three dlygate4sd3 and a dlygate4sd1 after the window, once WWL is low.
+* The WWL driver's fall barely speeds up with VDD, so the chain is sized at ff and 1.32 V. The sd3
+* delay grows 1.7 times from ff_hot to ss_hot, close to the WWL fall, where the sd1's grows 2.3 times.
+xlatch_end_delay1 latch_end_delay2 write_end VDD VSS sg13g2_dlygate4sd3_1
 xlatch_end_delay2 latch_end_delay3 latch_end_delay2 VDD VSS sg13g2_dlygate4sd3_1
 xlatch_end_delay3 latch_end latch_end_delay3 VDD VSS sg13g2_dlygate4sd3_1
 xrelease_end_delay release_end latch_end VDD VSS sg13g2_dlygate4sd1_1
-xlatch_window latch_phase write_start_n latch_end VDD VSS sg13g2_nor2_1
-xenable_gate enable_n act latch_phase VDD VSS sg13g2_nand2_1
-xenable_drive WLE enable_n VDD VSS sg13g2_inv_4
 
 * predischarge
-* PRE is released at the rising edge and returns a dlygate4sd1 after the latch end, so it stays low
-* until WWL is low and WLE has closed. At ss_hot and 55% duty it is back 0.9 ns before the next rising
-* edge and stays above 90% of VDD for 1.3 ns, and each predischarge NMOS needs 0.7 ns of that to clear
-* 40 fF from VDD to 10 mV.
+* PRE is released at the rising edge and stays low until WWL is low. It must be back above 90% of VDD
+* for at least 1 ns before the next read's release, because each predischarge NMOS needs 0.7 ns to
+* clear 40 fF from VDD to 10 mV.
 xrelease release_n clock_addr release_end VDD VSS sg13g2_nor2b_1
 * PRE is decoded straight from the flops, one gate shorter than rd, to clear the columns before RSEL.
 xpre_gate pre_enable re_n we_q release_n VDD VSS sg13g2_nor3_2
-xpre_drive PRE pre_enable VDD VSS sg13g2_inv_8
+xpre_drive PRE pre_enable VDD VSS sg13g2_inv_4
 
 * column controls, buf_4 for 60 to 80 fF
 xwriteback WB rd VDD VSS sg13g2_buf_4

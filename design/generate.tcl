@@ -26,7 +26,7 @@ set lines {}
 lappend lines "* one column: sixteen cells, reference, predischarge, sense amplifier and write driver"
 lappend lines $banner
 lappend lines ".subckt column [numbered RWL $rows] [numbered WWL $rows]"
-lappend lines "+ RWLD PRE SEN WB DL WLE Q VDUM VDD VSS"
+lappend lines "+ RWLD PRE SEN WB DL Q VDUM VDD VSS"
 
 lappend lines "* array cells, one instance each so every cell draws its own mismatch"
 for {set row 0} {$row < $rows} {incr row} {
@@ -46,7 +46,7 @@ lappend lines ""
 lappend lines "* periphery"
 lappend lines "XP PRE RBL RBLD VSS predischarge"
 lappend lines "XS SEN RBL RBLD Q VDD VSS gc_sense_amp"
-lappend lines "XW WB DL Q WLE WBL VDD VSS write_driver"
+lappend lines "XW WB DL Q WBL VDD VSS write_driver"
 lappend lines ""
 
 lappend lines ".ends column"
@@ -67,7 +67,7 @@ lappend lines ""
 # control
 lappend lines "* control"
 lappend lines "XCTL CLK $addresses RE WE $data SE"
-set nets [concat [numbered RSEL $rows] RSELD [numbered WSEL $rows] PRE WB SEN WLE \
+set nets [concat [numbered RSEL $rows] RSELD [numbered WSEL $rows] PRE WB SEN \
     [numbered DL $columns] VDD VSS]
 for {set first 0} {$first < [llength $nets]} {incr first 24} {
     lappend lines "+ [lrange $nets $first [expr {$first + 23}]]"
@@ -105,7 +105,7 @@ lappend lines "* columns"
 for {set column 0} {$column < $columns} {incr column} {
     lappend lines "XCOL$column [numbered RWL $rows]"
     lappend lines "+ [numbered WWL $rows]"
-    lappend lines "+ RWLD PRE SEN WB DL$column WLE Q$column VDUM VDD VSS column"
+    lappend lines "+ RWLD PRE SEN WB DL$column Q$column VDUM VDD VSS column"
 }
 lappend lines ".ends ascgaincellbuffer"
 

@@ -6,13 +6,13 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches lib macro.tcl]
 
 set schematic {
-.subckt column RWL0 RWL1 WWL0 WWL1 RWLD PRE SEN WB DL WLE Q VDUM VDD VSS
+.subckt column RWL0 RWL1 WWL0 WWL1 RWLD PRE SEN WB DL Q VDUM VDD VSS
 XC0 WWL0 WBL RWL0 RBL VSS gc3t_cell
 XC1 WWL1 WBL RWL1 RBL VSS gc3t_cell
 .ends column
 }
 set extracted {
-.subckt column RWL0 RWL1 WWL0 WWL1 RWLD PRE SEN WB DL WLE Q VDUM VDD VSS
+.subckt column RWL0 RWL1 WWL0 WWL1 RWLD PRE SEN WB DL Q VDUM VDD VSS
 X7 xc1_sn VSS cap_cmim l=2u w=2u
 X8 rbl RWL0 xc0_x VSS sg13_lv_nmos w=0.5u l=0.3u
 X12 xc0_sn VSS cap_cmim l=2u w=2u

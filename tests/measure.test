@@ -304,4 +304,53 @@ test decap-4 "the product's top netlist holds exactly one" {
     llength [bench::vdum_decap]
 } 2
 
+# decision threshold in the column
+test decision-1 "Q near a rail decides, between the rails it does not" {
+    list [measure::decision 1.15 1.2] [measure::decision 0.05 1.2] [measure::decision 0.6 1.2]
+} {1 0 none}
+test decision-2 "a garbled Q is an error" -body {
+    measure::decision ? 1.2
+} -returnCodes error -match glob -result "*not a number*"
+
+set threshold_reads {
+    {-0.030 1 0} {-0.020 0 0} {0.004 0 0} {0.012 0 1}
+    {0.025 1 1} {0.030 0 1} {-0.025 0 0} {0.021 1 1}
+}
+test band-1 "a flip between +4 and +12 mV gives a band of 4 mV and each group's edges" {
+    set result [measure::decision_band $threshold_reads 0.02]
+    lmap key {band below_0 above_0 below_1 above_1} {format %.3f [dict get $result $key]}
+} {0.004 0.004 0.012 -0.030 0.021}
+test band-2 "a '1' read at -15 mV after a '1' widens the band to 15 mV, in either order" {
+    set reads [concat $threshold_reads {{-0.015 1 1}}]
+    list [format %.3f [dict get [measure::decision_band $reads 0.02] band]] \
+        [format %.3f [dict get [measure::decision_band [lreverse $reads] 0.02] band]] \
+        [format %.3f [dict get [measure::decision_band $reads 0.02] above_1]]
+} {0.015 0.015 -0.015}
+test band-3 "a '0' read at +18 mV gives 18 mV, not its negative" {
+    format %.3f [dict get [measure::decision_band [concat $threshold_reads {{0.018 0 0}}] 0.02] band]
+} 0.018
+test band-4 "a read with no decision fails both ways" {
+    format %.3f [dict get [measure::decision_band [concat $threshold_reads {{-0.022 0 none}}] 0.02] band]
+} 0.022
+test band-5 "a group whose reads do not reach -20 mV is an error" -body {
+    measure::decision_band {{-0.030 1 0} {0.025 1 1} {-0.010 0 0} {0.030 0 1}} 0.02
+} -returnCodes error -match glob -result "*after a '0' span -10.0 to 30.0 mV*"
+test band-6 "no reads, a short read or a garbled decision is an error" -body {
+    list [catch {measure::decision_band {} 0.02}] [catch {measure::decision_band {{0.01 0}} 0.02}] \
+        [catch {measure::decision_band {{0.01 0 2}} 0.02}]
+} -result {1 1 1}
+test levels-1 "levels for target differences from a line through the map, far points left out" {
+    set map {{0.30 -0.200} {0.40 0.001} {0.35 -0.101} {0.45 0.099} {0.20 -0.330} {0.80 0.300}}
+    lmap level [measure::levels_for $map {0.0 -0.05} 0.15] {format %.3f $level}
+} {0.400 0.375}
+test levels-2 "scattered rows are averaged, in any order" {
+    set map {{0.35 -0.080} {0.40 -0.020} {0.45 0.120} {0.50 0.180}}
+    list [format %.4f [measure::levels_for $map 0.0 0.2]] [format %.4f [measure::levels_for [lreverse $map] 0.0 0.2]]
+} {0.3978 0.3978}
+test levels-3 "too few points near zero, a falling map or a garbled point is an error" -body {
+    list [catch {measure::levels_for {{0.3 -0.3} {0.4 0.01} {0.5 0.3}} 0.0 0.1}] \
+        [catch {measure::levels_for {{0.3 0.1} {0.4 0.0} {0.5 -0.1}} 0.0 0.2}] \
+        [catch {measure::levels_for {{0.3 x} {0.4 0.0} {0.5 0.1}} 0.0 0.2}]
+} -result {1 1 1}
+
 cleanupTests

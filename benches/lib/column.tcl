@@ -5,23 +5,22 @@ namespace eval column {
     # Phase edges after each cycle's start, ns, as the control block makes them (control_timing
     # over the five corners). The read select takes its latest corner (ss_cold) and the write
     # window its narrowest (fs_hot), so that every corner's column run reads and writes no more
-    # easily than the macro does. WLE falls at the early end of its range after WSEL (ff_hot),
-    # nearest the closing word line, and PRE returns just after WLE, as in the control.
+    # easily than the macro does. The read select falls a fixed time after the SE pin, its
+    # earliest over the corners (ff_hot), so the amplifier gets no more time than in the macro.
+    # PRE returns at the early end of its range after WSEL (ff_hot), nearest the closing word line.
     variable control {
-        rsel_rise 1.64  wsel_rise 11.8  wsel_width 3.45  wle_after_wsel 0.69
+        rsel_rise 1.76  rsel_after_se 0.93  wsel_rise 11.8  wsel_width 3.45  pre_after_wsel 0.70
     }
     variable phase
     set phase [dict create \
         pre_fall 0.7 \
         rsel_rise [dict get $control rsel_rise] \
-        rsel_fall 11.1 \
-        wle_rise 11.7 \
+        rsel_after_se [dict get $control rsel_after_se] \
         wsel_rise [dict get $control wsel_rise] \
         se_fall 10.0 \
         strobe 9.5]
     dict set phase wsel_fall [expr {[dict get $control wsel_rise] + [dict get $control wsel_width]}]
-    dict set phase wle_fall [expr {[dict get $phase wsel_fall] + [dict get $control wle_after_wsel]}]
-    dict set phase pre_rise [expr {[dict get $phase wle_fall] + 0.05}]
+    dict set phase pre_rise [expr {[dict get $phase wsel_fall] + [dict get $control pre_after_wsel]}]
     # first cycle start and period, ns
     variable start 20.0
     variable period 20.0
@@ -37,7 +36,7 @@ proc column::edge {name} {
 #   read ROW            read with writeback
 #   look ROW            read without writeback
 #   write {ROWS} BIT    write BIT into the listed rows with one word-line pulse
-#   park BIT            load BIT into the write-driver latch, no word line
+#   park BIT            set DL to BIT, no word line, so WBL takes BIT once WB is low
 #   hold NS             an idle stretch of NS nanoseconds
 # Returns a dict with the start time of every operation and the high intervals
 # of every bench-driven signal.
@@ -47,7 +46,7 @@ proc column::schedule {operations} {
     variable period
     set time $start
     set signals [dict create]
-    foreach name {pre_low wb wle dl sen rseld} {
+    foreach name {pre_low wb dl sen rseld} {
         dict set signals $name {}
     }
     for {set row 0} {$row < $rows} {incr row} {
@@ -64,12 +63,12 @@ proc column::schedule {operations} {
             read - look {
                 set row [lindex $operation 1]
                 dict lappend signals pre_low [list [expr {$time + [edge pre_fall]}] [expr {$time + [edge pre_rise]}]]
-                dict lappend signals rsel$row [list [expr {$time + [edge rsel_rise]}] [expr {$time + [edge rsel_fall]}]]
-                dict lappend signals rseld [list [expr {$time + [edge rsel_rise]}] [expr {$time + [edge rsel_fall]}]]
+                set rsel [list [expr {$time + [edge rsel_rise]}] "SE$time+[edge rsel_after_se]"]
+                dict lappend signals rsel$row $rsel
+                dict lappend signals rseld $rsel
                 dict lappend signals sen [list "SE$time" [expr {$time + [edge se_fall]}]]
                 dict lappend signals wb [list $time [expr {$time + $period}]]
                 if {$kind eq "read"} {
-                    dict lappend signals wle [list [expr {$time + [edge wle_rise]}] [expr {$time + [edge wle_fall]}]]
                     dict lappend signals wsel$row [list [expr {$time + [edge wsel_rise]}] [expr {$time + [edge wsel_fall]}]]
                 }
             }
@@ -78,7 +77,6 @@ proc column::schedule {operations} {
                 if {$bit} {
                     dict lappend signals dl [list [expr {$time - 3.0}] [expr {$time + $period - 3.0}]]
                 }
-                dict lappend signals wle [list [expr {$time + [edge wle_rise]}] [expr {$time + [edge wle_fall]}]]
                 foreach row $targets {
                     dict lappend signals wsel$row [list [expr {$time + [edge wsel_rise]}] [expr {$time + [edge wsel_fall]}]]
                 }
@@ -88,7 +86,6 @@ proc column::schedule {operations} {
                 if {$bit} {
                     dict lappend signals dl [list [expr {$time - 3.0}] [expr {$time + $period - 3.0}]]
                 }
-                dict lappend signals wle [list [expr {$time + [edge wle_rise]}] [expr {$time + [edge wle_fall]}]]
             }
             hold {
                 set length [lindex $operation 1]
@@ -104,23 +101,34 @@ proc column::schedule {operations} {
     return $signals
 }
 
-# PWL text for a list of intervals; a start written SE<t> is the sense edge of
-# the cycle that starts at t, placed by the parameter se_offset.
+# PWL text for a list of intervals. An edge written SE<t> is the sense edge of the cycle that
+# starts at t, placed by the parameter se_offset, and SE<t>+<d> lies d ns after it.
 proc column::pwl {intervals} {
     set points {0 0}
-    foreach interval [lsort -real -index 1 $intervals] {
+    foreach interval [lsort -real -index 2 [lmap interval $intervals {concat $interval [edge_key [lindex $interval 0]]}]] {
         lassign $interval rise fall
-        if {[string match SE* $rise]} {
-            set cycle [string range $rise 2 end]
-            set rise "\{${cycle}n+se_offset*1n\}"
-            set rise_end "\{${cycle}n+se_offset*1n+0.1n\}"
-        } else {
-            set rise_end [format %.4fn [expr {$rise + 0.1}]]
-            set rise [format %.4fn $rise]
-        }
-        lappend points $rise 0 $rise_end "\{vdd\}" [format %.4fn $fall] "\{vdd\}" [format %.4fn [expr {$fall + 0.1}]] 0
+        lappend points {*}[edge_points $rise 0 "\{vdd\}"] {*}[edge_points $fall "\{vdd\}" 0]
     }
     return "pwl([join $points { }])"
+}
+
+# an edge's two PWL points, from level from to level to in 0.1 ns
+proc column::edge_points {edge from to} {
+    if {[regexp {^SE([0-9.]+)(?:\+([0-9.]+))?$} $edge -> cycle delay]} {
+        if {$delay eq ""} {
+            set delay 0
+        }
+        return [list "\{${cycle}n+se_offset*1n+${delay}n\}" $from "\{${cycle}n+se_offset*1n+[expr {$delay + 0.1}]n\}" $to]
+    }
+    return [list [format %.4fn $edge] $from [format %.4fn [expr {$edge + 0.1}]] $to]
+}
+
+# time of an edge for ordering, with SE taken 7 ns into its cycle
+proc column::edge_key {edge} {
+    if {[regexp {^SE([0-9.]+)} $edge -> cycle]} {
+        return [expr {$cycle + 7.0}]
+    }
+    return $edge
 }
 
 # The bench netlist around one column, or two for the benches that hold or read
@@ -134,11 +142,11 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
     set lines {}
     set others [expr {16 - [llength $columns]}]
 
-    # Row wire of the columns not simulated, from the extracted column (2.5 fF of RWL, 2.2 fF
-    # of WWL and 3.9 fF of RWLD a column), plus the 2 fF driver stub that the macro estimates.
-    set rwl_wire [format %.1ff [expr {2.0 + 2.5 * $others}]]
-    set wwl_wire [format %.1ff [expr {2.0 + 2.2 * $others}]]
-    set rwld_wire [format %.1ff [expr {2.0 + 3.9 * $others}]]
+    # Row wire of the columns not simulated, from the extracted column (2.6 fF of RWL, 2.0 fF
+    # of WWL and 2.0 fF of RWLD a column), plus the 2 fF driver stub that the macro estimates.
+    set rwl_wire [format %.1ff [expr {2.0 + 2.6 * $others}]]
+    set wwl_wire [format %.1ff [expr {2.0 + 2.0 * $others}]]
+    set rwld_wire [format %.1ff [expr {2.0 + 2.0 * $others}]]
 
     # Supplies ramp up in 15 ns from an all-zero start, as in the macro benches: with the
     # write devices off, a storage node has no DC path and the operating point fails at -40 C.
@@ -156,7 +164,7 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
             lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=$wwl_wire"
             continue
         }
-        lappend lines "vrsel${row} rsel${row}_src 0 [pwl [sequence::merge [dict get $signals rsel$row]]]"
+        lappend lines "vrsel${row} rsel${row}_src 0 [pwl [dict get $signals rsel$row]]"
         lappend lines "rrsel${row} rsel${row}_src rsel$row 2k"
         lappend lines "xrwl${row} rsel$row rwl$row vdd 0 rwl_driver"
         lappend lines "vwsel${row} wsel${row}_src 0 [pwl [sequence::merge [dict get $signals wsel$row]]]"
@@ -166,7 +174,7 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
         lappend lines "xwwlwire${row} wwl$row 0 cparasitic c=$wwl_wire"
         lappend lines "xrowload${row} wwl$row 0 rwl$row 0 0 gc3t_cell m=$others"
     }
-    lappend lines "vrseld rseld_src 0 [pwl [sequence::merge [dict get $signals rseld]]]"
+    lappend lines "vrseld rseld_src 0 [pwl [dict get $signals rseld]]"
     lappend lines "rrseld rseld_src rseld 2k"
     lappend lines "xrwld rseld rwld vdd 0 rwl_driver"
     lappend lines "xrwldwire rwld 0 cparasitic c=$rwld_wire"
@@ -174,16 +182,16 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
     # Reference lines of the columns not simulated, lumped as one set of m = others: their
     # reference cells on RWLD and VDUM, and an RBLD with its predischarge, idle read devices,
     # amplifier input and wire, so the reference cells lift VDUM as the macro's do. Their RBL
-    # stays predischarged. Wire from the extracted column: 21.0 fF of RBLD, 21.2 fF of RBL,
-    # 2.4 fF of VDUM and 4.8 fF of SEN.
+    # stays predischarged. Wire from the extracted column: 21.8 fF of RBLD, 21.7 fF of RBL,
+    # 1.2 fF of VDUM and 4.0 fF of SEN.
     lappend lines "xrefload rwld vdum rbld_load 0 gc3t_dummy m=$others"
     lappend lines "xrefidle 0 0 rbld_load 0 sg13_lv_nmos w=0.5u l=0.3u m=[expr {15 * $others}]"
     lappend lines "xrefpre pre rbl_load rbld_load 0 predischarge m=$others"
     lappend lines "xrefsense sen rbl_load rbld_load refsense_q vdd 0 gc_sense_amp m=$others"
-    lappend lines "xrbldwire rbld_load 0 cparasitic c=[format %.1ff [expr {21.0 * $others}]]"
-    lappend lines "xrblwire rbl_load 0 cparasitic c=[format %.1ff [expr {21.2 * $others}]]"
-    lappend lines "xvdumwire vdum 0 cparasitic c=[format %.1ff [expr {2.4 * $others}]]"
-    lappend lines "xsenwire sen 0 cparasitic c=[format %.1ff [expr {4.8 * $others}]]"
+    lappend lines "xrbldwire rbld_load 0 cparasitic c=[format %.1ff [expr {21.8 * $others}]]"
+    lappend lines "xrblwire rbl_load 0 cparasitic c=[format %.1ff [expr {21.7 * $others}]]"
+    lappend lines "xvdumwire vdum 0 cparasitic c=[format %.1ff [expr {1.2 * $others}]]"
+    lappend lines "xsenwire sen 0 cparasitic c=[format %.1ff [expr {4.0 * $others}]]"
 
     # the macro's own VDUM decoupling
     lassign [bench::vdum_decap] instance parameters
@@ -192,10 +200,8 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
     # column controls, buffered as in the control block
     lappend lines "vpre pre_n_src 0 [pwl [sequence::merge [dict get $signals pre_low]]]"
     lappend lines "xprebuf pre pre_n_src vbench 0 sg13g2_inv_4"
-    foreach name {wb wle} {
-        lappend lines "v$name ${name}_src 0 [pwl [sequence::merge [dict get $signals $name]]]"
-        lappend lines "x${name}buf $name ${name}_src vbench 0 sg13g2_buf_4"
-    }
+    lappend lines "vwb wb_src 0 [pwl [sequence::merge [dict get $signals wb]]]"
+    lappend lines "xwbbuf wb wb_src vbench 0 sg13g2_buf_4"
 
     # SE pin through the control's sense gate and driver, gated by the read as RE gates it
     lappend lines "vse se_src 0 [pwl [dict get $signals sen]]"
@@ -217,7 +223,7 @@ proc column::netlist {signals {columns {xcol}} {active all}} {
         if {$instance eq "xcol"} {
             set q q
         }
-        lappend lines "$instance [join $rwl_ports] [join $wwl_ports] rwld pre sen wb [column::data_node $instance] wle $q vdum vdd 0 column"
+        lappend lines "$instance [join $rwl_ports] [join $wwl_ports] rwld pre sen wb [column::data_node $instance] $q vdum vdd 0 column"
         lappend lines "x${instance}_qload ${q}_out $q vbench 0 sg13g2_buf_1"
         lappend lines "x${instance}_qwire $q 0 cparasitic c=10f"
     }
@@ -247,13 +253,15 @@ proc column::vdum_source {code} {
 # Deck body of the benches that read two columns at once: xcol takes DL and xcol2 its
 # inverse, so every read gives one '1' and one '0'. SE is placed on the read of row 0
 # that starts at first_read, where VDUM's distance from its settled level is measured too.
-proc column::pair_body {signals code half first_read largest measures} {
+# Extra lines, such as initial conditions, go in after the netlist.
+proc column::pair_body {signals code half first_read largest measures {extra {}}} {
     return [join [list \
         ".param se_offset=6" \
         [bench::fast_options] \
         [vdum_source $code] \
         [netlist $signals {xcol xcol2}] \
         "xdl2buf dl_xcol2 dl_src vbench 0 sg13g2_inv_1" \
+        {*}$extra \
         ".save v(rwl0) v(se) v(sen) v(q) v(xcol2_q) v(xcol.rbl) v(xcol.rbld) v(xcol2.rbl) v(xcol2.rbld) [bench::vdum_saves]" \
         ".control" \
         [place_se $first_read 0 $half $code] \

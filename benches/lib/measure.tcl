@@ -297,3 +297,124 @@ proc measure::spread {levels} {
     set sorted [lsort -real $levels]
     return [list [lindex $sorted 0] [expr {$sum / [llength $levels]}] [lindex $sorted end]]
 }
+
+# Decision of a read from Q at the strobe: 1 or 0 within 10% of a rail, otherwise none
+proc measure::decision {q vdd} {
+    if {[read_correct $q 1 $vdd]} {
+        return 1
+    }
+    if {[read_correct $q 0 $vdd]} {
+        return 0
+    }
+    return none
+}
+
+# Decision band of a sense amplifier in its column, from reads {difference previous decision}
+# with the difference RBL - RBLD at SE in volts and previous and decision each 1, 0 or none.
+# The band is the smallest width w such that every read above +w read '1' and every read
+# below -w read '0': the largest difference that failed to read '1' and the largest negative
+# difference that failed to read '0'. A read with no decision fails both ways. Reads are
+# grouped by the previous decision, and each group must hold a read at or beyond
+# -span and one at or beyond +span, or the ladder says nothing about the band there.
+# Returns a dict of band (volts, at least 0), and per group g (0 and 1) below_g, the largest
+# difference that did not read '1', and above_g, the smallest difference that did not read '0'.
+proc measure::decision_band {reads span} {
+    number $span "span"
+    if {[llength $reads] == 0} {
+        error "no threshold reads"
+    }
+    set result [dict create band 0.0]
+    foreach group {0 1} {
+        set lowest($group) Inf
+        set highest($group) -Inf
+        dict set result below_$group -Inf
+        dict set result above_$group Inf
+    }
+    foreach read $reads {
+        if {[llength $read] != 3} {
+            error "threshold read '$read' is not {difference previous decision}"
+        }
+        lassign $read difference previous decision
+        number $difference "bit-line difference"
+        if {$previous ni {0 1 none} || $decision ni {0 1 none}} {
+            error "threshold read '$read' has a decision other than 0, 1 or none"
+        }
+        if {$previous eq "none"} {
+            set groups {0 1}
+        } else {
+            set groups [list $previous]
+        }
+        foreach group $groups {
+            set lowest($group) [expr {min($lowest($group), $difference)}]
+            set highest($group) [expr {max($highest($group), $difference)}]
+            if {$decision ne "1"} {
+                dict set result below_$group [expr {max([dict get $result below_$group], $difference)}]
+            }
+            if {$decision ne "0"} {
+                dict set result above_$group [expr {min([dict get $result above_$group], $difference)}]
+            }
+        }
+        set band [dict get $result band]
+        if {$decision ne "1"} {
+            set band [expr {max($band, $difference)}]
+        }
+        if {$decision ne "0"} {
+            set band [expr {max($band, -$difference)}]
+        }
+        dict set result band $band
+    }
+    foreach group {0 1} {
+        if {$lowest($group) > -$span || $highest($group) < $span} {
+            error "the reads after a '$group' span [format %.1f [expr {1000 * $lowest($group)}]] to [format %.1f [expr {1000 * $highest($group)}]] mV, not -[expr {1000 * $span}] to +[expr {1000 * $span}] mV"
+        }
+    }
+    return $result
+}
+
+# Storage levels that should give the target differences, from a map of {level difference}
+# points read on different rows. Each row's cell has its own mismatch, which scatters the
+# points by a few tens of mV, so a straight line is fitted by least squares to the points
+# within window of zero difference, and each target's level is read off that line. Fewer
+# than three such points, or a line that does not rise, is an error.
+proc measure::levels_for {map targets window} {
+    number $window "window"
+    set count 0
+    set sum_x 0.0
+    set sum_y 0.0
+    set sum_xx 0.0
+    set sum_xy 0.0
+    foreach point $map {
+        if {[llength $point] != 2} {
+            error "map point '$point' is not {level difference}"
+        }
+        lassign $point level difference
+        number $level "storage level"
+        number $difference "bit-line difference"
+        if {abs($difference) > $window} {
+            continue
+        }
+        incr count
+        set sum_x [expr {$sum_x + $level}]
+        set sum_y [expr {$sum_y + $difference}]
+        set sum_xx [expr {$sum_xx + $level * $level}]
+        set sum_xy [expr {$sum_xy + $level * $difference}]
+    }
+    if {$count < 3} {
+        error "$count map points lie within [expr {1000 * $window}] mV of zero, not three"
+    }
+    set spread [expr {$count * $sum_xx - $sum_x * $sum_x}]
+    if {$spread <= 0} {
+        error "the map points within the window share one level"
+    }
+    set slope [expr {($count * $sum_xy - $sum_x * $sum_y) / $spread}]
+    if {$slope <= 0} {
+        error "the map does not rise with the storage level"
+    }
+    set offset [expr {($sum_y - $slope * $sum_x) / $count}]
+    set levels {}
+    foreach target $targets {
+        number $target "target difference"
+        lappend levels [expr {($target - $offset) / $slope}]
+    }
+    return $levels
+}

@@ -15,7 +15,7 @@ The macro is designed at transistor level and simulated in ngspice. One column (
  |           |------------>| WWL drivers|--------+|    |       |
  |           |             | (16)       |<-------||----|-------+
  +-----------+             +------------+        vv    v
-      | PRE WB SEN WLE DL                +----------------------------------+
+      | PRE WB SEN DL                    +----------------------------------+
       +--------------------------------->| 16 columns: 16 cells, reference  |--> Q[15:0]
                                          | cell on RBLD, predischarge, sense|
                                          | amplifier, write driver          |
