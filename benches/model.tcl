@@ -163,6 +163,16 @@ set rbld_zero [bench::get $results at_rbld5]
 # write driver, an output buffer and 10 fF of wire, as in the column bench. SEN comes through
 # the control's sense gate and driver and carries the other fourteen amplifiers and sixteen
 # columns' SEN wire, so its edge is the macro's.
+# The extracted column's wire on the amplifier's inner nets and on Q goes on the same nets
+# of the block, each to ground: it slows the decision from 0.70 to 1.21 ns at ss_cold.
+set amplifier_wire {}
+foreach net {enb tail xp xn outp outn qb qi s1 s2} {
+    set load [model::net_capacitance $netlist column xs_$net]
+    if {$load > 0} {
+        lappend amplifier_wire $net $load
+    }
+}
+set q_wire [model::net_capacitance $netlist column q]
 set rbl_wire [model::net_capacitance $netlist column rbl]
 set rbld_wire [model::net_capacitance $netlist column rbld]
 set period 20.0
@@ -190,10 +200,13 @@ foreach {instance first second} [list one $rbl_zero/$rbld_zero $rbl_one/$rbld_on
     }
     lappend lines "xpre$instance pre rbl_$instance rbld_$instance 0 predischarge"
     lappend lines "xsa$instance sen rbl_$instance rbld_$instance q_$instance vdd 0 gc_sense_amp"
+    foreach {net load} $amplifier_wire {
+        lappend lines [format "cwire_${net}_$instance xsa$instance.$net 0 %.4gf" [expr {1e15 * $load}]]
+    }
     lappend lines "xwd$instance wb dl q_$instance wbl_$instance vdd 0 write_driver"
     lappend lines "xwbl$instance wbl_$instance 0 cparasitic c=20f"
     lappend lines "xqload$instance qout_$instance q_$instance vbench 0 sg13g2_buf_1"
-    lappend lines "xqwire$instance q_$instance 0 cparasitic c=10f"
+    lappend lines [format "xqwire$instance q_$instance 0 cparasitic c=%.4gf" [expr {10.0 + 1e15 * $q_wire}]]
 }
 set timed [expr {2 * $period}]
 lappend lines ".save v(sen) v(q_one) v(q_zero)" ".control" [bench::tran [expr {3 * $period}] 0.1 uic]
