@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - CR10
      - One cell-size reference cell set the reference of all sixteen cells of its column, so its mismatch moved every read of the column at once.
      - retention and differential set by one small device pair
-     - The reference cell has four cell-size MS and four MR, two in series and two in parallel, as separate instances (design/gc3t_dummy.spice).
-     - retention and differential over mismatch
+     - The reference had four cell-size MS and four MR, two in series and two in parallel. With the periphery sized to its margin it is one cell-size MS and MR again: the larger reference held more capacitance on RBLD than a cell holds on RBL, so the sense amplifier's tail step lifted the two lines unequally and moved the decision threshold in the column by 30 mV or more (DC10), and its four MR gates loaded RWLD. Its sigma is traded against the differential and retention over mismatch.
+     - differential and sense_decisions over 16 samples at every corner, retention over 8 samples, sense_threshold over mismatch at every corner
    * - CR11
      - supply_current was met by 7 uA on the schematic, and the drawn column adds switched wire capacitance.
      - a met binding row at risk after layout
@@ -152,3 +152,24 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - CI fails at random, and the column's sign-off is skipped when it does
      - ABC is named through a wrapper, so Yosys starts a fresh ABC for every run, and synthesis runs under a 4-minute limit with one retry. make check runs every configuration and fails at the end if any failed.
      - five runs of the flow on a busy machine in doc/failures.md; .ci/run
+   * - DC5
+     - supply_current was 297 uA against 250 uA. The sense amplifiers took 122 uA (tail recharge, kickback dummies and their inverter, Q driver, NOR latch), the control 71 uA, the RWL and RWLD drivers 56 uA, the write drivers 31 uA, while the worst differential was 231 mV against 40 mV.
+     - a binding row missed by 19%
+     - The sense amplifier lost its kickback dummies and most of its width, and its input pair's drains are shorted while idle. The write driver lost its latch and WLE, since the amplifier's latch holds Q and the data register holds DL. The reference is one cell-size MS and MR. RWL and RWLD fall a fixed delay after SE has passed the sense gate, and the control lost its clock delay chain. The current bench splits the columns between amplifiers and write drivers. The 200 uA budget is still missed by the amplifiers, write drivers and control (doc/failures.md, attempt 5).
+     - supply_current with the per-block figures of the current bench in doc/datasheet.md; control_rwl_after_sen; current-budget in signoff/pending
+   * - DC6
+     - The column was 8.0 um wide, set by the sense amplifier, where a cell needs about 3.4 um, so sixteen columns took 90% of the area of the kit's 2-kbit SRAM macro.
+     - the macro's reason to exist
+     - The column is drawn at a 5.0 um pitch by layout/column.tcl: the bit-line lanes moved left, the MIM is drawn with its contact at one edge so neighbouring TopMetal1 stays 2.05 um apart, and the periphery is one device wide in bands down the column. The first 5 um drawing coupled SN to WBL by 0.50 fF, which a VSS shield brought to 0.023 fF (doc/failures.md).
+     - column.area_um2 and the column's width in doc/datasheet.md; signoff/column.toml (DRC, LVS, the planted missing-strap fault)
+   * - DC7 (amplifier wiring)
+     - The sense amplifier's devices were mirrored about the column's centre line but its wiring was not, which put about 8 mV of systematic kick against a '1'.
+     - a symmetry claim stronger than the layout
+     - In the 5 um column the input pair is one strip, the latch pairs are mirrored strips, and the trunks of RBL and RBLD, XP and XN, OUTP and OUTN lie at mirrored positions, with ENB on the centre line and SEN and TAIL on two mirrored trunks each. The extracted pairs differ by 0.4% (RBL, RBLD), 2.7% (XP, XN) and 0.2% (OUTP, OUTN). WBL still couples 0.36 fF to RBL and 0.12 fF to RBLD.
+     - the extracted netlist of signoff/column.toml; sense_threshold at every corner
+   * - DC10
+     - In the column the sense amplifier needed far more than 40 mV to read a '1': at ff_hot sixteen '1' cells read wrong with +41 to +45 mV at SE, and the lone amplifier's rows and the differential bench could not see it.
+     - a read with the certified 40 mV could be wrong, and retention was cut short by the amplifier
+     - A threshold bench presets storage levels around the reference in two columns, reads them upwards after a '1', downwards after a '0' and alternating, and prints the band outside which every read is right. The causes were the reference's heavier load on RBLD (a cell-size reference now), the input pair's drains keeping the last decision's levels (now shorted while idle), and, in the first 5 um drawing, SN's coupling to WBL (now shielded) (doc/failures.md).
+     - sense_threshold (at most 20 mV) at every corner over mismatch
+

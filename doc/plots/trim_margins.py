@@ -24,7 +24,7 @@ entries = os.listdir(arguments.run)
 # margins of each corner
 corners = []
 for corner in arguments.corners.split(","):
-    pattern = re.compile(rf"^{re.escape(corner)}(_temp_-?\d+)?$")
+    pattern = re.compile(rf"^{re.escape(corner)}(_temp_-?\d+(\.\d+)?)?$")
     folders = [entry for entry in entries if pattern.match(entry)]
     if len(folders) != 1:
         fail(f"{arguments.run} holds {len(folders)} trim folders of {corner}, not one")

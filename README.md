@@ -24,32 +24,33 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 4ef4cd2, unless a row names another run. That run was green: SIGNOFF OPEN for the macro, with supply_current, droop and the two writeback rows open and listed in signoff/pending, and SIGNOFF PASS for the drawn column; all four planted faults were caught. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit e03359a, unless a row names another run. That run was not green: every row of the macro was met except droop, which is listed in signoff/pending, and the drawn column's configuration ended in SIGNOFF PASS, but the macro's configuration ended in SIGNOFF FAIL because the planted fault that draws MW as sg13_lv_nmos no longer applied to the redrawn layout script. Its patch was taken again in commit c40871e, and CI has not been run on that commit. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical | 1024 bits | 1024 | tt | extracted | pattern |
 | pattern_corners | 1024 bits | 1024 at each of the five corners | all | extracted | pattern |
-| read_access | at most 8 ns | 6.371 ns, SE-to-SEN delay included | ss_cold | extracted | access |
-| retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 263.2 mV | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 316.1 mV (tt), 240.7 mV (ss_cold), 331.5 mV (ff_hot), 234.8 mV (sf_cold) and 305.3 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
+| read_access | at most 8 ns | 6.479 ns, SE-to-SEN delay included | ss_cold | extracted | access |
+| retention | at least 20 us | 90 us in the worst of 8 samples, worst '1' margin at 20 us 261.4 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 331.8 mV (tt), 215.2 mV (ss_cold), 341.4 mV (ff_hot), 242.4 mV (sf_cold) and 298.0 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
+| sense_threshold (project) | at most 20 mV | at most 10.7 mV (ff_hot), 8.4 mV (ss_cold), 5.3 mV or less elsewhere | all, 2 samples of two columns | extracted | threshold |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 295.6 uA (280.5 from VDD, 15.1 from VWH), not met; columns 153.0, control 70.9, RWLD driver 29.1, RWL drivers 25.9 uA | tt | extracted | current |
+| supply_current | at most 250 uA | 238.6 uA (223.8 from VDD, 14.8 from VWH); sense amplifiers 97.6, write drivers 23.0, control 58.5, RWL drivers 21.7, RWLD driver 21.6 uA | tt | extracted | current |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at four corners, 8 of 16 at ss_cold, not met | all | extracted | pattern |
-| vdum_kick (project) | at most 20 mV | 16.1 mV (ff_hot) | all | extracted | pattern |
-| vdum_settled rows (project) | at most 1 mV | at most 0.37 mV | all | extracted | every column and macro bench |
-| pattern_low_voltage (stretch) | 1024 bits | 776, not met | tt at 0.9 V | extracted | pattern |
-| retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
-| pattern_mismatch (make corners, project) | 1024 bits | 1024 in each of two fixed-seed samples at tt and at fs_hot (the pattern bench of benches/corners.toml at tt and fs_hot on commit aae7d5a) | tt, fs_hot | extracted | pattern |
-| retention sweep (make retention) | 80 us, a design target | worst of 8 samples reads right to 72 us and fails at 76 us, the best to 84 us (run of commit 20976ae), missed | ff_hot, 85 C | extracted | retention |
-| model_agreement | within 15% | 2.03% (model 5.736 ns, transistors 5.855 ns); 1.29 to 3.09% over the five corners | tt (all) | model against extracted | model |
-| model_retention (project) | at least 20 us | 65.6 us | ff_hot | model | model |
-| refresh_bench | no failure | 0 in 29,373 reads and 21,215 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at every corner | all | extracted | pattern |
+| vdum_kick (project) | at most 20 mV | 5.1 mV (ff_hot) | all | extracted | pattern |
+| vdum_settled rows (project) | at most 1 mV | at most 0.03 mV | all | extracted | every column and macro bench |
+| pattern_low_voltage (stretch) | 1024 bits | 544, not met | tt at 0.9 V | extracted | pattern |
+| retention_long (stretch) | at least 100 us | 90 us in the worst sample, not met | ff_hot, 8 samples | extracted | retention |
+| model_agreement | within 15% | 1.10% (model 5.996 ns, transistors 5.931 ns); 0.76 to 1.59% over the five corners | tt (all) | model against extracted | model |
+| model_retention (project) | at least 20 us | 64.6 us | ff_hot | model | model |
+| refresh_bench | no failure | 0 in 29,330 reads and 21,198 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
 | refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
 | refresh_setup_slack, refresh_hold_slack | at least 0 | 9.209 ns (slow) and 0.118 ns (fast), 5% derate | | routed layout | refresh_flow |
 | refresh_route | no violation | 0 | | routed layout | refresh_flow |
-| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 6.383 ns at ss_cold, the planted missing-strap fault caught | | drawn column | drc, lvs |
+| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 6.479 ns at ss_cold, the planted missing-strap fault caught; 5.0 um wide, 583.9 um2 | | drawn column | drc, lvs |
+
+The column is 5.0 um wide, where the first drawing was 8.0 um, so sixteen columns take 8,650 um2 at their pitch instead of 15,800 um2.
 
 ## Set-up
 
@@ -73,24 +74,25 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-`.ci/run` on a clean clone of commit 4ef4cd2 took 96.1 minutes on this machine with 8 cores, with one ngspice thread a run and nothing else on the machine; the longest run took 54.0 minutes. Its runs added up to 711 CPU-minutes, as the runs' folders time them:
+`.ci/run` on a clean clone of commit e03359a took 83.4 minutes on this machine with 8 cores, with one ngspice thread a run and nothing else on the machine; the longest run took 43.4 minutes. Its runs added up to 641 CPU-minutes, as the runs' folders time them (from the first file a run writes to the last):
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| pattern (whole macro with extracted columns, 67 cycles and the pre-runs) | 6 | 49.4 to 54.0 | 309 |
-| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.5 to 2.2 | 155 |
-| retention (two extracted columns, 218 us, 12 hold points) | 8 | 15.8 to 17.9 | 135 |
-| trim (8 codes of a short column run, tight tolerances) | 5 | 7.7 to 9.1 | 43 |
-| control_timing (control block, 18 cycles) | 5 | 7.8 to 8.3 | 40 |
-| current (whole macro, 15 cycles) | 1 | 15.6 | 16 |
-| model (cell hold, column read and sense amplifier, then Icarus) | 5 | 0.8 to 1.0 | 5 |
-| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 3.5 | 4 |
+| pattern (whole macro with extracted columns, 67 cycles and the pre-runs) | 6 | 38.7 to 43.4 | 245 |
+| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.2 to 1.8 | 123 |
+| retention (two extracted columns, 218 us, 12 hold points) | 8 | 12.7 to 14.8 | 107 |
+| threshold (two extracted columns, four runs of 18 cycles, 2 samples at 5 corners) | 10 | 4.9 to 6.2 | 57 |
+| control_timing (control block, 22 cycles) | 5 | 9.1 to 10.4 | 50 |
+| trim (8 codes of a short column run, tight tolerances) | 5 | 6.4 to 7.6 | 36 |
+| current (whole macro, 15 cycles) | 1 | 12.3 | 12 |
+| model (cell hold, column read and sense amplifier, then Icarus) | 5 | 0.7 to 0.9 | 4 |
+| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 3.6 | 4 |
 | access, sense_amp, refresh_bench, refresh_reset, boost, droop, wwl_driver, wwl_powerup | 24 | under 0.5 | 5 |
 | column configuration (DRC, LVS, extraction, access, the planted fault) | 1 | under 1 | 1 |
 
-The six pattern runs start first and set the critical path: they end after about 54 minutes, and the differential runs, the control and the trim then fill the machine to the end. The CI run of commit 484661d took 111 minutes and 836 CPU-minutes, because VDUM's two pre-runs then ran at a 0.1 ns step through the supply ramp and the control and trim runs started last (doc/failures.md).
+The six pattern runs start first and set the critical path: they end after about 50 minutes, and the differential, retention, control, trim and threshold runs then fill the machine to the end. The smaller periphery made every column and macro cycle cheaper, which pays for the threshold runs: the run of commit 4ef4cd2 took 96.1 minutes and 711 CPU-minutes.
 
-On a machine of this kind with 2 cores, 711 CPU-minutes take at least 6 hours, and the six pattern runs alone would take about 2.6 hours, so CI does not fit its 120 minutes there. The runs that cost the most are the six pattern runs (43% of the sum), the 80 differential samples (22%) and the 8 retention samples (19%). signoff/pending lists it (ci-two-cores).
+On a machine of this kind with 2 cores, 641 CPU-minutes take at least 5.3 hours, and the six pattern runs alone would take about 2 hours, so CI does not fit its 120 minutes there. The runs that cost the most are the six pattern runs (38% of the sum), the 80 differential samples (19%) and the 8 retention samples (17%). signoff/pending lists it (ci-two-cores).
 
 ## Layout of the repository
 

@@ -19,46 +19,44 @@ ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG1
 
 ## Operation
 
-A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles. The row decoder is predecoded: the two low address bits select one of four lines, and each group of four selects is gated by its own phase line, so a phase edge moves one group line and four selects. In a read cycle the predischarge (PRE) is released, the selected RWL and the reference word line RWLD rise about 1 ns after the clock (1.6 ns at ss_cold), and the bit line RBL of a '1' climbs while a '0' stays near 0.05 V. The reference line RBLD settles in between. SE comes 5.0 ns after RWL 50%. Gated inside the macro by the registered RE, it fires the sense amplifiers through an and2 and a buf_4 that drive all sixteen columns, so SEN follows SE by 0.27 ns at tt (0.20 ns at ff_hot, 0.42 ns at ss_cold, from the model bench's column runs of `make model` on commit c0c3669), and an SR latch holds Q.
+A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles. The row decoder is predecoded: the two low address bits select one of four lines, and each group of four selects is gated by its own phase line, so a phase edge moves one group line and four selects. In a read cycle the predischarge (PRE) is released, and a buffer after PRE has fallen the read phase opens, so the selected RWL and the reference word line RWLD rise about 1.1 ns after the clock (1.8 ns at ss_cold). The bit line RBL of a '1' climbs while a '0' stays near 0.05 V, and the reference line RBLD settles in between. SE comes 5.0 ns after RWL 50%. Gated inside the macro by the registered RE, it fires the sense amplifiers through an and2 and a buf_4 that drive all sixteen columns, and an SR latch in each amplifier holds Q until the next sense.
 
-The read phase ends one gate after CLK falls, and RWL falls with it. The write window opens once the read clock has fallen and closes on a timer that starts at the CLK fall: a 180 um rppd charges a 4 x 4 um MIM, and a long PMOS-heavy inverter senses it. An NMOS empties the MIM from the window's close to the next CLK fall, so every window starts from 0 V whatever the duty cycle or a clock stop before it. In the window the write driver's latch opens (WLE), WBL takes the sense data (writeback) or D (write), and WWL rises to VWH. WLE closes a buffer and three dlygate4sd3 after the window, once WWL is low, and PRE returns a dlygate4sd1 after WLE.
+The read phase ends a fixed delay after SE has passed the sense gate (two dlygate4sd3 and a dlygate4sd1 into a latch that CLK low clears), so RWL and RWLD fall about 1.1 ns after SEN at tt and 1.6 ns at ss_cold, once the amplifier has decided, and no longer stay high until CLK falls. Without an SE the phase still ends one gate after CLK falls. The write window opens after CLK falls and closes on a timer that starts at the CLK fall: a 180 um rppd charges a 4 x 4 um MIM, and a long PMOS-heavy inverter senses it. An NMOS empties the MIM from the window's close to the next CLK fall, so every window starts from 0 V whatever the duty cycle or a clock stop before it. The write driver has no latch of its own. WBL follows the amplifier's Q while WB is high (reads and refresh) and DL otherwise (writes), and both hold still while WBL matters: Q from its sense to the next one, DL from the write cycle's clock edge. In the window WWL rises to VWH. PRE returns three dlygate4sd3 and a dlygate4sd1 after the window, once WWL is low.
 
 A read cycle with writeback at tt (times in ns after the rising clock edge):
 
 ```
-time     0  0.7 1.0      6.0  10  10.3 10.7  15.6 16.0 16.1 20
-CLK      _/~~~~~~~~~~~~~~~~~~~~~\_________________________/~~
-PRE      ~~~\_______________________________________/~~~~~~~~
-RWL      _____/~~~~~~~~~~~~~~~~~~~~~~\________________________
-SE/SEN   _______________/~~~~~~\______________________________
+time     0  0.7 1.1      6.1  7.3 10  10.3    15.6  16.0 20
+CLK      _/~~~~~~~~~~~~~~~~~~~~~~\_________________________/~~
+PRE      ~~~\________________________________________/~~~~~~~~
+RWL      _____/~~~~~~~~~~~~~\_________________________________
+SE/SEN   _______________/~~~~~~~\_____________________________
 Q        xxxxxxxxxxxxxxxxx=====valid until the next read=========
-WLE      ________________________________/~~~~~~~~~~~~\_______
-WBL      ================================x===Q=================
-WWL      _________________________________/~~~~~~\____________
+WBL      ================x===Q==================================
+WWL      __________________________________/~~~~~~\___________
 ```
 
-A write cycle is the same without RWL, SEN and PRE release, and with D in place of Q on WBL.
+A write cycle is the same without RWL, SEN and PRE release, and with DL in place of Q on WBL from the clock edge on.
 
 ![read cycle](read_cycle.png)
 
-Two reads of one extracted column at tt, a '1' from row 0 and then a '0' from row 1 (doc/plots/read_cycle.py, from the waveforms that the access bench writes into its run folder, `signoff sim signoff/ascgaincellbuffer.toml access --corner tt` on the bench of commit 7cadc45 with the waveform output added). RBL of the '1' climbs to about 0.75 V and RBLD settles near 0.37 V; SEN fires 5.0 ns after RWL 50%, and Q follows 0.38 ns later for the '1' and 0.53 ns later for the '0'.
+Two reads of one extracted column at tt, a '1' from row 0 and then a '0' from row 1 (doc/plots/read_cycle.py, from the waveforms that the access bench writes into its run folder, `signoff sim signoff/ascgaincellbuffer.toml access --corner tt` on commit 300df64). At SEN, 5.24 ns after RWL 50%, RBL of the '1' stands at 0.80 V, that of the '0' at 0.05 V and RBLD at 0.41 V. The tail's step then lifts the lines within 1 ns, RBL by 64 mV and RBLD by 123 mV in the '1' read and RBL by 182 mV and RBLD by 134 mV in the '0' read, since the input with the lower gate takes more of the tail's charge. Q follows SEN by 0.64 ns for the '1' and 0.69 ns for the '0', and the column bench lets RWL fall 0.81 ns after SEN, the earliest the control does at any corner.
 
 | event | tt | worst corner |
 |---|---|---|
-| CLK rise to RSEL 50% | 1.02 ns | 1.673 ns (ss_cold, latest) |
-| RWL at 10% to WWL at 10% of VWH | 0.62 ns | 0.418 ns (ff_hot, least) |
-| WSEL width, narrowest of the four cases | 4.04 ns | 3.825 ns (ff_hot, least) |
-| WSEL falling to the next CLK rise, worst of the four cases | 4.15 ns | 3.143 ns (ss_cold, least) |
-| PRE below 10% ahead of RSEL 50% | 0.35 ns | 0.261 ns (ff_hot, least) |
-| WLE rising ahead of WSEL | 0.17 ns | 0.138 ns (ff_hot, least) |
-| WLE falling after WWL at 10% of VWH | 0.30 ns | 0.232 ns (ff_hot, least) |
-| PRE returning after WWL at 10% of VWH | 0.42 ns | 0.310 ns (ff_hot, least) |
-| PRE back above 10% to the next CLK rise | 2.95 ns | 1.528 ns (ss_cold, least) |
-| PRE above 90% from a write window to the next read's release | 3.19 ns | 1.926 ns (ss_cold, least) |
+| CLK rise to RSEL 50% | 1.08 ns | 1.757 ns (ss_cold, latest) |
+| RWL above 90% of VDD after SEN 50% | 1.07 ns | 0.884 ns (ff_hot, least); 1.600 ns at ss_cold |
+| RWL below 10% after SEN 50% | 1.11 ns | 1.680 ns (ss_cold, latest) |
+| RWL at 10% to WWL at 10% of VWH | 2.75 ns | 2.645 ns (ff_hot, least) |
+| WSEL width, narrowest of the four cases | 4.08 ns | 3.858 ns (ff_hot, least) |
+| WSEL falling to the next CLK rise, worst of the four cases | 4.14 ns | 3.124 ns (ss_cold, least) |
+| PRE below 10% ahead of RSEL 50% | 0.42 ns | 0.288 ns (ff_hot, least) |
+| PRE returning after WWL at 10% of VWH | 0.39 ns | 0.276 ns (ff_hot, least) |
+| PRE back above 10% to the next CLK rise | 2.99 ns | 1.621 ns (ss_cold, least) |
+| PRE above 90% from a write window to the next read's release | 3.12 ns | 1.846 ns (ss_cold, least) |
+| control current in read-writeback cycles, with its column loads | 58.4 uA | 69.4 uA (ff_hot) |
 
-The four cases are a running clock at 50%, 45% and 55% duty and the first cycle after CLK was held high for 100 ns, so the clock's duty may lie anywhere from 45 to 55% and the clock may stop at any time. The figures come from `signoff sim signoff/ascgaincellbuffer.toml control_timing` at the five corners on the control of commit aae7d5a (control schematic, with the row drivers and lumped row and column loads taken from the extracted column). WLE must close after WWL is low, so the write driver's latch never closes on an open row, and PRE must return after that and early enough to clear the bit lines before the next read: one predischarge NMOS clears 40 fF from VDD to 10 mV in 0.7 ns. The project rows control_wle_after_wwl, control_pre_after_wwl (both at least 0.1 ns) and control_predischarge (at least 1 ns) hold this order at every corner.
-
-The column benches play fixed phases (How the benches measure, below): a read select at 1.64 ns, 33 ps ahead of the control's latest, which moves RWL and SE with it, since SE is placed on the measured RWL; a write window from 11.8 ns and 3.45 ns long, later and narrower than the control's at every corner; and WLE closing 0.69 ns after WSEL, earlier than the control's 0.91 ns at ff_hot.
+The four cases are a running clock at 50%, 45% and 55% duty and the first cycle after CLK was held high for 100 ns, so the clock's duty may lie anywhere from 45 to 55% and the clock may stop at any time. The figures come from the control_timing runs of `.ci/run` on commit e03359a (control schematic, with the row drivers and lumped row and column loads taken from the extracted column). PRE must return after WWL is low and early enough to clear the bit lines before the next read: one predischarge NMOS clears 40 fF from VDD to 10 mV in 0.7 ns. The project rows control_pre_after_wwl (at least 0.1 ns) and control_predischarge (at least 1 ns) hold this order at every corner. RWL must stay up until the amplifier has decided: control_rwl_after_sen asks for 1.5 ns at ss_cold, the amplifier's slowest corner, where the lone amplifier resolves a 40 mV input in 1.38 ns (sense_amp bench, same run). At the other corners RWL stays up 0.88 to 1.39 ns after SEN, against 0.45 to 0.88 ns that the amplifier takes there.
 
 ## Refresh
 
@@ -148,68 +146,84 @@ From `signoff sim` of the boost bench at tt and the droop bench at ff_hot, cell 
 
 ## Reference and trim
 
-RBLD carries the reference cell, whose storage gate sits at VDUM, fifteen idle read devices and wire that match RBL. The reference cell is built from four cell-size MS and four cell-size MR, two in series and two in parallel as separate instances, so it keeps the cell's current and halves its threshold sigma (design/gc3t_dummy.spice). VDUM comes from eight taps of an rhigh ladder on the bench's copy of VDD, at 0.485 to 0.744 of VDD in steps of 3.7% (benches/vdum_ladder.spice), so a held code follows the supply. One code moves RBLD by about 40 mV at ff and 1.32 V.
+RBLD carries the reference cell, whose storage gate sits at VDUM, fifteen idle read devices and wire that match RBL. The reference cell is one cell-size MS and one cell-size MR (design/gc3t_dummy.spice), so it loads RBLD as the selected cell loads RBL and the sense amplifier's tail step lifts both lines alike. An earlier reference of four MS and four MR halved the reference's threshold sigma but held more capacitance on RBLD, which moved the amplifier's decision threshold in the column by 30 mV or more (doc/failures.md), and its gates loaded RWLD. VDUM comes from eight taps of an rhigh ladder on the bench's copy of VDD, at 0.485 to 0.744 of VDD in steps of 3.7% (benches/vdum_ladder.spice), so a held code follows the supply. One code moves RBLD by about 40 mV at ff and 1.32 V.
 
 ### VDUM pin
 
-All sixteen reference cells hang on VDUM, and every read couples RWLD's rise through their storage gates into it. The macro therefore holds its own decoupling, a 45 x 45 um MIM (about 3 pF) from VDUM to VSS, placed above the row drivers and the control, which wire on the lower metals. Behind a ladder tap of about 30 kOhm, VDUM rises by at most 16.1 mV from just before a read to its SEN (vdum_kick, at most 20 mV), and the column benches carry the same MIM, so they see the same kick.
+All sixteen reference cells hang on VDUM, and every read couples RWLD's rise through their storage gates into it. The macro therefore holds its own decoupling, a 45 x 45 um MIM (about 3 pF) from VDUM to VSS, placed above the row drivers and the control, which wire on the lower metals. Behind a ladder tap of about 30 kOhm, VDUM rises by at most 5.1 mV from just before a read to its SEN (vdum_kick, at most 20 mV), and the column benches carry the same MIM, so they see the same kick. With the cell-size reference the kick is about a third of what the four-device reference gave (16.1 mV at ff_hot).
 
 | corner | VDUM rise at SEN, largest over the pattern's reads | mean current into the macro in read-after-write cycles |
 |---|---|---|
-| tt | 13.6 mV | 12.1 nA |
-| ss_cold | 9.8 mV | 8.1 nA |
-| ff_hot | 16.1 mV | 14.1 nA |
-| sf_cold | 10.7 mV | 9.1 nA |
-| fs_hot | 12.9 mV | 11.7 nA |
-| tt at 0.9 V | 8.1 mV | 6.5 nA |
+| tt | 4.3 mV | 2.7 nA |
+| ss_cold | 3.0 mV | 2.1 nA |
+| ff_hot | 5.1 mV | 2.7 nA |
+| sf_cold | 3.5 mV | 2.4 nA |
+| fs_hot | 4.0 mV | 2.8 nA |
+| tt at 0.9 V | 2.7 mV | 2.3 nA |
 
-The figures come from the pattern runs of `.ci/run` on commit 484661d (whole macro, extracted columns, VDUM from the trimmed tap). The source feeding the pin must stay at or below 100 kOhm. That limit is an estimate from these runs and was not simulated as such. The mean current of 14.1 nA then lowers VDUM by at most 1.4 mV in continuous operation (0.4 mV behind the ladder's own 30 kOhm). The kick is set by the MIM's share of the coupled charge, because the source returns only about 5% of it in the 5 ns from RWLD to SEN (time constant 90 ns behind 30 kOhm), so a weaker source adds at most about 1 mV to it. After power-up VDUM needs about 7RC to come within 1 mV of its tap, 0.6 us behind 30 kOhm and 2.1 us behind 100 kOhm, before the first read.
+The figures come from the pattern runs of `.ci/run` on commit e03359a (whole macro, extracted columns, VDUM from the trimmed tap). The source feeding the pin must stay at or below 100 kOhm. That limit was set on the four-device reference, from a kick of 16.1 mV and a mean current of 14.1 nA, and was not simulated as such; the present reference draws less and kicks less, so it holds with more room. The mean current of 2.8 nA lowers VDUM by at most 0.3 mV behind 100 kOhm in continuous operation. After power-up VDUM needs about 7RC to come within 1 mV of its tap, 0.6 us behind 30 kOhm and 2.1 us behind 100 kOhm, before the first read.
 
-The column benches give the reference line the macro's surroundings: the other columns' reference cells on VDUM and RWLD, with their RBLD loads (predischarge, idle read devices, sense-amplifier inputs and wire), their SEN loads and the macro's MIM. RBLD at SEN then agrees between the access bench (one extracted column) and the pattern bench (the whole macro) within 4 mV at every corner (`.ci/run` on commit 484661d, mean over each bench's reads):
+The column benches give the reference line the macro's surroundings: the other columns' reference cells on VDUM and RWLD, with their RBLD loads (predischarge, idle read devices, sense-amplifier inputs and wire), their SEN loads and the macro's MIM. RBLD at SEN then agrees between the access bench (one extracted column) and the pattern bench (the whole macro) within 6 mV, against the 10 mV of the budget (mean over each bench's reads):
 
 | corner | access bench | pattern bench, column 0 (range over its reads) |
 |---|---|---|
-| tt | 369.1 mV | 366.3 mV (362.5 to 371.3) |
-| ss_cold | 285.6 mV | 285.2 mV (282.3 to 288.7) |
-| ff_hot | 384.2 mV | 383.5 mV (378.2 to 389.4) |
-| sf_cold | 282.8 mV | 278.8 mV (275.9 to 282.6) |
-| fs_hot | 351.2 mV | 351.0 mV (347.1 to 356.1) |
+| tt | 413.5 mV (`signoff sim` of the access bench on commit 300df64) | 407.7 mV (405.9 to 409.9) |
+| ss_cold | 286.8 mV | 283.6 mV (281.0 to 286.3) |
 
-For each process corner the trim search (trim/trim_search.tcl) writes a '1' into row 0 and a '0' into row 1 of one extracted column at 27 C and that corner's own supply, reads the '0' at once and the '1' after 20 us of hold with WBL low, and keeps the code with the larger worse margin. The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run. The margins of every code, '0' / '1' after 20 us in mV, from the `make trim` run that wrote the table of commit c0c3669 (extracted column, the macro's reference surroundings):
+The pattern figures and the access figure at ss_cold come from `.ci/run` on commit e03359a. The access bench runs at ss_cold alone in the sign-off run and was not run at ff_hot, sf_cold and fs_hot on this design; the pattern bench gives RBLD at SEN of 433.5 mV (ff_hot), 312.4 mV (sf_cold) and 395.2 mV (fs_hot).
+
+For each process corner the trim search (trim/trim_search.tcl) writes a '1' into row 0 and a '0' into row 1 of one extracted column at 27 C and that corner's own supply, reads the '0' at once and the '1' after 20 us of hold with WBL low, and keeps the code with the larger worse margin. The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run. The margins of every code, '0' / '1' after 20 us in mV, from the `make trim` run that wrote the table of commit 9fdc8e9 (extracted column, the macro's reference surroundings):
 
 | process | supply | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | chosen |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 V | 187 / 469 | 220 / 436 | 254 / 402 | 289 / 366 | **324 / 330** | 360 / 293 | 397 / 256 | 433 / 218 | 4 |
-| ss | 1.08 V | 105 / 420 | 128 / 398 | 154 / 373 | 182 / 345 | 211 / 315 | 241 / 285 | **272 / 253** | 303 / 221 | 6 |
-| ff | 1.32 V | 281 / 370 | **320 / 330** | 360 / 288 | 401 / 247 | 442 / 205 | 483 / 162 | 524 / 120 | 566 / 78 | 1 |
-| sf | 1.08 V | 124 / 423 | 150 / 398 | 177 / 370 | 206 / 341 | 237 / 310 | **268 / 279** | 299 / 247 | 331 / 214 | 5 |
-| fs | 1.08 V | 171 / 404 | 200 / 375 | 230 / 344 | 261 / 313 | **292 / 280** | 324 / 248 | 356 / 214 | 389 / 181 | 4 |
+| tt | 1.20 V | 202 / 483 | 239 / 447 | 275 / 410 | 311 / 373 | **348 / 335** | 385 / 298 | 422 / 260 | 458 / 223 | 4 |
+| ss | 1.08 V | 109 / 441 | 139 / 411 | 169 / 380 | 201 / 348 | 233 / 316 | **265 / 283** | 297 / 250 | 329 / 218 | 5 |
+| ff | 1.32 V | 299 / 390 | **339 / 349** | 381 / 307 | 422 / 265 | 464 / 223 | 505 / 181 | 546 / 139 | 588 / 97 | 1 |
+| sf | 1.08 V | 133 / 441 | 164 / 410 | 195 / 378 | 227 / 345 | 259 / 312 | **291 / 279** | 324 / 246 | 356 / 213 | 5 |
+| fs | 1.08 V | 185 / 417 | 217 / 384 | 250 / 351 | 282 / 318 | **315 / 285** | 347 / 252 | 380 / 218 | 413 / 185 | 4 |
 
-Every chosen code leads the next best by at least 11.9 mV (ss) and has a code to spare at each end of the ladder. Because the choice is made at 27 C, where a '1' droops far less than at 85 C, the ff code leaves about 330 mV of '0' margin unused at ff_hot.
+Every chosen code has a code to spare at each end of the ladder and leads the next best by at least 14.4 mV, except at fs, where code 4 leads code 3 by 2.6 mV. That lead is above the trim's 1.5 mV numerical error, so the choice is stable, and either code leaves at least 282 mV of margin. On this design ss moved from code 6 to 5. Because the choice is made at 27 C, where a '1' droops far less than at 85 C, the ff code leaves about 300 mV of '0' margin unused at ff_hot.
 
 ![trim margins](trim_margins.png)
 
-The margins of every code at each process corner, with the chosen code marked (doc/plots/trim_margins.py, from the trim runs of `.ci/run` on commit 484661d, extracted column, within 1 mV of the table above).
+The margins of every code at each process corner, with the chosen code marked (doc/plots/trim_margins.py, from the `make trim` runs of the table above, extracted column).
+
+## Sense amplifier and write driver
+
+Each column senses RBL against RBLD with a PMOS-input latch (design/gc_sense_amp.spice). While SEN is low the outputs are held at VSS and the input pair's drains are shorted, so every read starts from the same state whatever the last decision was. When SEN rises, a 3 um tail feeds the 6 um input pair, a PMOS and an NMOS cross-coupled pair regenerate, and a NOR latch holds Q until the next sense. The amplifier has no kickback dummies: the tail's step lifts both bit lines by 60 to 180 mV, and because the reference cell loads RBLD as the read cell loads RBL, the two lines move alike near the decision point.
+
+| figure | value | bench |
+|---|---|---|
+| decision at 40 mV, common mode 0.05 to 0.5 V | no wrong decision at any corner | sense_amp |
+| SEN 50% to Q past 90% at 40 mV | 0.45 ns (ff_hot) to 1.38 ns (ss_cold) | sense_amp |
+| decision threshold in the column, RBL - RBLD at SE | within 1.1 to 10.7 mV of zero, after a '1' and after a '0', two samples of two columns at each corner | threshold |
+
+The threshold bench measures what the lone amplifier's rows cannot: the read in the column, with the bit lines still moving and the tail's kick on them. Its figure is the smallest band around zero outside which every read decided right (How the benches measure). The figures come from `.ci/run` on commit e03359a.
+
+The write driver has no latch (design/write_driver.spice). A transmission-gate select takes Q when WB is high and DL otherwise, and two inverters drive WBL, which carries sixteen write devices and 29.9 fF of wire.
 
 ## Column layout
 
-The column is drawn by one Magic script, layout/column.tcl, which places the kit's device generators and draws the wires. `make layout` writes build/layout/column.gds, and `make column` checks it with the kit's DRC deck, matches it with netgen, extracts its capacitance and simulates the access bench on the extracted netlist.
+The column is drawn by one Magic script, layout/column.tcl, which places the kit's device generators, draws the cell's MIM and draws the wires. `make layout` writes build/layout/column.gds, and `make column` checks it with the kit's DRC deck, matches it with netgen, extracts its capacitance and simulates the access bench on the extracted netlist.
 
 ![column layout](column_layout.png)
 
-The picture shows the column on its side, the array on the left (doc/plots/column_layout.py, rendered from build/layout/column.gds of commit de6dbb6).
+The picture shows the column on its side, the array on the left (doc/plots/column_layout.py, rendered from build/layout/column.gds of commit d7ac970).
 
 | item | value |
 |---|---|
+| column pitch | 5.0 um; only the n-wells reach 0.2 um past each edge and merge with the neighbour's |
 | cell pitch | 3.4 um, set by the TopMetal1 over each MIM and its space to the next cell |
-| column width | 8.0 um, set by the sense amplifier's pairs and their end dummies |
-| column height | 118.6 um: array 54.4 um, reference row 3.4 um, periphery 60.8 um |
-| area | 986.5 um2 (column.area_um2) |
-| wiring | 220.8 fF (column.wiring_fF) |
-| RBL, RBLD, WBL wire | 21.2, 21.0 and 21.5 fF |
-| RWL, WWL, RWLD wire | 2.5, 2.2 and 3.9 fF a column |
+| column height | 108.1 um: array and reference row 57.8 um, periphery 50.3 um |
+| area | 540.6 um2 at the pitch, 583.9 um2 over the bounding box with the wells (column.area_um2) |
+| wiring | 239.2 fF (column.wiring_fF) |
+| RBL, RBLD, WBL wire | 21.7, 21.8 and 29.9 fF |
+| RWL, WWL, RWLD, VDUM wire | 2.6, 2.0, 2.0 and 1.2 fF a column |
+| SN to WBL | 0.023 fF a cell |
 
-One bit cell is drawn once and placed sixteen times. The MIM sits above the cell's devices with VSS on its Metal5 bottom plate. WBL, RBL and RBLD run the column on Metal2 with VSS lanes between them, in the order WBL, VSS, RBL, VSS, RBLD, VSS, so RBL is shielded from WBL. The fifteen idle read devices on RBLD sit at the array pitch beside the cells, and the reference cell has its own row at the same pitch. The sense amplifier's input pair and latch pairs are placed mirror-symmetric about the column's centre line, with a dummy at each end. RWL, WWL and the global inputs PRE, SEN, WB and WLE cross the column on Metal3, so sixteen columns abut, and three columns placed at an 8.0 um pitch pass DRC. The select inverters sit next to the devices they drive, and WBL runs on Metal5 through the periphery, to keep the wires that switch in every cycle short. Antenna and density rules are not checked.
+Sixteen columns take 8,650 um2 at the pitch, 55% of the 8 um column's 15,800 um2. One bit cell is drawn once and placed sixteen times. The MIM sits above the cell's devices with VSS on its Metal5 bottom plate, and it is drawn with its top-plate contact at one edge, so the TopMetal1 of neighbouring cells stays 2.05 um apart across the column's edge as well as from row to row. WBL, RBL and RBLD run the column on Metal2 with VSS lanes between them, in the order WBL, VSS, RBL, VSS, RBLD, VSS, so RBL is shielded from WBL, and RBL and RBLD lie mirrored about the centre of their lanes. WBL enters each cell under the WWL row line, and a VSS shield on Metal1 separates it from the storage node, which otherwise followed WBL by about 5% (doc/failures.md). The fifteen idle read devices on RBLD sit at the array pitch beside the cells, and the reference cell has its own row at the same pitch.
+
+The periphery is one device wide, in bands of one device type down the column. The sense amplifier's input pair is one strip and its latch pairs are mirrored strips, with dummy fingers at the ends, and the trunks of RBL and RBLD, XP and XN, OUTP and OUTN lie at mirrored positions, with ENB on the centre line and SEN and TAIL on two mirrored trunks each. The extracted pairs differ by 0.4% (RBL and RBLD), 2.7% (XP and XN, 5.84 and 6.00 fF) and 0.2% (OUTP and OUTN, 9.53 and 9.54 fF). WBL still couples 0.36 fF to RBL and 0.12 fF to RBLD, and the WBL trunk over the amplifier's right half adds about 0.1 fF to XN. RWL, WWL and the global inputs PRE, SEN and WB cross the column on Metal3, so sixteen columns abut. Three columns of the first 5 um drawing placed side by side passed the kit's three KLayout DRC decks; the shield added to the cell afterwards was checked in the single column of signoff/column.toml. Antenna and density rules are not checked. The extraction is of the column alone, so coupling to the neighbouring column's lanes is not counted.
 
 ## Model
 
@@ -223,18 +237,18 @@ The parameters come from the model bench, benches/model.tcl, which runs three bl
 |---|---|---|
 | a '1' with WBL low and a '0' with WBL high, written through the WWL driver and held, SN at 0, 1, 5, 10, 20 and 40 us | cell schematic | slope and knee of each value, fitted on 0, 20 and 40 us, and the fit's largest error |
 | a '1' and a '0' read alternately as in the access bench, then five rows preset to storage levels between them and read without writeback | extracted column | RBL and RBLD at SE against the storage level, the fresh levels, the RWL and SE times, the write-window end, the transistors' access and the highest boosted storage node |
-| the sense amplifier with the write driver on Q, its bit lines carrying the extracted wire capacitance, sixteen idle read devices and the predischarge, deciding each value after the other at the column's levels | schematic with extracted wire loads | sense time of each value, SEN 50% to Q 50% |
+| the sense amplifier with the write driver on Q, its bit lines carrying the extracted wire capacitance, sixteen idle read devices and the predischarge, its inner nets and Q the extracted column's wire to ground, deciding each value after the other at the column's levels | schematic with extracted wire loads | sense time of each value, SEN 50% to Q 50% |
 | the model in Icarus (tb/model_tb.sv) | model | access on reads where Q changes, and retention: holds with the clock stopped, in 1 us steps to the first failure and then in 0.1 us steps |
 
 | corner | model access | transistors' access | error | sense time '1' / '0' | '1' droop at the start of hold | '1' droop fit error | model retention |
 |---|---|---|---|---|---|---|---|
-| tt | 5.408 ns | 5.527 ns | 2.15% | 0.299 / 0.408 ns | 7.1 mV/us | 0.3 mV | 210.5 us |
-| ss_cold | 5.631 ns | 5.851 ns | 3.76% | 0.457 / 0.631 ns | 0.53 mV/us | 0.02 mV | 1274.1 us |
-| ff_hot | 5.302 ns | 5.373 ns | 1.33% | 0.210 / 0.301 ns | 85.9 mV/us | 9.2 mV | 65.5 us |
-| sf_cold | 5.504 ns | 5.636 ns | 2.34% | 0.357 / 0.504 ns | 1.1 mV/us | 0.1 mV | 745.7 us |
-| fs_hot | 5.521 ns | 5.684 ns | 2.87% | 0.401 / 0.521 ns | 10.6 mV/us | 0.5 mV | 112.7 us |
+| tt | 5.996 ns | 5.931 ns | 1.10% | 0.674 / 0.757 ns | 7.1 mV/us | 0.3 mV | 205.7 us |
+| ss_cold | 6.582 ns | 6.479 ns | 1.59% | 0.990 / 1.212 ns | 0.53 mV/us | 0.02 mV | 1568.5 us |
+| ff_hot | 5.697 ns | 5.654 ns | 0.76% | 0.440 / 0.526 ns | 85.9 mV/us | 9.2 mV | 64.6 us |
+| sf_cold | 6.219 ns | 6.132 ns | 1.42% | 0.765 / 0.920 ns | 1.1 mV/us | 0.1 mV | 731.3 us |
+| fs_hot | 6.285 ns | 6.230 ns | 0.88% | 0.948 / 0.978 ns | 10.6 mV/us | 0.5 mV | 110.7 us |
 
-The figures come from the model bench in `.ci/run` on commit aae7d5a (model against the extracted column). The model reads 0.07 to 0.22 ns fast at every corner. The lone amplifier's inputs are held still at SE, while in the column the bit line is still moving, which is the likely cause; it was not analysed further. Its retention at ff_hot, 65.5 us, is shorter than the 72 to 84 us that the extracted column keeps over eight mismatch samples (Retention sweep below), since the model waits for the 40 mV band where the transistors still decide right below it, and the lone cell's schematic droops a little faster than the drawn one.
+The figures come from the model bench in `.ci/run` on commit e03359a (model against the extracted column). The model reads 0.04 to 0.10 ns slow at every corner. Without the extracted column's wire on the amplifier's inner nets the lone amplifier decided 0.2 to 0.5 ns faster than the one in the column (at ss_cold 0.70 against 1.21 ns for a '0'), and the model read up to 6.3% fast; with that wire the error is at most 1.6%. The column bench also lets RWL fall at the earliest corner's time after SE, which the model does not. Its retention at ff_hot, 64.6 us, is shorter than the 90 to 112 us that the extracted column keeps over eight mismatch samples (Results), since the model waits for the 40 mV band where the transistors still decide right below it, and the lone cell's schematic droops a little faster than the drawn one.
 
 `make model` runs the bench at every corner and copies the parameters to model/params/CORNER.txt, which are committed; every sign-off run compares a fresh set with them (model_parameters). To use the model:
 
@@ -249,15 +263,16 @@ With the planted fault that draws MW as sg13_lv_nmos, in the layout script and t
 
 ## How the benches measure
 
-Every bench powers up from an all-zero start with its supplies ramped in 15 ns, runs idle cycles and a conditioning read, and places SE 5.0 ns after the RWL 50% point that a short pre-run of the same netlist measured at that corner and sample. Inputs come through kit buffers (row selects of the column benches through 2 kOhm), the macro's inputs change 1 ns after the rising edge, outputs carry a kit buffer and 10 fF, and VDUM comes from the ladder with the code that trim/vdum_trim.txt gives for the corner's process. The ladder is on from the start, and two short pre-runs of the same netlist set VDUM's start so that it sits at its settled level once the supplies are up; every column and macro bench prints VDUM's distance from that level at its first read (at most 0.37 mV in the CI run of commit 4ef4cd2, against the 1 mV of the vdum_settled rows). The column benches play the control's phases with its latest read select over the corners (1.64 ns, ss_cold) and its narrowest write window (3.45 ns, fs_hot). They load the rows with the wire and gates of the columns they do not simulate, and VDUM, RWLD and SEN with those columns' reference lines and sense amplifiers, and they carry the macro's VDUM decoupling. SE reaches SEN through the control's own sense gate and driver (an and2_1 and a buf_4 with sixteen columns' load), as in the macro, so the read access includes the SE-to-SEN delay. All long runs use loosened tolerances, and the macro runs a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro").
+Every bench powers up from an all-zero start with its supplies ramped in 15 ns, runs idle cycles and a conditioning read, and places SE 5.0 ns after the RWL 50% point that a short pre-run of the same netlist measured at that corner and sample. Inputs come through kit buffers (row selects of the column benches through 2 kOhm), the macro's inputs change 1 ns after the rising edge, outputs carry a kit buffer and 10 fF, and VDUM comes from the ladder with the code that trim/vdum_trim.txt gives for the corner's process. The ladder is on from the start, and two short pre-runs of the same netlist set VDUM's start so that it sits at its settled level once the supplies are up; every column and macro bench prints VDUM's distance from that level at its first read (at most 0.37 mV in the CI run of commit 4ef4cd2, against the 1 mV of the vdum_settled rows). The column benches play the control's phases with its latest read select over the corners (1.76 ns, ss_cold), its earliest read end after the SE pin (0.93 ns, ff_hot) and its narrowest write window (3.45 ns, fs_hot). They load the rows with the wire and gates of the columns they do not simulate, and VDUM, RWLD and SEN with those columns' reference lines and sense amplifiers, and they carry the macro's VDUM decoupling. SE reaches SEN through the control's own sense gate and driver (an and2_1 and a buf_4 with sixteen columns' load), as in the macro, so the read access includes the SE-to-SEN delay. All long runs use loosened tolerances, and the macro runs a 0.3 ns largest step (doc/failures.md, "Loose tolerances in the macro").
 
 | bench | what it does |
 |---|---|
 | pattern | Whole macro. Checkerboard written to all 16 rows and read back with writeback, then for each row the inverse written and read at once. Each of the 512 bit reads counts once when Q is within 10% of its rail at 9.5 ns, and once more when the bit's storage node holds a fresh level 19 ns into the cycle, after the writeback ('1' at least VDD - 0.15 V, '0' at most 0.1 V): 1024 checks. Odd rows are written with RE and WE both high. Row 0 starts from drooped levels ('1' near VDD - 0.4 V, '0' at 0.2 V), and the conditioning read must read it right and leave fresh levels (writeback_restore and writeback_read). The bench also prints the lowest '1' and the highest '0' of those storage levels, which show a mismatch sample's effect beside the counts, and VDUM's rise from before each read to its SEN, RBLD of column 0 at SEN and the mean current into VDUM. |
 | differential | Two columns, one holding '1' and the other '0' in all 16 rows, both written by one WWL pulse per row and read row by row without writeback. RBL - RBLD at SE, worse of the two values, and Q checked on the same reads. |
 | access | One column, alternating '1' and '0' reads, RWL 50% to Q 50% on reads where Q changes. It also prints RBLD at SEN. |
+| threshold | Two columns, rows 1 to 15 preset to storage levels around the reference and read without writeback: first fifteen levels from 0.2 to 0.9 of VDD, then three runs at levels that a line through every read so far places at RBL - RBLD of -42 to +42 mV, read upwards after a '1', downwards after a '0' and alternating between the ends. The figure is the smallest band around zero outside which every read decided right, after a '1' and after a '0' alike, and each previous decision must have reads beyond -20 and +20 mV. |
 | retention | Two columns hold all '1' (WBL low) and all '0' (WBL high), read without writeback at 20, 25, 31, 38, 47, 58, 72, 90, 112, 140, 175 and 218 us after the write. The figure is the last hold at which all 32 reads were right, 0 if the first fails, and the bench prints the worst '1' margin at 20 us. |
-| current | Whole macro, eight read-writeback cycles of checkerboard rows at 50 MHz, charge from VDD and VWH over those cycles. A copy of the top netlist in the run folder gives each block its own VDD pin, and each pin its own source with the same ramp, so the bench prints each block's current beside the total. |
+| current | Whole macro, eight read-writeback cycles of checkerboard rows at 50 MHz, charge from VDD and VWH over those cycles. A copy of the top netlist in the run folder gives each block its own VDD pin, and each pin its own source with the same ramp, so the bench prints each block's current beside the total. A copy of the column's netlist splits its VDD between the sense amplifier and the write driver: each device on VDD goes to the block of its other nets, which the extracted netlist names after the schematic (xs_ and xw_ nets, and WBL). |
 | boost | Boosted and conventional cell written through the real WWL driver, RWL ramped through a kit buffer with RBL held at 100 mV, currents 15 ns later. |
 | control_timing | Control block alone with its row drivers and column loads, at 50%, 45% and 55% clock duty and on the first cycle after CLK was held high for 100 ns. |
 | trim | The trim search at 27 C and each process corner's supply, compared with the table. |
@@ -267,62 +282,66 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 4ef4cd2 (96.1 minutes, SIGNOFF OPEN for the macro with supply_current, droop and the two writeback rows open, SIGNOFF PASS for the drawn column, all four planted faults caught), unless a row names another run. The VDUM pin's tables and the supply current by block come from the run of commit 484661d, as they say. That earlier run ended in SIGNOFF FAIL, because one differential sample at sf_cold stopped with "timestep too small" at the used ladder tap during the power-up ramp (the tap got a MIM of its own in commit f131f88) and the writeback rows were not yet on signoff/pending. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
+The figures come from `.ci/run` on a clean clone of commit e03359a (83.4 minutes), unless a row names another run. That run ended in SIGNOFF FAIL for the macro only because the planted fault that draws MW as sg13_lv_nmos no longer applied to the redrawn layout script; every row was met except droop, which is on signoff/pending, the three other planted faults were caught, and the drawn column's configuration ended in SIGNOFF PASS. The fault's patch was taken again in commit c40871e (doc/failures.md). "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
 
 | row | limit | figure | corners | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot, sf_cold and fs_hot | all | extracted | pattern |
-| read_access | at most 8 ns | 6.371 ns, SE-to-SEN delay included | ss_cold | extracted | access |
-| retention | at least 20 us | 72 us in all 8 samples, worst '1' margin at 20 us 263.2 mV | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 316.1 mV (tt), 240.7 mV (ss_cold), 331.5 mV (ff_hot), 234.8 mV (sf_cold) and 305.3 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
+| read_access | at most 8 ns | 6.479 ns, SE-to-SEN delay included | ss_cold | extracted | access |
+| retention | at least 20 us | 90 us in the worst of 8 samples (112 us in six, 140 us in one), worst '1' margin at 20 us 261.4 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 331.8 mV (tt), 215.2 mV (ss_cold), 341.4 mV (ff_hot), 242.4 mV (sf_cold) and 298.0 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
 | sense_decisions (project) | no wrong decision | 0 in 80 samples | all | extracted | differential |
-| vdum_kick (project) | at most 20 mV | 16.1 mV (ff_hot), 9.8 to 13.6 mV elsewhere | all | extracted | pattern |
-| vdum_settled rows (project) | at most 1 mV | at most 0.37 mV in every run of the pattern, current, access, differential, retention, trim and model benches | all | extracted | those benches |
+| sense_threshold (project) | at most 20 mV | 1.1 and 5.1 mV (tt), 5.0 and 8.4 mV (ss_cold), 1.7 and 10.7 mV (ff_hot), 1.3 and 4.9 mV (sf_cold), 1.3 and 5.3 mV (fs_hot) | all, 2 samples of two columns each | extracted | threshold |
+| vdum_kick (project) | at most 20 mV | 5.1 mV (ff_hot), 3.0 to 4.3 mV elsewhere | all | extracted | pattern |
+| vdum_settled rows (project) | at most 1 mV | at most 0.03 mV in every run of the pattern, current, access, differential, threshold, retention, trim and model benches | all | extracted | those benches |
 | boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 295.6 uA (280.5 from VDD, 15.1 from VWH), not met; 128 of 128 reads right; by block in Supply current below | tt | extracted | current |
+| supply_current | at most 250 uA | 238.6 uA (223.8 from VDD, 14.8 from VWH); 128 of 128 reads right; by block in Supply current below | tt | extracted | current |
 | trim_table (project) | fresh search equals the table | equal at every process | all, at 27 C | extracted | trim |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at tt, ff_hot, sf_cold and fs_hot; 8 of 16 at ss_cold, not met | all | extracted | pattern |
-| pattern_low_voltage (stretch) | 1024 bits | 776, not met | tt at 0.9 V | extracted | pattern |
-| retention_long (stretch) | at least 100 us | 72 us, not met | ff_hot, 8 samples | extracted | retention |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at every corner | all | extracted | pattern |
+| pattern_low_voltage (stretch) | 1024 bits | 544, not met | tt at 0.9 V | extracted | pattern |
+| retention_long (stretch) | at least 100 us | 90 us in the worst sample, not met | ff_hot, 8 samples | extracted | retention |
 | control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
-| wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | WWL rise at most 0.84 ns and fall at most 0.83 ns, WWL power-up peak at most 71 mV, no wrong decision and resolve at most 1.16 ns | all | schematic | wwl_driver, wwl_powerup, sense_amp |
-| model_agreement | within 15% | 2.03% (model 5.736 ns, transistors 5.855 ns) | tt | model against extracted | model |
-| model_agreement_corners (project) | within 5% | 1.29 to 3.09%, the largest at ss_cold | all | model against extracted | model |
+| wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | no wrong decision, resolve at most 1.38 ns (ss_cold); the WWL driver rows met | all | schematic | wwl_driver, wwl_powerup, sense_amp |
+| model_agreement | within 15% | 1.10% (model 5.996 ns, transistors 5.931 ns) | tt | model against extracted | model |
+| model_agreement_corners (project) | within 5% | 0.76 to 1.59%, the largest at ss_cold | all | model against extracted | model |
 | model_fresh_reads (project) | no wrong read | 0 | all | model | model |
-| model_retention (project) | at least 20 us | 65.6 us | ff_hot | model | model |
+| model_retention (project) | at least 20 us | 64.6 us | ff_hot | model | model |
 | model_parameters (project) | fresh parameters equal the committed ones | equal within 2% at every corner | all | model | model |
-| planted faults | each fails its row | MS drain on VDD fails boost_ratio, MW drawn as sg13_lv_nmos fails model_retention (0 us), a refresh counter that skips row 15 fails refresh_bench, a missing RBL strap fails the column's LVS | | | faults check |
-| refresh_bench | no failure | 0 failures in 29,373 reads and 21,215 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
+| planted faults | each fails its row | MS drain on VDD fails boost_ratio, a refresh counter that skips row 15 fails refresh_bench, a missing RBL strap fails the column's LVS; the MW fault's patch did not apply (see above) | | | faults check |
+| refresh_bench | no failure | 0 failures in 29,330 reads and 21,198 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
 | refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
 | refresh_setup_slack | at least 0 | 9.209 ns at the slow Liberty corner with 5% derate | | routed layout | refresh_flow |
 | refresh_hold_slack | at least 0 | 0.118 ns at the fast Liberty corner with 5% derate | | routed layout | refresh_flow |
 | refresh_route | no violation | 0 | | routed layout | refresh_flow |
-| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 6.383 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
+| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 6.479 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
 
-At 0.9 V, a stretch row, every writeback leaves a fresh level (512 of 512, the lowest '1' at 829 mV), but only 264 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe. Since the writeback stores what the sense amplifier decided, the missed reads are late rather than wrong; this is read from the counts, and the Q waveform at 0.9 V was not examined. With VDUM settled, 8 more reads miss the strobe than in the run of commit aae7d5a (784). The supply current rose from 243 uA on the schematic to 350.7 uA on the first drawn column, and to 297.0 uA after its periphery was compacted (doc/failures.md).
+At 0.9 V, a stretch row, every writeback leaves a fresh level (512 of 512, the lowest '1' at 822 mV), but only 32 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe, and 8 of the 16 drooped cells read right. On the periphery before, 264 reads made the strobe. The writeback stores what the sense amplifier decided, so the missed reads are late rather than wrong; this is read from the counts, and the Q waveform at 0.9 V was not examined. Whether the earlier fall of RWL or the smaller amplifier makes the reads later at 0.9 V was not examined.
 
 ### Supply current
 
-The current bench gives each block its own supply source (How the benches measure). At tt, 1.2 V and 27 C in continuous read-writeback at 50 MHz (`.ci/run` on commit 484661d, extracted columns):
+The current bench gives each block its own supply source, and the columns' VDD is split between the sense amplifiers and the write drivers (How the benches measure). At tt, 1.2 V and 27 C in continuous read-writeback at 50 MHz (`.ci/run` on commit e03359a, extracted columns), against the budget by block that the design works to:
 
-| block | current |
-|---|---|
-| sixteen columns (sense amplifiers, write drivers, predischarge, bit lines) | 153.0 uA |
-| control | 70.9 uA |
-| RWLD driver | 29.1 uA |
-| sixteen RWL drivers | 25.9 uA |
-| sixteen WWL drivers, from VDD | 1.6 uA |
-| VWH (WWL drivers) | 15.1 uA |
-| total | 295.6 uA |
+| block | current | budget |
+|---|---|---|
+| sixteen sense amplifiers | 97.6 uA | 60 uA |
+| sixteen write drivers | 23.0 uA | 12 uA |
+| control with its PRE, SEN and WB drivers | 58.5 uA | 50 uA |
+| sixteen RWL drivers | 21.7 uA | 40 uA with RWLD |
+| RWLD driver | 21.6 uA | |
+| sixteen WWL drivers, from VDD | 1.6 uA | |
+| VWH (WWL drivers) | 14.8 uA | 16 uA |
+| total | 238.6 uA | 200 uA (supply_current: 250 uA) |
 
-The one RWLD driver draws more than the sixteen data-row drivers together, because RWLD rises in every read and carries the sixteen reference cells.
+supply_current is met by 11 uA, and the budget, which keeps a 20% margin to the row, is missed by the amplifiers, the write drivers and the control (signoff/pending, current-budget). In the first drawn column the amplifiers took 122 uA, the write drivers 31, the control 71 and the RWL and RWLD drivers 56 uA. The amplifier lost its kickback dummies and their inverter and most of its width, the write driver lost its latch and WLE, the reference became one cell-size cell, and RWL and RWLD now fall about 1 ns after SEN instead of at CLK's fall. What is left in the amplifiers is mostly wire: in the 5 um column the periphery is 50 um tall, and the nets that switch in every read ride long trunks (ENB 10.2 fF, OUTP and OUTN 9.5 fF each, QB 9.1, QI 8.0, TAIL 7.1, Q 11.5 fF), and the tail's step lifts both bit lines by about 200 mV in every read, charge that PRE then dumps. The write drivers' current is WBL (29.9 fF) and the select's inner nodes (M and MB, 21 fF together), which follow Q in every read of this checkerboard run (doc/failures.md, "Supply current above 250 uA", attempt 5).
 
 ![differential](differential.png)
 
-The bit-line differential at SE of every mismatch sample at each corner, the worse of '1' and '0' per sample (doc/plots/differential.py, from the differential runs of `.ci/run` on commit 0132b3d, 16 samples at each of the five corners, extracted columns). The '0' side is the smaller one at every corner: the trim leaves the '1' room to droop in 20 us of hold, and this bench reads right after the write.
+The bit-line differential at SE of every mismatch sample at each corner, the worse of '1' and '0' per sample (doc/plots/differential.py, from the differential runs of `.ci/run` on commit e03359a, 16 samples at each of the five corners, extracted columns). The '0' side is the smaller one at every corner but fs_hot: the trim leaves the '1' room to droop in 20 us of hold, and this bench reads right after the write.
 
 ## Corners, mismatch and crossed corners
+
+The records of this section and of the retention sweep below were made on the 8 um column with the periphery before it was sized to its margin (the commits they name), and have not been run again on the present design. The sign-off run covers the pattern at every corner and at 0.9 V, the differential and the sense decisions over mismatch at every corner, and retention over 8 samples on the present design (Results).
 
 `make corners` runs the pattern at the five corners and at 0.9 V, as the sign-off does, and adds two fixed-seed mismatch samples each at tt and fs_hot (benches/corners.toml). On the control of commit aae7d5a, the pattern bench at tt and fs_hot, with their mismatch samples and their 0.9 V runs (`signoff sim benches/corners.toml pattern --corner tt,fs_hot --samples 2`, eight runs at once on 8 cores, 47 to 53 minutes each), and the five corners of the CI run of that commit read every bit right in every mismatch sample:
 
@@ -386,19 +405,18 @@ On the control before commit aae7d5a the write window was 2.67 ns at ss_cold_bcs
 
 ![retention](retention.png)
 
-The left panel shows the worst-cell margins of the retention bench at ff_hot against hold time for its eight samples, and the right one the storage node of a held '1' in the droop bench (doc/plots/retention.py, from the retention and droop runs of `.ci/run` on commit 0132b3d; extracted columns for the margins, the cell schematic for SN). The '1' margin falls by about 4 mV/us after 20 us and crosses 40 mV between 72 and 90 us in every sample, while the '0' margin stays near 350 mV.
+The left panel shows the worst-cell margins of the retention bench at ff_hot against hold time for its eight samples, and the right one the storage node of a held '1' in the droop bench (doc/plots/retention.py, from the retention and droop runs of `.ci/run` on commit e03359a; extracted columns for the margins, the cell schematic for SN). The '1' margin falls by about 4 mV/us after 20 us and crosses 40 mV between 90 and 125 us, while the '0' margin stays near 370 mV. With the amplifier's threshold in the column near zero, the reads stay right down to a few mV of margin, so six samples read right at 112 us and one at 140 us; the worst reads right at 90 us and fails at 112 us.
 
-The worst sample reads right to 72 us and fails at 76 us, so the design target before drawing, 80 us for the worst of 8 samples, is missed by four samples (doc/failures.md). The row's own hold points give 72 us in every sample, well above the 20 us of the retention row.
+In the record above, made on the 8 um column, the worst sample read right to 72 us and failed at 76 us, missing the design target before drawing, 80 us for the worst of 8 samples, by four samples (doc/failures.md). On the present design the row's own hold points give 90 us for the worst sample; `make retention` was not run again.
 
 ## What is not met
 
 | item | limit | best figure | status |
 |---|---|---|---|
-| supply_current | at most 250 uA at tt | 295.6 uA on the extracted columns | four attempts in doc/failures.md; the columns and the control draw three quarters of it (Supply current), and the next attempt has to size the periphery to its margin |
-| writeback_restore, writeback_read (project) | 16 cells at every corner | 8 of 16 at ss_cold | with VDUM settled, ss's reference reads a '1' drooped to about VDD - 0.4 V as '0'; attempt 1 in doc/failures.md |
 | droop (project) | at most 300 mV in 20 us at ff_hot | 416 mV | four sizings in doc/failures.md; every sizing that keeps boost_ratio at 1.3 droops by 400 mV or more, and retention is met with this droop |
-| pattern_low_voltage (stretch) | 1024 bits at 0.9 V | 776 | every writeback is right and 248 reads are late at the strobe; not analysed further |
-| retention_long (stretch) | at least 100 us at ff_hot | 72 us (the worst of 8 samples at the row's hold points) | the '1' margin falls by about 4 mV/us at 85 C |
-| retention design target | 80 us for the worst of 8 samples | 72 us | three attempts in doc/failures.md |
+| supply current by block (project) | 200 uA at tt, with the budget of each block | 238.6 uA: amplifiers 97.6, write drivers 23.0, control 58.5, RWL and RWLD drivers 43.2 uA | supply_current itself is met; attempt 5 in doc/failures.md |
+| pattern_low_voltage (stretch) | 1024 bits at 0.9 V | 544 | every writeback is right and 480 reads are late at the strobe; not analysed further |
+| retention_long (stretch) | at least 100 us at ff_hot | 90 us (the worst of 8 samples at the row's hold points) | the '1' margin falls by about 4 mV/us at 85 C |
+| planted MW fault on this design | model_retention fails | not run in the sign-off run of commit e03359a | the patch did not apply to the redrawn script; taken again in commit c40871e |
 
 signoff/pending lists the open rows with their reasons, and CI prints it.

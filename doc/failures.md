@@ -29,6 +29,8 @@ Attempt 3, on the drawn column: once every macro bench simulated the extracted c
 
 Attempt 4, a compacted column periphery: the select inverters of WB and WLE moved next to the write driver and those of SEN next to the sense amplifier's tail, each global input got one crossing track where its loads are, and WBL runs on Metal5 through the periphery. The switching nets' wiring fell from 184 to 114 fF a column and the column's wiring from 290 to 221 fF. The current bench then drew 299.0 uA (283.9 uA from VDD, 15.1 uA from VWH) with all 128 reads right, still 49 uA over the limit. What remains is spread over a dozen sense-amplifier and latch nets of 5 to 8 fF each, the array part of WBL (17 fF), and the gates of the sense amplifier's kickback dummies, which switch in every read. The next attempt has to change the circuit there, and then pass the sense-amplifier, differential and pattern rows again at every corner.
 
+Attempt 5, the periphery sized to its margin: the sense amplifier lost its kickback dummies and most of its width (input pair 6 um, tail 3 um, latch pairs 1 and 0.5 um), the write driver lost its latch and with it WLE, the reference became one cell-size MS and MR, RWL and RWLD fall about 1 ns after SEN instead of at CLK's fall, and the column is 5.0 um wide. The current bench, split by block (the columns' VDD split between amplifiers and write drivers in the run folder), drew 237.5 uA at tt: control 58.5, RWL drivers 20.8, RWLD driver 21.5, WWL drivers from VDD 1.6, sense amplifiers 98.1, write drivers 22.2 and VWH 14.8 uA, with all 128 reads right. That meets the 250 uA row. That run used the first 5 um drawing, with 1 fF less on WBL than the committed one; in the clean-clone CI run of commit e03359a the bench drew 238.6 uA (amplifiers 97.6, write drivers 23.0, control 58.5, RWL drivers 21.7, RWLD driver 21.6, WWL drivers from VDD 1.6, VWH 14.8 uA). It misses the 200 uA budget: the amplifiers take about 98 uA against 60, the write drivers 22 to 23 against 12, the control 58.5 against 50 (its three kit delay chains, for the read end, the write window's end and PRE's return, draw about 15 uA) and the RWL and RWLD drivers 42 to 43 against 40. In the narrow column the periphery is 50 um tall, so the nets that switch in every read ride long trunks: ENB 10.2 fF, OUTP and OUTN 9.5 fF each, QB 9.1, QI 8.0, TAIL 7.1, XP and XN about 6 fF each, Q 11.5, and the write driver's M and MB 11.5 and 9.6 fF besides WBL's 29.9 fF. The tail's step also lifts both bit lines by about 200 mV in every read, charge that PRE then dumps. The next attempt has to shorten those trunks (a periphery two devices wide rather than one) and drive WBL from the amplifier's latch without the select's inner nodes.
+
 ## RBL of a '0' above its 30 mV budget
 
 RBL reads 34 to 76 mV at SE for a stored '0' across the corners, against 30 mV in the budget. The charge comes from MR's channel, which forms when RWL rises and draws its electrons from RBL. The reference line has the same read device and rises by the same amount, so the '0' margin is not reduced. No change was made.
@@ -168,6 +170,26 @@ The wrapper was then rewritten in Tcl, and a sixth run with it gave the same fig
 
 Attempt 1 (the macro's reference surroundings, commit 484661d): the pattern bench's drooped row reads 8 of 16 cells right at ss_cold and writes the other 8 back as '0', so writeback_restore and writeback_read miss at that corner and hold 16 of 16 at the other four. The 8 are the '1' cells, preset to VDD - 0.3 V, which settle near VDD - 0.4 V (about 0.68 V) once the storage gate has its share. On the model's read map at ss_cold (extracted column) RBL reaches ss's RBLD of 285 mV only with a stored level of about 0.70 V, so those cells read as '0'. The rows were met before only because VDUM sat 77 mV below its tap at that read, as it had not settled. A '1' at ss_cold droops by about 10 mV in 20 us (the model's 0.53 mV/us), so in use no cell reaches that level there, but the rows' preset stays as it is. The rows are pending. The fix must come from the reference's place at ss or from the sense amplifier's threshold in the column, both of which are redone with the periphery.
 
+Attempt 2 (the periphery sized to its margin): the ss code moved from 6 to 5 in the new trim search, and the amplifier's threshold in the column is now within a few mV of zero instead of needing 41 mV or more for a '1'. A short copy of the pattern deck at ss_cold, cut after the drooped row's read and with the SE and VDUM pre-runs' measures left out by mistake (so SE came 4.1 ns after RWL instead of 5.0, which leaves a '1' less signal, and VDUM started at its tap's nominal level), read all 16 drooped cells right and left fresh levels (a '1' at 1.014 V, a '0' at -0.08 V 19 ns into the cycle). The rows are off the pending list, and the sign-off run checks them at every corner.
+
 ## CI time with the macro's reference surroundings
 
 The clean-clone CI run of commit 484661d took 111 minutes, against 93.5 minutes before (836 CPU-minutes of runs). The other columns' sense amplifiers on SEN cost about 12% of each column run, and the two 19 ns pre-runs of VDUM at a 0.1 ns step another 12%. The trim took 10.7 minutes a corner, against 5.7 before, and the control and trim runs started last, after all 80 differential runs. Commit f131f88 takes VDUM's second pre-run from the SE pre-run and runs the pre-runs at each bench's own step (a differential run at tt from 144 to 127 s), and lists the control and trim rows first among the project's rows. The clean-clone CI run of commit 4ef4cd2 then took 96.1 minutes and 711 CPU-minutes, with the pattern runs at 49.4 to 54.0 minutes.
+
+## Decision threshold of the sense amplifier in the column
+
+The first column needed far more than 40 mV of RBL - RBLD at SE to read a '1' in the retention bench at ff_hot. We measured it with the threshold bench (two columns, rows preset to storage levels whose RBL - RBLD at SE steps by 4.5 mV from -31.5 to +31.5 mV, read upwards after a '1' and downwards after a '0') on the schematic column, nominal devices, with the smaller amplifier of this periphery. Three causes showed up, one after the other.
+
+- Without the kickback dummies, the tail's step lifted RBL by about 225 mV and RBLD by about 160 mV at tt, because the reference's four MS and four MR held more capacitance on RBLD than one cell holds on RBL. Every read at down to -29 mV read '1'. With dummies on the enable node the sign turned, as in the first column: a band of 13.7 mV with 2 um dummies, 27.4 mV with 3 um, and a '0' at +20 mV with 4 um (tt).
+- A reference of one cell-size MS and MR loads RBLD like the selected cell loads RBL, so the step is common to both lines. Without dummies the band fell to 0.1 mV at tt, ss_cold, sf_cold and fs_hot.
+- At ff_hot a read at -24 mV after a '1' still read '1'. The input pair's drains kept the last decision's levels (0.15 and 0.37 V) through the predischarge, so the next step kicked the lines unequally. Shorting the two drains while SEN is low (or resetting them to VSS, which gave the same) brought the band at ff_hot to 0.2 mV.
+
+The column now has the cell-size reference and the shorted drains, with no dummies. The lone amplifier's 0.5 V common-mode read at ss_cold then resolved in 1.50 ns against its 1.5 ns row, so the input pair went from 4 to 6 um (1.38 ns). The figures over mismatch and on the extracted column are in the datasheet.
+
+## Storage node coupled to WBL in the 5 um column
+
+The first drawing of the 5 um column coupled each storage node to WBL by 0.50 fF of wire (0.097 fF in the 8 um column), because WBL's Metal1 stub to the write device ran 0.19 um beside SN's Metal1 for about 2.3 um, and SN ran under the WBL lane. SN holds about 7 fF, so a stored level followed WBL by about 5%. Now that WBL takes the amplifier's Q in every read, the threshold bench showed it: a row read after a '0' sat about 60 mV lower than the same level read after a '1', and the first extracted threshold runs could not place levels on both sides of the flip. The cell now brings WBL in under the WWL row line, runs SN over the write device, and puts a VSS shield on Metal1 between the two. The coupling is 0.023 fF a cell, at the cost of about 1 fF more on WBL (29.9 fF).
+
+## Planted write-device fault after the redraw
+
+The clean-clone CI run of commit e03359a met every row but droop, which is pending, and the drawn column's configuration passed, but the macro's configuration ended in SIGNOFF FAIL: the planted fault that draws MW as sg13_lv_nmos patches layout/column.tcl as well as the cell schematic, and its hunk no longer matched the redrawn script (the device line now ends in conn_gates 1, and it moved by twenty lines). The patch was taken again against the present script in commit c40871e. The missing-strap patch had been taken again with the redraw and was caught in the same run.
