@@ -10,11 +10,10 @@ set netlist [bench::read_file [bench::setting NETLIST]]
 set columns {xcol xcol2}
 set level_rows {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 
-# Targets of the fine runs, RBL - RBLD at SE in volts, and the span that each previous
-# decision must cover on both sides
-# Each row's cell has its own mismatch, which scatters the reads around their targets by a
-# few tens of mV, so the targets reach 42 mV either side of zero. The map's line is fitted
-# within window of zero.
+# Targets of the fine runs, RBL - RBLD at SE in volts, the span that each previous decision
+# must cover on both sides, and the window around zero of the map's line. Each row's cell has
+# its own mismatch, which scatters the reads around their targets by a few tens of mV, so the
+# targets reach 42 mV either side of zero.
 set targets {}
 for {set step -7} {$step <= 7} {incr step} {
     lappend targets [expr {0.006 * $step}]
@@ -103,9 +102,8 @@ proc record {outcome levels} {
     }
 }
 
-# Levels for the targets from a line through every read so far. The line moves between runs,
-# because a stored level also follows WBL, which takes each read's Q: the storage node couples
-# to WBL by about 5%, so a row read after a '0' sits some 60 mV lower than after a '1'.
+# Levels for the targets from a line through every read so far, so each fine run is placed
+# with the reads of the runs before it as well as the map's.
 proc fitted_levels {} {
     global reads columns targets window
     set levels [dict create]
