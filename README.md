@@ -24,7 +24,7 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit e03359a, unless a row names another run. That run was not green: every row of the macro was met except droop, which is listed in signoff/pending, and the drawn column's configuration ended in SIGNOFF PASS, but the macro's configuration ended in SIGNOFF FAIL because the planted fault that draws MW as sg13_lv_nmos no longer applied to the redrawn layout script. Its patch was taken again in commit c40871e, and CI has not been run on that commit. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit e03359a, unless a row names another run. That run was not green: every row of the macro was met except droop, which is listed in signoff/pending, and the drawn column's configuration ended in SIGNOFF PASS, but the macro's configuration ended in SIGNOFF FAIL because the planted fault that draws MW as sg13_lv_nmos no longer applied to the redrawn layout script. Its patch was taken again in commit c40871e, and the whole of CI has not been run on that commit. On commit c40871e the macro's faults check was run alone (`signoff run signoff/ascgaincellbuffer.toml --only faults` on a clean clone): all three patched runs failed their rows, the MW fault with a '1' droop of 4.2 x 10^6 mV/us and a model retention of 0 us at ff_hot, and the check's clean run of the rows was stopped unfinished, so that check has no verdict. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|

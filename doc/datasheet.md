@@ -282,7 +282,7 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit e03359a (83.4 minutes), unless a row names another run. That run ended in SIGNOFF FAIL for the macro only because the planted fault that draws MW as sg13_lv_nmos no longer applied to the redrawn layout script; every row was met except droop, which is on signoff/pending, the three other planted faults were caught, and the drawn column's configuration ended in SIGNOFF PASS. The fault's patch was taken again in commit c40871e (doc/failures.md). "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
+The figures come from `.ci/run` on a clean clone of commit e03359a (83.4 minutes), unless a row names another run. That run ended in SIGNOFF FAIL for the macro only because the planted fault that draws MW as sg13_lv_nmos no longer applied to the redrawn layout script; every row was met except droop, which is on signoff/pending, the three other planted faults were caught, and the drawn column's configuration ended in SIGNOFF PASS. The fault's patch was taken again in commit c40871e (doc/failures.md). On commit c40871e the macro's faults check was run alone (`signoff run signoff/ascgaincellbuffer.toml --only faults` on a clean clone): all three patched runs failed their rows, the MW fault with a '1' droop of 4.2 x 10^6 mV/us and a model retention of 0 us at ff_hot, and the check's clean run of the rows was stopped unfinished, so that check has no verdict. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
 
 | row | limit | figure | corners | view | bench |
 |---|---|---|---|---|---|
@@ -417,6 +417,6 @@ In the record above, made on the 8 um column, the worst sample read right to 72 
 | supply current by block (project) | 200 uA at tt, with the budget of each block | 238.6 uA: amplifiers 97.6, write drivers 23.0, control 58.5, RWL and RWLD drivers 43.2 uA | supply_current itself is met; attempt 5 in doc/failures.md |
 | pattern_low_voltage (stretch) | 1024 bits at 0.9 V | 544 | every writeback is right and 480 reads are late at the strobe; not analysed further |
 | retention_long (stretch) | at least 100 us at ff_hot | 90 us (the worst of 8 samples at the row's hold points) | the '1' margin falls by about 4 mV/us at 85 C |
-| planted MW fault on this design | model_retention fails | not run in the sign-off run of commit e03359a | the patch did not apply to the redrawn script; taken again in commit c40871e |
+| planted MW fault on this design | model_retention fails | model retention 0 us in the patched run of commit c40871e | the patch did not apply in the sign-off run of commit e03359a; taken again in commit c40871e, whose faults check was run alone without its clean run |
 
 signoff/pending lists the open rows with their reasons, and CI prints it.

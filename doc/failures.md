@@ -192,4 +192,4 @@ The first drawing of the 5 um column coupled each storage node to WBL by 0.50 fF
 
 ## Planted write-device fault after the redraw
 
-The clean-clone CI run of commit e03359a met every row but droop, which is pending, and the drawn column's configuration passed, but the macro's configuration ended in SIGNOFF FAIL: the planted fault that draws MW as sg13_lv_nmos patches layout/column.tcl as well as the cell schematic, and its hunk no longer matched the redrawn script (the device line now ends in conn_gates 1, and it moved by twenty lines). The patch was taken again against the present script in commit c40871e. The missing-strap patch had been taken again with the redraw and was caught in the same run.
+The clean-clone CI run of commit e03359a met every row but droop, which is pending, and the drawn column's configuration passed, but the macro's configuration ended in SIGNOFF FAIL: the planted fault that draws MW as sg13_lv_nmos patches layout/column.tcl as well as the cell schematic, and its hunk no longer matched the redrawn script (the device line now ends in conn_gates 1, and it moved by twenty lines). The patch was taken again against the present script in commit c40871e. The macro's faults check of that commit, run alone on a clean clone, applied it and the patched model bench at ff_hot gave a '1' droop of 4.2 x 10^6 mV/us and a model retention of 0 us, so model_retention fails as it must; the check's clean run of the rows was stopped unfinished. The missing-strap patch had been taken again with the redraw and was caught in the same run.
