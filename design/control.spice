@@ -158,9 +158,10 @@ xrelease_end_delay release_end latch_end VDD VSS sg13g2_dlygate4sd1_1
 xrelease release_n clock_addr release_end VDD VSS sg13g2_nor2b_1
 * PRE is decoded straight from the flops, one gate shorter than rd, to clear the columns before RSEL.
 xpre_gate pre_enable re_n we_q release_n VDD VSS sg13g2_nor3_2
+* inv_4 for the 80 fF of sixteen columns' PRE, which still falls 0.29 ns ahead of RSEL at ff_hot.
 xpre_drive PRE pre_enable VDD VSS sg13g2_inv_4
 
-* column controls, buf_4 for 60 to 80 fF
+* column controls, buf_4 for the 100 fF of WB and 125 fF of SEN of sixteen columns
 xwriteback WB rd VDD VSS sg13g2_buf_4
 xsense_gate sense_gated SE rd VDD VSS sg13g2_and2_1
 xsense_drive SEN sense_gated VDD VSS sg13g2_buf_4

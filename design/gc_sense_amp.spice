@@ -7,6 +7,8 @@ XSENP ENB SEN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XSENN ENB SEN VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * tail
+* With the input pair it meets the 1.5 ns resolve at 0.5 V common mode and ss_cold (1.38 ns);
+* 4 um gained about 0.01 ns there.
 XTAIL TAIL ENB VDD VDD sg13_lv_pmos w=3u l=0.13u
 
 * input pair
@@ -18,6 +20,8 @@ XINP XP INP TAIL VDD sg13_lv_pmos w=6u l=0.2u ng=2
 XINN XN INN TAIL VDD sg13_lv_pmos w=6u l=0.2u ng=2
 
 * PMOS latch pair
+* 1 um: the first amplifier's 4 um pair loads OUTP and OUTN, and with it the 0.5 V common-mode
+* read at ss_cold resolved 0.4 ns later.
 XLPP OUTN OUTP XP VDD sg13_lv_pmos w=1u l=0.2u
 XLPN OUTP OUTN XN VDD sg13_lv_pmos w=1u l=0.2u
 
@@ -34,6 +38,7 @@ XRON OUTN ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XEQX XP ENB XN VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * NOR latch, set by OUTP and reset by OUTN
+* 1 um NMOS inputs flip it as soon as an output passes a threshold.
 XS1A S1 OUTP VDD VDD sg13_lv_pmos w=1u l=0.13u
 XS1B QB QI S1 VDD sg13_lv_pmos w=1u l=0.13u
 XS1C QB OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u

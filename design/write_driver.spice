@@ -1,6 +1,6 @@
 * write and writeback driver
 .subckt write_driver WB DL Q WBL VDD VSS
-* select inverter
+* select inverter, minimum size because WB holds still through a run of reads
 XPWBI WBB WB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XNWBI WBB WB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
@@ -13,7 +13,7 @@ XNMD DL WBB M VSS sg13_lv_nmos w=0.3u l=0.13u
 XPMD DL WB M VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * WBL driver
-* WBL carries sixteen write-device drains and about 22 fF of wire, and settles in well
+* WBL carries sixteen write-device drains and about 30 fF of wire, and settles in well
 * under a nanosecond, long before the write window.
 XPMI MB M VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNMI MB M VSS VSS sg13_lv_nmos w=0.3u l=0.13u

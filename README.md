@@ -48,7 +48,7 @@ The figures come from `.ci/run` (the project's own tests, then `make check`) on 
 | refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
 | refresh_setup_slack, refresh_hold_slack | at least 0 | 9.209 ns (slow) and 0.118 ns (fast), 5% derate | | routed layout | refresh_flow |
 | refresh_route | no violation | 0 | | routed layout | refresh_flow |
-| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 6.479 ns at ss_cold, the planted missing-strap fault caught; 5.0 um wide, 583.9 um2 | | drawn column | drc, lvs |
+| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 6.484 ns at ss_cold, the planted missing-strap fault caught; 5.0 um wide, 583.9 um2 | | drawn column | drc, lvs |
 
 The column is 5.0 um wide, where the first drawing was 8.0 um, so sixteen columns take 8,650 um2 at their pitch instead of 15,800 um2.
 

@@ -221,6 +221,8 @@ The picture shows the column on its side, the array on the left (doc/plots/colum
 | RWL, WWL, RWLD, VDUM wire | 2.6, 2.0, 2.0 and 1.2 fF a column |
 | SN to WBL | 0.023 fF a cell |
 
+The figures come from the column configuration of `.ci/run` on commit e03359a (its extraction of the drawn column; the area at the pitch is the pitch times the height).
+
 Sixteen columns take 8,650 um2 at the pitch, 55% of the 8 um column's 15,800 um2. One bit cell is drawn once and placed sixteen times. The MIM sits above the cell's devices with VSS on its Metal5 bottom plate, and it is drawn with its top-plate contact at one edge, so the TopMetal1 of neighbouring cells stays 2.05 um apart across the column's edge as well as from row to row. WBL, RBL and RBLD run the column on Metal2 with VSS lanes between them, in the order WBL, VSS, RBL, VSS, RBLD, VSS, so RBL is shielded from WBL, and RBL and RBLD lie mirrored about the centre of their lanes. WBL enters each cell under the WWL row line, and a VSS shield on Metal1 separates it from the storage node, which otherwise followed WBL by about 5% (doc/failures.md). The fifteen idle read devices on RBLD sit at the array pitch beside the cells, and the reference cell has its own row at the same pitch.
 
 The periphery is one device wide, in bands of one device type down the column. The sense amplifier's input pair is one strip and its latch pairs are mirrored strips, with dummy fingers at the ends, and the trunks of RBL and RBLD, XP and XN, OUTP and OUTN lie at mirrored positions, with ENB on the centre line and SEN and TAIL on two mirrored trunks each. The extracted pairs differ by 0.4% (RBL and RBLD), 2.7% (XP and XN, 5.84 and 6.00 fF) and 0.2% (OUTP and OUTN, 9.53 and 9.54 fF). WBL still couples 0.36 fF to RBL and 0.12 fF to RBLD, and the WBL trunk over the amplifier's right half adds about 0.1 fF to XN. RWL, WWL and the global inputs PRE, SEN and WB cross the column on Metal3, so sixteen columns abut. Three columns of the first 5 um drawing placed side by side passed the kit's three KLayout DRC decks; the shield added to the cell afterwards was checked in the single column of signoff/column.toml. Antenna and density rules are not checked. The extraction is of the column alone, so coupling to the neighbouring column's lanes is not counted.
@@ -314,7 +316,7 @@ The figures come from `.ci/run` on a clean clone of commit e03359a (83.4 minutes
 | refresh_setup_slack | at least 0 | 9.209 ns at the slow Liberty corner with 5% derate | | routed layout | refresh_flow |
 | refresh_hold_slack | at least 0 | 0.118 ns at the fast Liberty corner with 5% derate | | routed layout | refresh_flow |
 | refresh_route | no violation | 0 | | routed layout | refresh_flow |
-| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 6.479 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
+| column DRC, LVS, read access alone (signoff/column.toml) | no error, a match, at most 8 ns | SIGNOFF PASS: no DRC error, LVS match, access 6.484 ns at ss_cold, the planted missing-strap fault caught | ss_cold | drawn column | drc, lvs, access |
 
 At 0.9 V, a stretch row, every writeback leaves a fresh level (512 of 512, the lowest '1' at 822 mV), but only 32 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe, and 8 of the 16 drooped cells read right. On the periphery before, 264 reads made the strobe. The writeback stores what the sense amplifier decided, so the missed reads are late rather than wrong; this is read from the counts, and the Q waveform at 0.9 V was not examined. Whether the earlier fall of RWL or the smaller amplifier makes the reads later at 0.9 V was not examined.
 

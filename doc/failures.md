@@ -193,3 +193,11 @@ The first drawing of the 5 um column coupled each storage node to WBL by 0.50 fF
 ## Planted write-device fault after the redraw
 
 The clean-clone CI run of commit e03359a met every row but droop, which is pending, and the drawn column's configuration passed, but the macro's configuration ended in SIGNOFF FAIL: the planted fault that draws MW as sg13_lv_nmos patches layout/column.tcl as well as the cell schematic, and its hunk no longer matched the redrawn script (the device line now ends in conn_gates 1, and it moved by twenty lines). The patch was taken again against the present script in commit c40871e. The macro's faults check of that commit, run alone on a clean clone, applied it and the patched model bench at ff_hot gave a '1' droop of 4.2 x 10^6 mV/us and a model retention of 0 us, so model_retention fails as it must; the check's clean run of the rows was stopped unfinished. The missing-strap patch had been taken again with the redraw and was caught in the same run.
+
+## Model sense time without the column's inner wire
+
+With the smaller amplifier, make model on commit 9fdc8e9 gave model_agreement_corners of 6.29% at ss_cold and 5.81% at fs_hot, against 5%: the model read 0.2 to 0.4 ns fast. Its sense block put the extracted wire on the bit lines only, while in the 5 um column the amplifier's inner nets carry 6 to 10 fF each and Q 11.5 fF. Raising the bit lines' source resistance from 20 to 200 kOhm moved the sense time by under 0.02 ns, so that was not the cause. The block now takes the extracted column's wire of each inner net and of Q to ground (benches/model.tcl), the sense time at ss_cold went from 0.70 to 1.21 ns for a '0', and the agreement is 0.76 to 1.59% over the corners.
+
+## Fewer reads on time at 0.9 V
+
+On the periphery sized to its margin the stretch row pattern_low_voltage fell from 776 to 544: every writeback is still fresh, but only 32 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe (264 before). The cause was not analysed; the smaller amplifier and RWL falling a fixed delay after SE are the first suspects. The row stays a listed stretch miss.
