@@ -207,6 +207,32 @@ test trim-9 "a margin that is not a number is an error" -body {
 test trim-10 "a code outside the ladder is an error" -body {
     measure::trim_choice {8 {0.2 0.2}}
 } -returnCodes error -match glob -result "*not one of 0 to 7*"
+test trim-11 "a '1' reserve of 0.1 V moves a linear ladder one code down" {
+    set margins {}
+    for {set code 0} {$code < 8} {incr code} {
+        dict set margins $code [list [expr {0.10 + 0.05 * $code}] [expr {0.60 - 0.05 * $code}]]
+    }
+    lassign [measure::trim_choice $margins 0.1] code margin
+    list [measure::trim_choice $margins] $code [format %.4f $margin]
+} {{5 0.35} 4 0.3000}
+test trim-12 "the reserve comes off the '1' side, not the '0' side" {
+    list [measure::trim_choice {0 {0.30 0.60} 1 {0.40 0.45}}] \
+         [measure::trim_choice {0 {0.30 0.60} 1 {0.40 0.45}} 0.2]
+} {{1 0.4} {0 0.3}}
+test trim-13 "a negative reserve is an error" -body {
+    measure::trim_choice {0 {0.2 0.2}} -0.1
+} -returnCodes error -match glob -result "*negative*"
+test trim-14 "a reserve that is not a number is an error" -body {
+    measure::trim_choice {0 {0.2 0.2}} abc
+} -returnCodes error -match glob -result "*not a number*"
+
+# ladder taps
+test tap-1 "taps of the committed ladder" {
+    list [bench::tap_ratio 0] [format %.4f [expr {[bench::tap_ratio 7] - [bench::tap_ratio 6]}]]
+} {0.3996 0.0370}
+test tap-2 "a tap outside the ladder is an error" -body {
+    bench::tap_ratio 8
+} -returnCodes error -match glob -result "*not one of 0 to 7*"
 
 # trim table
 set cases [file join $here cases]

@@ -1,4 +1,5 @@
-# VDUM trim search: the code with the best worse margin of a fresh '0' and a '1' held for 20 us
+# VDUM trim search: the code with the best worse margin of a fresh '0' and a '1' held for 20 us,
+# with a reserve kept on the '1' side
 set here [file dirname [file normalize [info script]]]
 foreach library {bench measure sequence column} {
     source [file join $here .. benches lib $library.tcl]
@@ -9,6 +10,13 @@ set half [format %.4f [expr {$vdd / 2.0}]]
 set process [bench::setting PROCESS]
 set committed [bench::trim_code $process]
 set hold_us 20
+
+# '1' reserve
+# The choice is made at 27 C and held at every temperature. At ff a '1' loses about 330 mV
+# more of its margin between 20 us at 27 C and 112 us at 85 C, while the '0' margin hardly
+# moves, so the criterion moves 180 mV of the '0' margin to the '1' side. ss and sf keep
+# 170 mV or more of '0' margin at 27 C.
+set reserve 0.180
 
 # Tolerances
 # The best code can lead the next by as little as 10 mV, which is what the column benches'
@@ -72,9 +80,10 @@ for {set code 0} {$code < 8} {incr code} {
     bench::figure margin_one_${hold_us}us_code${code}_mv [format %.1f [expr {1000.0 * $one}]]
 }
 
-lassign [measure::trim_choice $margins] code margin
+lassign [measure::trim_choice $margins $reserve] code margin
 bench::figure code $code
 bench::figure margin_mv [format %.1f [expr {1000.0 * $margin}]]
+bench::figure reserve_mv [format %.1f [expr {1000.0 * $reserve}]]
 bench::figure spare_codes [expr {min($code, 7 - $code)}]
 bench::figure committed_code $committed
 bench::figure vdum_distance_mv [format %.3f [expr {1000.0 * $unsettled}]]

@@ -34,7 +34,8 @@ foreach process {tt ss ff sf fs} {
 set channel [open $table w]
 puts $channel "# VDUM trim table, written by trim/write_table.tcl from a run of trim/trim_search.tcl"
 puts $channel "# at 27 C and each process corner's own supply. Each code maximises the worse of"
-puts $channel "# the '0' margin and the margin of a '1' read after 20 us of hold with WBL low."
+puts $channel "# the '0' margin and the margin of a '1' read after 20 us of hold with WBL low, less the"
+puts $channel "# '1' reserve that trim/trim_search.tcl keeps for the hot droop."
 foreach process {tt ss ff sf fs} {
     lassign [dict get $codes $process] code margin
     puts $channel "# $process: worse margin $margin mV"

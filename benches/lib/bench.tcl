@@ -90,9 +90,29 @@ proc bench::vdum_source {code {plates {}}} {
     return [join $lines \n]
 }
 
-# nominal tap level as a fraction of the ladder's supply (benches/vdum_ladder.spice)
+# Nominal tap level as a fraction of the ladder's supply, from the resistor lengths of
+# benches/vdum_ladder.spice. Every resistor has the same width and sheet, and its contacts
+# add 0.12 um of length.
 proc bench::tap_ratio {tap} {
-    return [format %.4f [expr {0.4846 + 0.037 * $tap}]]
+    variable root
+    if {![string is integer -strict $tap] || $tap < 0 || $tap > 7} {
+        error "tap '$tap' is not one of 0 to 7"
+    }
+    set lengths [dict create]
+    foreach line [split [read_file [file join $root benches vdum_ladder.spice]] \n] {
+        if {[regexp -nocase {^(XR[B1-7T])\s.*\sl=([0-9.]+)u} $line -> name length]} {
+            dict set lengths [string toupper $name] [expr {$length + 0.12}]
+        }
+    }
+    set names {XRB XR1 XR2 XR3 XR4 XR5 XR6 XR7 XRT}
+    foreach name $names {
+        if {![dict exists $lengths $name]} {
+            error "the VDUM ladder has no resistor $name"
+        }
+    }
+    set total [tcl::mathop::+ {*}[dict values $lengths]]
+    set below [tcl::mathop::+ {*}[lmap name [lrange $names 0 $tap] {dict get $lengths $name}]]
+    return [format %.4f [expr {$below / $total}]]
 }
 
 # VDUM's start, from which the pre-runs of bench::settle_vdum begin

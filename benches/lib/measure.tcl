@@ -190,9 +190,14 @@ proc measure::refine_points {last_pass first_fail step} {
 }
 
 # Trim choice. margins: dict code -> {margin_zero margin_one} in volts, where margin_one
-# is that of a '1' read after its hold. The chosen code maximises the worse of the two;
-# a tie goes to the lower code.
-proc measure::trim_choice {margins} {
+# is that of a '1' read after its hold. The chosen code maximises the worse of the '0'
+# margin and the '1' margin less reserve (volts); a tie goes to the lower code. Returns
+# the code and that worse margin.
+proc measure::trim_choice {margins {reserve 0.0}} {
+    number $reserve "'1' reserve"
+    if {$reserve < 0} {
+        error "the '1' reserve $reserve is negative"
+    }
     if {[dict size $margins] == 0} {
         error "no trim codes were simulated"
     }
@@ -209,7 +214,7 @@ proc measure::trim_choice {margins} {
             error "trim code $code has margins '$pair'"
         }
         lassign $pair zero one
-        set worse [expr {min([number $zero "'0' margin"], [number $one "'1' margin"])}]
+        set worse [expr {min([number $zero "'0' margin"], [number $one "'1' margin"] - $reserve)}]
         if {$worse > $best_margin} {
             set best $code
             set best_margin $worse

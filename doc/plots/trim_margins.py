@@ -34,11 +34,12 @@ for corner in arguments.corners.split(","):
     zero = [figure(figures, f"margin_zero_code{code}_mv", path) for code in CODES]
     one = [figure(figures, f"margin_one_20us_code{code}_mv", path) for code in CODES]
     chosen = figure(figures, "code", path)
+    reserve = figure(figures, "reserve_mv", path)
     if chosen not in CODES:
         fail(f"{path}: code = {chosen:g} is not a VDUM code")
-    corners.append((corner, conditions(os.path.join(folder, "header.spice")), zero, one, int(chosen)))
+    corners.append((corner, conditions(os.path.join(folder, "header.spice")), zero, one, reserve, int(chosen)))
 
-temperatures = {temperature for _, (_, temperature), _, _, _ in corners}
+temperatures = {temperature for _, (_, temperature), _, _, _, _ in corners}
 if len(temperatures) != 1:
     fail(f"the trim runs under {arguments.run} are at different temperatures")
 temperature = temperatures.pop()
@@ -48,11 +49,13 @@ columns = 3
 rows = (len(corners) + columns) // columns
 plot, axes = new_figure(nrows=rows, ncols=columns, sharex=True, sharey=True, squeeze=False)
 panels = axes.flatten()
-for axis, (corner, (supply, _), zero, one, chosen) in zip(panels, corners):
+for axis, (corner, (supply, _), zero, one, reserve, chosen) in zip(panels, corners):
+    kept = [margin - reserve for margin in one]
     axis.plot(CODES, zero, color="tab:orange", marker=".", label="'0' margin")
     axis.plot(CODES, one, color="tab:blue", marker=".", label="'1' margin after 20 us")
+    axis.plot(CODES, kept, color="tab:blue", linestyle="--", label=f"'1' margin less the {reserve:.0f} mV reserve")
     axis.axvline(chosen, color="tab:gray", linestyle=":", linewidth=1)
-    worse = min(zero[chosen], one[chosen])
+    worse = min(zero[chosen], kept[chosen])
     axis.plot([chosen], [worse], marker="o", markersize=9, markerfacecolor="none", color="tab:red",
               label="chosen code")
     axis.set_title(f"{corner}, {supply:g} V: code {chosen}, {worse:.0f} mV", fontsize=9)
