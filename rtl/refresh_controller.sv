@@ -2,7 +2,8 @@
 // writeback of the row that its row counter points at, walking rows 0 to 15. Client reads and line
 // writes go first, but a refresh waits behind them for at most MAX_WAIT cycles, and a client access
 // to the due row counts as its refresh. A write that meets a refresh cycle waits in a one-entry
-// holding register, and a read that cannot go is stalled through read_ready.
+// holding register, and a read that cannot go is stalled through read_ready. An interval above the
+// longest one that keeps every row within the retention is clamped to it.
 `timescale 1ns / 1ps
 
 module refresh_controller (
@@ -34,10 +35,12 @@ module refresh_controller (
     // The interval counter runs on while a refresh waits, so waits never add up. A row comes round
     // again after at most ROWS requests, and its refresh can slip by MAX_WAIT cycles, so
     // ROWS x interval + MAX_WAIT must stay within the 1000 cycles of the 20 us retention at 50 MHz.
-    // That gives 62 (995 cycles, 19.9 us), and six bits of refresh_interval hold it.
+    // That gives 62 (995 cycles, 19.9 us). At 63, the all-ones code, a row would wait 1011 cycles,
+    // so larger codes are clamped to the longest interval.
     localparam int RETENTION_CYCLES = 1000;
     localparam int LONGEST_INTERVAL = (RETENTION_CYCLES - MAX_WAIT) / ROWS;
 
+    logic [5:0]  applied_interval;
     logic [5:0]  interval_count;
     logic        refresh_pending;
     logic [WAIT_BITS - 1:0] wait_count;
@@ -87,9 +90,17 @@ module refresh_controller (
                       || (issue_request && request_row == refresh_row);
     assign refresh_done = issue_refresh || due_row_hit;
     assign accept_write = request_valid && request_write && write_ready;
-    assign interval_done = ({1'b0, interval_count} + 7'd1) >= {1'b0, refresh_interval};
+
+    // Interval clamp
+    // Code 0 passes unclamped and acts as 1, since the compare below is then true in every cycle.
+    assign applied_interval = (refresh_interval > 6'(LONGEST_INTERVAL)) ? 6'(LONGEST_INTERVAL) : refresh_interval;
+    assign interval_done = ({1'b0, interval_count} + 7'd1) >= {1'b0, applied_interval};
 
     // Interval counter and refresh request
+    // Below MAX_WAIT + 1 a request can come while the one before still waits, and the two merge
+    // into one refresh. Under steady traffic a refresh then goes every 4 cycles at intervals 1 and
+    // 2 and every 6 at 3, and a row can wait 64, 65 and 96 cycles, more than ROWS x interval +
+    // MAX_WAIT.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             interval_count <= '0;

@@ -3,6 +3,9 @@
 module refresh_tb;
 
     localparam int ROWS = 16;
+    localparam int MAX_WAIT = 3;
+    localparam int LONGEST_INTERVAL = 62;
+    localparam int SPEC_RETENTION_CYCLES = 1000;
     localparam realtime PERIOD = 20.0;
     localparam realtime SE_WIDTH = 3.0;
     localparam int STALL_LIMIT = 8;
@@ -58,12 +61,16 @@ module refresh_tb;
     bit tracked [ROWS];
     realtime last_touch [ROWS];
     realtime retention = 0.0;
+    realtime spec_retention = SPEC_RETENTION_CYCLES * PERIOD;
     realtime age_bound = 0.0;
     realtime longest_age = 0.0;
+    int bound_cycles = 0;
 
     int wrong_reads = 0;
     int over_age = 0;
+    int over_spec_retention = 0;
     int late_refreshes = 0;
+    int unreached_bound = 0;
     int unknown_outputs = 0;
     int lost_writes = 0;
     int stalled_requests = 0;
@@ -104,9 +111,25 @@ module refresh_tb;
         return $unsigned($random(seed)) % limit;
     endfunction
 
+    // Worst row age in cycles
+    // Codes above LONGEST_INTERVAL act as it and 0 acts as 1. After a row's refresh the next one
+    // can take interval + MAX_WAIT cycles and the other 15 come a spacing apart. The spacing is
+    // the interval, except below MAX_WAIT + 1, where a request merges with the one still waiting
+    // and forced refreshes come at the first multiple of the interval above MAX_WAIT (4, 4 and 6
+    // cycles at 1, 2 and 3).
+    function automatic int worst_age(input int interval);
+        int applied;
+        int spacing;
+        applied = (interval < 1) ? 1 : (interval > LONGEST_INTERVAL) ? LONGEST_INTERVAL : interval;
+        spacing = applied;
+        while (spacing <= MAX_WAIT)
+            spacing += applied;
+        return (ROWS - 1) * spacing + applied + MAX_WAIT;
+    endfunction
+
     // Row age at every macro cycle that reads, writes back or writes the row
-    // Ages are held to the model's retention and, more tightly, to the controller's own bound of
-    // 16 intervals plus MAX_WAIT cycles.
+    // Ages are held to the model's retention, to the specified 1000 cycles and, most tightly, to
+    // the worst age at the interval.
     function automatic void touch(input logic [3:0] row, input realtime when);
         realtime age;
         if (tracked[row]) begin
@@ -115,6 +138,9 @@ module refresh_tb;
             if (age > retention) begin
                 over_age++;
                 report($sformatf("row %0d went %.2f us without refresh, beyond the model's retention", row, age / 1000.0));
+            end else if (age > spec_retention) begin
+                over_spec_retention++;
+                report($sformatf("row %0d went %.2f us without refresh, beyond the specified retention", row, age / 1000.0));
             end else if (age > age_bound) begin
                 late_refreshes++;
                 report($sformatf("row %0d went %.2f us without refresh, beyond the controller's bound", row, age / 1000.0));
@@ -267,6 +293,30 @@ module refresh_tb;
         end
     endtask
 
+    // Reads that keep off the due row
+    // The first read takes the due row in the first cycle of a request. Every later read goes to
+    // one of two other rows, whichever is not due, so each refresh waits as long as it can and the
+    // first row comes round at exactly the worst age. A cycle with read_ready low is left idle,
+    // because a read held over a forced refresh could meet the next due row.
+    task automatic avoid_due_row(input int duration);
+        logic [3:0] first;
+        logic [3:0] spare;
+        logic [3:0] other;
+        idle(10);
+        while (!controller.refresh_pending || controller.wait_count != 0)
+            idle(1);
+        first = controller.refresh_row;
+        spare = first ^ 4'd8;
+        other = first ^ 4'd4;
+        drive(1'b0, first, 16'd0);
+        repeat (duration) begin
+            @(negedge clk);
+            request_valid = 1'b0;
+            if (read_ready === 1'b1)
+                drive(1'b0, (controller.refresh_row == spare) ? other : spare, 16'd0);
+        end
+    endtask
+
     // Writes that follow the row counter
     task automatic follow_writes(input int count);
         repeat (count) begin
@@ -276,6 +326,7 @@ module refresh_tb;
     endtask
 
     int interval_value;
+    int random_requests = RANDOM_REQUESTS;
     int stretch_cycles;
 
     initial begin
@@ -284,9 +335,12 @@ module refresh_tb;
             interval_value = controller.LONGEST_INTERVAL;
         else if (!$value$plusargs("interval=%d", interval_value))
             $fatal(1, "refresh_tb: give +interval=N or +longest");
-        if (interval_value < 1 || interval_value > 63)
-            $fatal(1, "refresh_tb: interval %0d is outside 1 to 63", interval_value);
+        if (interval_value < 0 || interval_value > 63)
+            $fatal(1, "refresh_tb: interval %0d is outside 0 to 63", interval_value);
         refresh_interval = interval_value;
+        void'($value$plusargs("requests=%d", random_requests));
+        if (random_requests < 1)
+            $fatal(1, "refresh_tb: %0d random requests", random_requests);
 
         #1;
         vdd = dut.vdd_v;
@@ -298,7 +352,8 @@ module refresh_tb;
             $fatal(1, "refresh_tb: model parameters out of range: retention %f us, SE at %f ns",
                    dut.retention_us, se_delay);
 
-        age_bound = (controller.ROWS * interval_value + controller.MAX_WAIT) * PERIOD;
+        bound_cycles = worst_age(interval_value);
+        age_bound = bound_cycles * PERIOD;
         stretch_cycles = int'(3.0 * retention / PERIOD);
         if (stretch_cycles > CYCLE_LIMIT * 3 / 4)
             $fatal(1, "refresh_tb: a retention of %.1f us needs a longer cycle limit", dut.retention_us);
@@ -331,7 +386,7 @@ module refresh_tb;
         idle(10);
 
         // Random traffic
-        traffic(RANDOM_REQUESTS, 0, 0, ROWS - 1, 40, 8);
+        traffic(random_requests, 0, 0, ROWS - 1, 40, 8);
         read_all();
         idle(10);
 
@@ -347,6 +402,11 @@ module refresh_tb;
         for (int turn = 0; turn < 20; turn++)
             due_row_writes(turn % 5);
         follow_writes(FOLLOW_WRITES);
+        read_all();
+        idle(10);
+
+        // Worst age
+        avoid_due_row(bound_cycles + 2 * ROWS);
         read_all();
         idle(10);
 
@@ -368,10 +428,19 @@ module refresh_tb;
         for (int row = 0; row < ROWS; row++)
             if (tracked[row]) touch(row, $realtime);
 
-        $display("RESULT failures %0d", wrong_reads + over_age + late_refreshes + unknown_outputs + lost_writes + stalled_requests);
+        // A run that never reaches the bound could not show that it is the worst case.
+        if (longest_age < age_bound) begin
+            unreached_bound++;
+            report($sformatf("longest row age %.2f us falls short of the bound of %.2f us", longest_age / 1000.0, age_bound / 1000.0));
+        end
+
+        $display("RESULT failures %0d", wrong_reads + over_age + over_spec_retention + late_refreshes + unreached_bound
+                                        + unknown_outputs + lost_writes + stalled_requests);
         $display("RESULT wrong_reads %0d", wrong_reads);
         $display("RESULT over_age %0d", over_age);
+        $display("RESULT over_spec_retention %0d", over_spec_retention);
         $display("RESULT late_refreshes %0d", late_refreshes);
+        $display("RESULT unreached_bound %0d", unreached_bound);
         $display("RESULT unknown_outputs %0d", unknown_outputs);
         $display("RESULT lost_writes %0d", lost_writes);
         $display("RESULT stalled_requests %0d", stalled_requests);
@@ -380,6 +449,8 @@ module refresh_tb;
         $display("RESULT refresh_cycles %0d", macro_reads - reads_accepted);
         $display("RESULT longest_row_age_us %.3f", longest_age / 1000.0);
         $display("RESULT row_age_bound_us %.3f", age_bound / 1000.0);
+        $display("RESULT longest_row_age_cycles %0d", int'(longest_age / PERIOD));
+        $display("RESULT row_age_bound_cycles %0d", bound_cycles);
         $display("RESULT retention_us %.3f", retention / 1000.0);
         $display("RESULT interval %0d", interval_value);
         $display("RESULT stretch_us %.3f", stretch_cycles * PERIOD / 1000.0);
