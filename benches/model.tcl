@@ -1,6 +1,6 @@
 # Model bench: block simulations at the corner, the model's parameters, and the model in Icarus
 set here [file dirname [file normalize [info script]]]
-foreach library {bench measure sequence column macro model} {
+foreach library {bench measure sequence column macro model threshold} {
     source [file join $here lib $library.tcl]
 }
 
@@ -96,12 +96,12 @@ foreach operation $operations start $starts index [lsearch -all $operations *] {
     # measure names start with t_ or at_, so none takes the name of a node's vector
     foreach {name text} [list \
         t_rwl$index "when v(rwl$row)=$half rise=1 td=${start}n" \
+        t_se$index "when v(se)=$half rise=1 td=${start}n" \
         t_sen$index "when v(sen)=$half rise=1 td=${start}n" \
         t_q$index "when v(q)=$half cross=1 td=${start}n" \
         at_rbl$index "find v(xcol.rbl) when v(sen)=$half rise=1 td=${start}n" \
         at_rbld$index "find v(xcol.rbld) when v(sen)=$half rise=1 td=${start}n" \
-        at_sn$index "find v($node) at=${start}n" \
-        at_vdum$index "find v(vdum) at=${start}n"] {
+        at_sn$index "find v($node) at=${start}n"] {
         if {$name eq "t_q$index" && $kind eq "look"} {
             continue
         }
@@ -127,20 +127,15 @@ set body [join [list \
 set results [bench::simulate model_column {benches/vdum_ladder.spice} $body]
 set column_results $results
 set write_end [expr {1e9 * [bench::get $results t_wwl_fall] - $write_start}]
-set vdum_level [bench::get $results at_vdum4]
 set sn_peak [bench::get $results at_sn_peak]
 
 set access_samples {}
 set points {}
 set offsets {}
 set rbld_levels {}
-set rwl_times {}
 foreach index $reads {
-    set start [lindex $starts $index]
     set rwl [expr {1e9 * [bench::get $results t_rwl$index]}]
-    set sen [expr {1e9 * [bench::get $results t_sen$index]}]
-    lappend offsets [expr {$sen - $rwl}]
-    lappend rwl_times [expr {$rwl - $start}]
+    lappend offsets [expr {1e9 * [bench::get $results t_se$index] - $rwl}]
     lappend points [list [bench::get $results at_sn$index] [bench::get $results at_rbl$index]]
     lappend rbld_levels [bench::get $results at_rbld$index]
     if {$index in {5 6 7}} {
@@ -154,6 +149,57 @@ set rbl_one [bench::get $results at_rbl4]
 set rbl_zero [bench::get $results at_rbl5]
 set rbld_one [bench::get $results at_rbld4]
 set rbld_zero [bench::get $results at_rbld5]
+
+# macro timing
+# Two reads of the whole macro give CLK to RWL 50% through the control and the row driver,
+# and SE to SEN through the control's sense gate and driver into sixteen columns. SE sits
+# at the sequence's default here, since neither delay depends on where it falls.
+set macro_operations {idle idle {read 1} {read 0}}
+set measures {}
+set rwl_delays {}
+set sen_delays {}
+foreach cycle {2 3} row {1 0} {
+    set start [sequence::edge_time $cycle]
+    foreach {name text} [list \
+        t_clk$cycle "when v(clk)=$half rise=1 td=[expr {$start - 1.0}]n" \
+        t_rwl$cycle "when v(xtop.rwl$row)=$half rise=1 td=${start}n" \
+        t_se$cycle "when v(se)=$half rise=1 td=${start}n" \
+        t_sen$cycle "when v(xtop.sen)=$half rise=1 td=${start}n"] {
+        lappend measures "meas tran $name $text" "echo RESULT $name \$&$name"
+    }
+}
+set body [join [list \
+    ".param se_offset=6" \
+    [macro::options] \
+    [macro::netlist $macro_operations $code] \
+    [macro::save_lines {}] \
+    ".control" \
+    [macro::tran [expr {[sequence::edge_time [llength $macro_operations]] + 1.0}]] \
+    {*}$measures \
+    ".endc"] \n]
+set results [bench::simulate model_macro {
+    design/ascgaincellbuffer.spice
+    design/control.spice
+    benches/vdum_ladder.spice
+} $body]
+foreach cycle {2 3} {
+    lappend rwl_delays [expr {1e9 * ([bench::get $results t_rwl$cycle] - [bench::get $results t_clk$cycle])}]
+    lappend sen_delays [expr {1e9 * ([bench::get $results t_sen$cycle] - [bench::get $results t_se$cycle])}]
+}
+set clock_to_rwl [expr {[tcl::mathop::+ {*}$rwl_delays] / [llength $rwl_delays]}]
+set se_to_sen [expr {[tcl::mathop::+ {*}$sen_delays] / [llength $sen_delays]}]
+
+# decision band of the amplifier in its column
+# The threshold runs of the threshold bench on this corner's nominal devices. The band's
+# edge lies between a read that failed and the next target, so the model takes the band
+# one target step wider, and never less than 1 mV.
+set context [dict create vdd $vdd half $half code $code netlist $netlist]
+set thresholds [threshold::measure model_threshold $context]
+set measured_band 0.0
+foreach column $threshold::columns {
+    set measured_band [expr {max($measured_band, [dict get $thresholds $column band])}]
+}
+set model_band [expr {max(0.001, $measured_band + $threshold::step)}]
 
 # sense amplifier under its column load
 # Each amplifier first decides the other value, then the value it is timed on, with
@@ -221,13 +267,13 @@ set sense_zero [expr {1e9 * [bench::get $results sense_zero]}]
 
 # parameters into the run folder
 set parameters [dict create \
-    vdd_v $vdd vwh_v [bench::setting VWH] vdum_v $vdum_level \
-    t_rwl_ns [expr {[tcl::mathop::+ {*}$rwl_times] / [llength $rwl_times]}] \
-    se_after_rwl_ns $mean_offset t_sense_one_ns $sense_one t_sense_zero_ns $sense_zero \
+    vdd_v $vdd vwh_v [bench::setting VWH] vdum_v [expr {[bench::tap_ratio $code] * $vdd}] \
+    t_rwl_ns $clock_to_rwl se_after_rwl_ns $mean_offset t_se_sen_ns $se_to_sen \
+    t_sense_one_ns $sense_one t_sense_zero_ns $sense_zero \
     t_write_ns $write_end \
     sn_one_v [lindex $points 0 0] sn_zero_v [lindex $points 1 0] \
     one_slope_v $one_slope one_knee_us $one_knee zero_slope_v $zero_slope zero_knee_us $zero_knee \
-    rbld_v $mean_rbld band_v $model::band]
+    rbld_v $mean_rbld band_v $model_band]
 set parameter_file [file join $folder params.txt]
 set channel [open $parameter_file w]
 puts -nonewline $channel [model::parameter_text $corner $parameters [model::read_map $points]]
@@ -245,6 +291,7 @@ if {[catch {exec vvp -n $binary +params=$parameter_file >& $log}]} {
 set results [bench::parse_results [bench::read_file $log] $log]
 set model_access [bench::get $results access_ns]
 set read_errors [bench::get $results fresh_read_errors]
+set timed_errors [bench::get $results timed_read_errors]
 
 # A model that misreads fresh data has no access to compare, so those rows go unmeasured.
 if {$read_errors == 0} {
@@ -255,6 +302,12 @@ bench::figure transistor_access_ns [format %.3f $transistor_access]
 bench::figure sense_one_ns [format %.3f $sense_one]
 bench::figure sense_zero_ns [format %.3f $sense_zero]
 bench::figure fresh_read_errors $read_errors
+bench::figure timed_read_errors $timed_errors
+bench::figure timed_reads [bench::get $results timed_reads]
+bench::figure clock_to_rwl_ns [format %.3f $clock_to_rwl]
+bench::figure se_to_sen_ns [format %.3f $se_to_sen]
+bench::figure threshold_band_mv [format %.1f [expr {1000.0 * $measured_band}]]
+bench::figure band_mv [format %.1f [expr {1000.0 * $model_band}]]
 bench::figure leak_one_mv_us [format %.3f [model::leak_rate $one_slope $one_knee]]
 # a '0' that does not move would print as -0.000
 set leak_zero [format %.3f [expr {0.0 - [model::leak_rate $zero_slope $zero_knee]}]]

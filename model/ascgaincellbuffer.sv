@@ -5,8 +5,9 @@
 // moves it (a '1' droops, a '0' creeps), with WBL taken at the opposite level throughout.
 // A read maps the held level to the bit line at SE through the column's read points, which
 // carry the lift that RWL gives a '1', and returns the bit while the bit line clears the
-// dummy line by the sense band, X inside it. Q follows SE by the sense time of the value.
-// The parameters come from the model bench's block simulations (benches/model.tcl).
+// dummy line by the amplifier's decision band, X inside it. Q follows SE by the SE-to-SEN
+// delay and the sense time of the value. The parameters come from the model bench's runs of
+// the macro, the column and the blocks (benches/model.tcl).
 `timescale 1ns / 1ps
 
 module ascgaincellbuffer (
@@ -30,7 +31,7 @@ module ascgaincellbuffer (
     // corner parameters
     string corner = "";
     real vdd_v, vwh_v, vdum_v;
-    real t_rwl_ns, se_after_rwl_ns, t_sense_one_ns, t_sense_zero_ns, t_write_ns;
+    real t_rwl_ns, se_after_rwl_ns, t_se_sen_ns, t_sense_one_ns, t_sense_zero_ns, t_write_ns;
     real sn_one_v, sn_zero_v;
     real one_slope_v, one_knee_us, zero_slope_v, zero_knee_us;
     real rbld_v, band_v;
@@ -99,6 +100,7 @@ module ascgaincellbuffer (
             else if (name == "vdum_v") vdum_v = first;
             else if (name == "t_rwl_ns") t_rwl_ns = first;
             else if (name == "se_after_rwl_ns") se_after_rwl_ns = first;
+            else if (name == "t_se_sen_ns") t_se_sen_ns = first;
             else if (name == "t_sense_one_ns") t_sense_one_ns = first;
             else if (name == "t_sense_zero_ns") t_sense_zero_ns = first;
             else if (name == "t_write_ns") t_write_ns = first;
@@ -113,8 +115,8 @@ module ascgaincellbuffer (
             else fail($sformatf("unknown parameter '%s'", name));
         end
         $fclose(handle);
-        if (found != 16)
-            fail($sformatf("parameter file '%s' sets %0d of the 16 parameters", path, found));
+        if (found != 17)
+            fail($sformatf("parameter file '%s' sets %0d of the 17 parameters", path, found));
         if (points < 2)
             fail("fewer than two read points");
         if (one_knee_us <= 0.0 || zero_knee_us <= 0.0)
@@ -210,7 +212,7 @@ module ascgaincellbuffer (
                     sensed[b] = decide(level);
             end
             for (int b = 0; b < BITS; b++)
-                Q[b] <= #((sensed[b] === 1'b0) ? t_sense_zero_ns : t_sense_one_ns) sensed[b];
+                Q[b] <= #(t_se_sen_ns + ((sensed[b] === 1'b0) ? t_sense_zero_ns : t_sense_one_ns)) sensed[b];
         end
     end
 

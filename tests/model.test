@@ -103,13 +103,23 @@ test error-3 "a transistor figure of zero is an error" -body {
 } -returnCodes error -result "transistor figure 0 is not positive"
 
 # parameter files
-test params-1 "a parameter file gives its values without corner and read points" {
+test params-1 "a parameter file gives its values and read points, without the corner" {
     model::read_parameters [file join $here cases model_params_good.txt]
-} {vdd_v 1.2 t_sense_one_ns 0.3}
+} {vdd_v 1.2 t_sense_one_ns 0.3 read_point_0_storage 0.1 read_point_0_line 0.05 read_point_1_storage 1.1 read_point_1_line 0.77}
 
 test params-2 "a garbled parameter file is an error" -body {
     model::read_parameters [file join $here cases model_params_garbled.txt]
 } -returnCodes error -match glob -result "*line 4 is garbled*"
+
+test params-5 "a read point without its bit-line level is an error" -body {
+    model::read_parameters [file join $here cases model_params_bad_point.txt]
+} -returnCodes error -match glob -result "*line 5 is garbled*"
+
+test drift-2 "a moved read point and a read point more or fewer drift" {
+    set committed {read_point_0_storage 0.10 read_point_0_line 0.050 read_point_1_storage 1.10 read_point_1_line 0.770}
+    list [model::drifted {read_point_0_storage 0.10 read_point_0_line 0.050 read_point_1_storage 1.10 read_point_1_line 0.700} $committed] \
+         [model::drifted {read_point_0_storage 0.10 read_point_0_line 0.050} $committed]
+} {read_point_1_line {read_point_1_line read_point_1_storage}}
 
 test params-3 "a missing parameter file is an error" -body {
     model::read_parameters [file join $here cases nothing.txt]

@@ -5,8 +5,6 @@ namespace eval model {
     # and the others check it
     variable holds {0 1 5 10 20 40}
     variable span 20
-    # a read decides once RBL and RBLD differ by the differential limit
-    variable band 0.040
 }
 
 # Droop of a held level. The storage gate's tunnelling current grows exponentially with
@@ -174,8 +172,8 @@ proc model::error_pct {model transistors} {
 # parameter file of the model
 proc model::parameter_text {corner parameters points} {
     set lines [list "# ascgaincellbuffer model parameters at $corner, written by benches/model.tcl" "corner $corner"]
-    foreach name {vdd_v vwh_v vdum_v t_rwl_ns se_after_rwl_ns t_sense_one_ns t_sense_zero_ns t_write_ns
-                  sn_one_v sn_zero_v one_slope_v one_knee_us zero_slope_v zero_knee_us rbld_v band_v} {
+    foreach name {vdd_v vwh_v vdum_v t_rwl_ns se_after_rwl_ns t_se_sen_ns t_sense_one_ns t_sense_zero_ns
+                  t_write_ns sn_one_v sn_zero_v one_slope_v one_knee_us zero_slope_v zero_knee_us rbld_v band_v} {
         if {![dict exists $parameters $name]} {
             error "model parameter $name is missing"
         }
@@ -187,7 +185,8 @@ proc model::parameter_text {corner parameters points} {
     return "[join $lines \n]\n"
 }
 
-# Parameters of a parameter file, without its read points. Returns a dict.
+# Parameters of a parameter file. Returns a dict, in which the read points, in the order of
+# the file, go under read_point_N_storage and read_point_N_line.
 proc model::read_parameters {path} {
     if {![file readable $path]} {
         error "parameter file $path is missing"
@@ -195,14 +194,25 @@ proc model::read_parameters {path} {
     set parameters [dict create]
     set channel [open $path r]
     set number 0
+    set points 0
     while {[gets $channel line] >= 0} {
         incr number
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string index [lindex $words 0] 0] eq "#"} {
             continue
         }
-        lassign $words name value
-        if {$name in {corner read_point}} {
+        lassign $words name value line
+        if {$name eq "corner"} {
+            continue
+        }
+        if {$name eq "read_point"} {
+            if {[llength $words] != 3 || ![string is double -strict $value] || ![string is double -strict $line]} {
+                close $channel
+                error "$path line $number is garbled: [join $words]"
+            }
+            dict set parameters read_point_${points}_storage $value
+            dict set parameters read_point_${points}_line $line
+            incr points
             continue
         }
         if {[llength $words] != 2 || ![string is double -strict $value]} {
