@@ -115,12 +115,12 @@ lappend pins pre wb sen {*}[lmap bit $rows {set bit dl$bit}] vdd_control 0
 lappend lines "xctl [join $pins] control"
 
 # row drivers and row loads
-# Each row carries the wire of sixteen extracted columns and the 2 fF driver stub (42 fF of
-# RWL, 37 fF of WWL, 64 fF of RWLD) and the gates of its cells: sixteen MR on RWL, sixteen MW
-# on WWL, and on RWLD the four MR of each of the sixteen reference cells.
+# Each row carries the wire of sixteen extracted columns and the 2 fF driver stub (43 fF of
+# RWL, 34 fF of WWL, 33 fF of RWLD) and the gates of its cells: sixteen MR on RWL, sixteen MW
+# on WWL, and on RWLD the MR of each of the sixteen reference cells.
 foreach row [concat $rows d] {
-    set wire [expr {$row eq "d" ? "64f" : "42f"}]
-    set gates [expr {$row eq "d" ? 64 : 16}]
+    set wire [expr {$row eq "d" ? "33f" : "43f"}]
+    set gates 16
     set supply [expr {$row eq "d" ? "vdd_rwld" : "vdd_rwl"}]
     lappend lines "xrwl_driver$row rsel$row rwl$row $supply 0 rwl_driver"
     lappend lines "xrwl_wire$row rwl$row 0 cparasitic c=$wire"
@@ -128,7 +128,7 @@ foreach row [concat $rows d] {
 }
 foreach row $rows {
     lappend lines "xwwl_driver$row wsel$row wwl$row vdd vwh 0 wwl_driver"
-    lappend lines "xwwl_wire$row wwl$row 0 cparasitic c=37f"
+    lappend lines "xwwl_wire$row wwl$row 0 cparasitic c=34f"
     lappend lines "xwwl_cells$row 0 wwl$row 0 0 sg13_hv_nmos w=0.3u l=0.6u m=16"
 }
 
@@ -163,6 +163,8 @@ for {set k 0} {$k < $count} {incr k} {
     if {[reading $k]} {
         set td [expr {[rise $k] - 0.5}]n
         measure rsel_rise$k "when v(rsel$row)=$half rise=1 td=$td"
+        measure rwl_rise$k "when v(rwl$row)=$half rise=1 td=$td"
+        measure se_rise$k "when v(se)=$half rise=1 td=$td"
         measure pre_fall$k "when v(pre)=$low fall=1 td=$td"
         measure sen_rise$k "when v(sen)=$half rise=1 td=$td"
         measure rwl_leave$k "when v(rwl$row)=$high_level fall=1 td=[expr {[rise $k] + 1.0}]n"
@@ -246,7 +248,7 @@ foreach supply {vdd_control vdd_rwl vdd_rwld} {
     measure charge_$supply "integ i($supply) from=${current_from}n to=${current_to}n"
 }
 
-set saves {v(clk) v(pre) v(wb) v(sen) v(rseld) v(rwld) i(vdd_control) i(vdd_rwl) i(vdd_rwld)}
+set saves {v(clk) v(se) v(pre) v(wb) v(sen) v(rseld) v(rwld) i(vdd_control) i(vdd_rwl) i(vdd_rwld)}
 foreach row $rows {
     lappend saves v(rsel$row) v(wsel$row) v(rwl$row) v(wwl$row) v(dl$row)
 }
@@ -269,6 +271,8 @@ foreach case $cases {
     foreach name {end width pre} { set worst($case,$name) Inf }
 }
 set rsel_delay -Inf
+set rwl_delay -Inf
+set sense_delay -Inf
 set rwl_to_wwl Inf
 set rwl_hold Inf
 set rwl_fall -Inf
@@ -292,6 +296,8 @@ for {set k 0} {$k < $count} {incr k} {
     if {[reading $k]} {
         set worst($case,pre) [expr {min($worst($case,pre), [result rsel_rise$k] - [result pre_fall$k])}]
         set rsel_delay [expr {max($rsel_delay, [result rsel_rise$k] - [result clock_rise$k])}]
+        set rwl_delay [expr {max($rwl_delay, [result rwl_rise$k] - [result clock_rise$k])}]
+        set sense_delay [expr {max($sense_delay, [result sen_rise$k] - [result se_rise$k])}]
         set rwl_to_wwl [expr {min($rwl_to_wwl, [result wwl_rise$k] - max([result rwl_fall$k], [result rwld_fall$k]))}]
         set rwl_hold [expr {min($rwl_hold, [result rwl_leave$k] - [result sen_rise$k])}]
         set rwl_fall [expr {max($rwl_fall, [result rwl_fall$k] - [result sen_rise$k])}]
@@ -341,6 +347,8 @@ foreach case $cases {
 bench::figure wsel_rise_ns [ns [mean $wsel_rises]]
 bench::figure wsel_fall_ns [ns [mean $wsel_falls]]
 bench::figure rsel_delay_ns [ns $rsel_delay]
+bench::figure rwl_delay_ns [ns $rwl_delay]
+bench::figure sense_delay_ns [ns $sense_delay]
 bench::figure rwl_to_wwl_ns [ns $rwl_to_wwl]
 bench::figure rwl_hold_after_sen_ns [ns $rwl_hold]
 bench::figure rwl_fall_after_sen_ns [ns $rwl_fall]

@@ -59,14 +59,25 @@ xpredecode3 row_n3 a0_q a1_q VDD VSS sg13g2_nand2_1
 * read phase
 * The selects open a buffer after PRE has fallen, so the columns are clear before RWL rises at every
 * corner. PRE falls in read cycles alone and is back high well before every rising edge, so no delay
-* chain runs on the clock. The read phase closes at read_done or one gate after CLK falls.
+* chain runs on the clock. The read phase closes at read_done or when the read clock falls with CLK.
+* The read clock is high only in read cycles, so it also takes the place of rd in the group gates.
+xread_clock_bar read_clock_n read_clock VDD VSS sg13g2_inv_1
 xpre_delay pre_delayed PRE VDD VSS sg13g2_buf_1
-xread_phase read_phase pre_delayed clock_bar read_done VDD VSS sg13g2_nor3_2
-xread_group0 read_group_n0 read_phase rd a2_n a3_n VDD VSS sg13g2_nand4_1
-xread_group1 read_group_n1 read_phase rd a2_q a3_n VDD VSS sg13g2_nand4_1
-xread_group2 read_group_n2 read_phase rd a2_n a3_q VDD VSS sg13g2_nand4_1
-xread_group3 read_group_n3 read_phase rd a2_q a3_q VDD VSS sg13g2_nand4_1
-xread_dummy read_dummy_n read_phase rd tie_high tie_high VDD VSS sg13g2_nand4_1
+xread_phase read_phase pre_delayed read_clock_n read_done VDD VSS sg13g2_nor3_2
+
+* read groups
+* The group lines are decoded from the address flops ahead of the phase (0.2 ns at 0.9 V), so the
+* phase meets a nand2. With rd and the addresses in a nand4 the four-high stack took 0.41 ns there.
+* PRE still reaches 10% of VDD 0.24 ns ahead of RSEL at ff_hot.
+xgroup0 group0 a2_q a3_q VDD VSS sg13g2_nor2_1
+xgroup1 group1 a2_n a3_q VDD VSS sg13g2_nor2_1
+xgroup2 group2 a2_q a3_n VDD VSS sg13g2_nor2_1
+xgroup3 group3 a2_n a3_n VDD VSS sg13g2_nor2_1
+xread_group0 read_group_n0 read_phase group0 VDD VSS sg13g2_nand2_1
+xread_group1 read_group_n1 read_phase group1 VDD VSS sg13g2_nand2_1
+xread_group2 read_group_n2 read_phase group2 VDD VSS sg13g2_nand2_1
+xread_group3 read_group_n3 read_phase group3 VDD VSS sg13g2_nand2_1
+xread_dummy read_dummy_n read_phase tie_high VDD VSS sg13g2_nand2_1
 
 * read end
 * RWL falls a fixed delay after SE has passed the sense gate, once the amplifier has decided. The
@@ -155,11 +166,16 @@ xrelease_end_delay release_end latch_end VDD VSS sg13g2_dlygate4sd1_1
 * PRE is released at the rising edge and stays low until WWL is low. It must be back above 90% of VDD
 * for at least 1 ns before the next read's release, because each predischarge NMOS needs 0.7 ns to
 * clear 40 fF from VDD to 10 mV.
-xrelease release_n clock_addr release_end VDD VSS sg13g2_nor2b_1
-* PRE is decoded straight from the flops, one gate shorter than rd, to clear the columns before RSEL.
-xpre_gate pre_enable re_n we_q release_n VDD VSS sg13g2_nor3_2
-* inv_4 for the 80 fF of sixteen columns' PRE, which still falls 0.29 ns ahead of RSEL at ff_hot.
-xpre_drive PRE pre_enable VDD VSS sg13g2_inv_4
+* The read clock releases PRE four gates after the rising edge, from RE and not WE latched while CLK
+* is low. Through the flops PRE fell 0.4 ns later at 0.9 V whenever the cycle before was not a read,
+* and SE must be placed for that slowest read. pre_enable holds PRE low from the timer's reset in the
+* high phase until the delayed window end.
+xread_request read_request WE RE VDD VSS sg13g2_nor2b_1
+xread_clock read_clock CLK read_request VDD VSS sg13g2_lgcp_1
+xpre_gate pre_enable re_n we_q release_end VDD VSS sg13g2_nor3_2
+xpre_merge pre_source read_clock pre_enable VDD VSS sg13g2_nor2_1
+* buf_4 for the 80 fF of sixteen columns' PRE, an inv_4 output stage behind a small inverter
+xpre_drive PRE pre_source VDD VSS sg13g2_buf_4
 
 * column controls, buf_4 for the 100 fF of WB and 125 fF of SEN of sixteen columns
 xwriteback WB rd VDD VSS sg13g2_buf_4
