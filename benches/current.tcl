@@ -316,9 +316,15 @@ foreach row {0 1 2 3} {
 }
 set first_read [llength $operations]
 foreach row {0 1 2 3 0 1 2 3} { lappend operations [list read $row] }
-set stop [expr {[sequence::edge_time [llength $operations]] + 1.0}]
 set from [sequence::edge_time $first_read]
 set to [sequence::edge_time [llength $operations]]
+
+# Standby: no rising edge follows the last cycle, so CLK stays low. 20 ns after that edge
+# would have come, every window has closed, and the mean current of the next 40 ns is the
+# macro's standby current.
+set standby_from [expr {$to + 20.0}]
+set standby_to [expr {$to + 60.0}]
+set stop [expr {$standby_to + 1.0}]
 
 # split top in the run folder
 set blocks [current::blocks $macro::rows]
@@ -351,6 +357,7 @@ set measures {}
 foreach supply $supplies {
     lappend saves i($supply)
     lappend measures "meas tran charge_$supply integ i($supply) from=${from}n to=${to}n" "echo RESULT charge_$supply \$&charge_$supply"
+    lappend measures "meas tran standby_$supply avg i($supply) from=${standby_from}n to=${standby_to}n" "echo RESULT standby_$supply \$&standby_$supply"
 }
 set body [join [list \
     ".param se_offset=6" \
@@ -396,6 +403,12 @@ foreach figure $figures node $nodes {
 }
 bench::figure columns_ua [format %.2f [expr {[dict get $currents vdd_sa] + [dict get $currents vdd_wd]}]]
 bench::figure vwh_ua [format %.2f $vwh_ua]
+set standby 0.0
+foreach supply $supplies {
+    set standby [expr {$standby - 1e6 * [bench::get $results standby_$supply]}]
+}
+bench::figure standby_ua [format %.3f $standby]
+bench::figure standby_vwh_ua [format %.3f [expr {-1e6 * [bench::get $results standby_vwh]}]]
 bench::figure reads_correct [measure::count_correct $samples $vdd]
 bench::figure reads_checked [llength $samples]
 bench::settle_figure $results

@@ -27,7 +27,8 @@ XL13 0 out 0 0 sg13_hv_nmos w=0.3u l=0.6u
 XL14 0 out 0 0 sg13_hv_nmos w=0.3u l=0.6u
 XL15 0 out 0 0 sg13_hv_nmos w=0.3u l=0.6u
 XL16 0 out 0 0 sg13_hv_nmos w=0.3u l=0.6u
-XWIRE out 0 cparasitic c=15f
+* wire of sixteen extracted columns (1.98 fF each) and the 2 fF driver stub
+XWIRE out 0 cparasitic c=34f
 
 .save v(in) v(out) v(vdd) v(vwh) i(VDD) i(VWH)
 
