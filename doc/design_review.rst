@@ -41,11 +41,11 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Refresh starved by reads, and a stalled write lost.
      - blocks retention in use
      - rtl/refresh_controller.sv arbitrates a refresh against reads and writes alike with a wait of at most three cycles, counts a client access to the due row as its refresh, and has read_ready, write_ready and a one-entry holding register for a write.
-     - refresh_bench: read-only and write-only bursts of 30 us, back-to-back writes to the due row, every row's time since its last refresh, read or write checked against the model's retention and against 16 x interval + 3 cycles, every write matched on its way to the macro; the planted fault tests/faults/refresh_counter_skips_last_row.patch
+     - refresh_bench: read-only and write-only bursts of 30 us, back-to-back writes to the due row, every row's time since its last refresh, read or write checked against the model's retention, against 1000 cycles and against the worst wait at the interval, every write matched on its way to the macro; the planted fault tests/faults/refresh_counter_skips_last_row.patch
    * - DR7
      - The model's access added delays that the row does not measure.
      - blocks model_agreement
-     - The model's access is (SE - RWL 50%) plus the sense time of the value read, from a simulation of the sense amplifier with the write driver on Q and the extracted bit-line wire at the column's RBL and RBLD levels. The bit-line difference at SE decides the bit (40 mV band) and nothing else. RWL delay stays in the CLK-to-Q path.
+     - The model's access is (SE - RWL 50%) plus the sense time of the value read, from a simulation of the sense amplifier with the write driver on Q and the extracted bit-line wire at the column's RBL and RBLD levels. The bit-line difference at SE decides the bit, with X inside the amplifier's decision band measured in the column (DC2), and nothing else. RWL delay stays in the CLK-to-Q path.
      - model_agreement at tt, and the project's model_agreement_corners (within 5%) at every corner
    * - DR8
      - A boost bench with an initial condition on SN compares two identical cells.
@@ -90,12 +90,12 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - CR3
      - The ladder was too narrow: ss sat on the top code and ff one code above the bottom.
      - differential and retention at risk after layout
-     - The ladder spans 0.492 to 0.751 of VDD in steps of 3.7%, about 40 mV of RBLD a step at ff. Every process's code has at least one code to spare at each end.
+     - The ladder spans 0.400 to 0.659 of VDD in steps of 3.7%, about 40 mV of RBLD a step at ff. Every process's code has at least one code to spare at each end (ff on code 1, the others on 3 to 5).
      - trim_table at every corner; differential
    * - CR4
      - Two codes within 4 mV of each other, under the 10 mV that the loose trim tolerances moved the margins, so the table could flip with no change in the design.
      - a met row could fail at random
-     - The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5, and the ladder puts every balance point within a third of a step of a tap.
+     - The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5, and the ladder's offset puts every process's best code at least 10 mV ahead of its neighbours (14.0, 19.1, 24.5, 10.0 and 25.8 mV for tt, ss, ff, sf and fs in the make trim run of the ladder at 0.400 of VDD).
      - trim_table at every corner; the sign-off run of commit 595133b gave the same codes and margins as the make trim run that wrote its table
    * - CR5
      - The write window's RC was never emptied, so after a stopped clock or at 55% duty it ended past, or 0.9 ns before, the next rising edge.
@@ -140,8 +140,23 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - DC3
      - VDUM had not settled when the first reads were taken: 77 mV below its tap at the drooped-row read of the macro, 27 mV low in the model's parameters at ss_cold.
      - writeback rows, trim and model read at a wrong reference
-     - The ladder is on from the start, and two short pre-runs set VDUM's start so that it sits at the sample's settled level once the supplies are up (bench::settle_vdum). Every column and macro bench prints VDUM's distance from its settled level at its first read.
+     - The ladder is on from the start, and two short pre-runs set VDUM's start so that it sits at the sample's settled level once the supplies are up (bench::settle_vdum). Every column and macro bench prints VDUM's distance from its settled level at its first read. The model's vdum_v is the tap's ratio of VDD, taken from the ladder's resistor lengths (bench::tap_ratio), and no longer a sample of the node.
      - the vdum_settled rows of the pattern, current, access, differential, retention, trim and model benches (at most 1 mV)
+   * - DC2
+     - The model took CLK to RWL (1.88 ns at tt) from the column benches' fixed row select, while the macro's RWL reaches 50% at about 1.2 ns, so SE placed 5 ns after the macro's RWL was taken as early and the model returned X. The model also left out the SE-to-SEN delay of the control's sense gate and driver, and decided with the specification's 40 mV where the amplifier in the column needs a few mV.
+     - the model could not be used at the macro's own timing
+     - The model bench runs two reads of the whole macro with the extracted columns and takes CLK to RWL 50% and SE to SEN from them (t_rwl_ns, t_se_sen_ns). Q follows SE by both delays and the sense time. The model's band is the decision band that the threshold runs measure in the bench's own column at the corner, widened by one target step. The column benches already drove SEN through the control's sense gate and driver.
+     - model_timed_reads (the model with SE 5.0 ns after the macro's RWL, 128 bits at every corner, no X and no wrong bit); model_agreement_corners; model_parameters, which now compares the read map too
+   * - DC4
+     - refresh_interval is six bits and the controller applied any value. At 63 a row waited 1008 cycles with no traffic and up to 1011 with waits, past the 1000 cycles of 20 us, and at 1 to 3 requests merged, so the stated bound of 16 x interval + 3 cycles did not hold.
+     - the register's top code broke the retention row in use
+     - The controller clamps the interval to LONGEST_INTERVAL (62), so 63 acts as 62 (995 cycles, 19.9 us). The bound is restated as 15 x S + interval + 3 cycles, which is 16 x interval + 3 from 4 up and 64, 65 and 96 cycles at 1, 2 and 3 (doc/datasheet.md, Refresh).
+     - refresh_bench at intervals 0, 1, 2, 3, 5, 62 and 63, each row's age checked against the bound and against 1000 cycles, and each run required to reach its bound; the planted counter fault
+   * - DC7 (documents)
+     - The datasheet's cell table gave MW's terminals in the wrong order, doc/failures.md said that half of the retention samples failed at 50 us, model_parameters skipped the read map, the WWL driver bench loaded WWL with 15 fF where the extracted row has more, and layout/column.tcl carried a stale comment on the narrowest window.
+     - documents and a row that compared less than they claimed
+     - MW's terminals are given in the netlist's order (SN WWL WBL VSS), the retention sentence points to the retention sweep, model_parameters compares every read point, and the WWL driver bench carries 34 fF, sixteen extracted columns' WWL wire (1.98 fF each) and the driver's stub. The redrawn layout/column.tcl of the 5 um column has no comment on a window left.
+     - the review table; model_parameters at every corner; wwl_driver at every corner
    * - DC8
      - A split of the supply current by block through 0 V sources in series with VDD stopped the power-up ramp with "timestep too small".
      - a bench change could stop a macro run for no design reason

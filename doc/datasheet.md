@@ -66,7 +66,7 @@ A stored '1' droops in hold, fastest at ff_hot, so every row must be read with w
 |---|---|---|---|
 | clk | in | 1 | the macro's CLK, 50 MHz |
 | rst_n | in | 1 | asynchronous reset, active low |
-| refresh_interval | in | 6 | clock cycles between refresh requests, 1 to 62 (0 acts as 1) |
+| refresh_interval | in | 6 | clock cycles between refresh requests, 1 to 62 (0 acts as 1, 63 as 62) |
 | request_valid | in | 1 | the client presents a read or a write |
 | request_write | in | 1 | 1 for a line write, 0 for a read |
 | request_row | in | 4 | row |
@@ -80,9 +80,21 @@ A stored '1' droops in hold, fastest at ff_hot, so every row must be read with w
 
 Every refresh_interval cycles the controller requests a refresh of the row that its counter points at. Client requests go first, but a refresh waits behind them for at most three cycles and then takes the next cycle. A client read or write of the row that is due counts as its refresh, and the counter moves on without an extra cycle. A write that meets a forced refresh is taken into a one-entry holding register and written in the next cycle, so write_ready stays high unless the register is full while a refresh is forced, and a write is never lost. A read that cannot go is stalled by read_ready, which is low while a write is held or a refresh is forced. Both ready outputs come from flip-flops alone, with no path from the request inputs. The interval counter runs on while a refresh waits, so waits never add up.
 
-A row comes round again after at most 16 requests, and its refresh can slip by three cycles, so 16 x interval + 3 cycles must stay within the 1000 cycles of 20 us. The longest interval is therefore 62 cycles (995 cycles, 19.9 us between two refreshes of a row), and that holds at every corner because it uses the specification's retention rather than the model's. At 62 the refresh takes one cycle in 62, 1.6% of the bandwidth.
+A row comes round again after at most 16 requests, and its refresh can slip by three cycles, so from an interval of 4 up a row waits at most 16 x interval + 3 cycles between two refreshes. This must stay within the 1000 cycles of 20 us, which gives a longest interval of 62 cycles (995 cycles, 19.9 us). That holds at every corner because it uses the specification's retention rather than the model's. The controller clamps larger codes to 62, so the all-ones code 63, which would let a row wait 1011 cycles, acts as 62. At 62 the refresh takes one cycle in 62, 1.6% of the bandwidth.
 
-The controller's testbench (tb/refresh_tb.sv, `make refresh`) runs it around the real-number model in Icarus with a scoreboard of every word. It runs March C- over all rows, 20,000 random requests, a 30 us burst of reads only and one of writes only, back-to-back writes to the row that is due, and a stretch of three retention times in which rows 8 to 15 are kept by refresh alone. It runs once with the tt parameters at an interval of 5, so refreshes meet traffic often, and once with the ff_hot parameters at the longest interval. It counts as a failure every read that does not return the last written word, every row that goes longer than the model's retention or than 16 x interval + 3 cycles without a refresh, read or write, every request stalled for more than 8 cycles, every write lost or reordered on its way to the macro, and any unknown value on an output after reset. A reset test (tb/refresh_reset_tb.sv) counts the output bits that are X or Z during and after reset.
+Below an interval of 4 a new request can come while the previous one still waits, and the two are served by a single refresh. Under steady client traffic the forced refreshes are then 4 cycles apart at intervals 1 and 2 and 6 cycles apart at 3. In general a row waits at most 15 x S + interval + 3 cycles, where S is the interval itself from 4 up and, below 4, the smallest multiple of the interval that is at least 4.
+
+| interval | longest wait of a row |
+|---|---|
+| 0 or 1 | 64 cycles (1.28 us) |
+| 2 | 65 cycles (1.30 us) |
+| 3 | 96 cycles (1.92 us) |
+| 4 to 62 | 16 x interval + 3 cycles |
+| 63 | 995 cycles (19.9 us), as 62 |
+
+The short intervals protect a row no better under load than an interval of 4 to 6, and an idle client sees a refresh in every cycle at interval 1.
+
+The controller's testbench (tb/refresh_tb.sv, `make refresh`) runs it around the real-number model in Icarus with a scoreboard of every word. It runs March C- over all rows, 20,000 random requests, a 30 us burst of reads only and one of writes only, back-to-back writes to the row that is due, and a stretch of three retention times in which rows 8 to 15 are kept by refresh alone. It runs with the tt parameters at an interval of 5, so refreshes meet traffic often, and with the ff_hot parameters at the longest interval. It also runs with the ff_hot parameters and 4,000 random requests at intervals 0, 1, 2, 3, 62 and 63. A final sequence reads the due row once and afterwards only rows that are not due, so every refresh waits as long as it can and that row comes round at exactly the bound, and a run whose longest wait falls short of the bound counts as a failure. It counts as a failure every read that does not return the last written word, every row that goes longer than the model's retention, than 1000 cycles or than the bound above without a refresh, read or write, every request stalled for more than 8 cycles, every write lost or reordered on its way to the macro, and any unknown value on an output after reset. A reset test (tb/refresh_reset_tb.sv) counts the output bits that are X or Z during and after reset.
 
 The controller goes through the kit's stock OpenROAD flow (flow/refresh_flow.tcl, flow/config.mk) from synthesis to a routed layout, repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once, with a 5% derate on cell and net delays. After the flow the script times the final layout with its extracted parasitics, one corner at a time, and reads the router's violation count. The client's inputs and every output get 30% of the 20 ns period, Q from the macro gets half of it, since it settles about 8 ns after the edge at ss_cold, and A, RE, WE and D are held 0.4 ns past the edge for the macro's clocked input registers.
 
@@ -99,7 +111,7 @@ The controller goes through the kit's stock OpenROAD flow (flow/refresh_flow.tcl
 
 | device | kit device | size | terminals (d g s b) |
 |---|---|---|---|
-| MW | sg13_hv_nmos | 0.3/0.6 um | WBL WWL SN VSS |
+| MW | sg13_hv_nmos | 0.3/0.6 um | SN WWL WBL VSS |
 | MS | sg13_lv_nmos | 0.3/0.4 um | RWL SN X VSS |
 | MR | sg13_lv_nmos | 0.5/0.3 um | X RWL RBL VSS |
 | CS | cap_cmim | 2 x 2 um, about 6 fF | SN VSS |
@@ -146,7 +158,7 @@ From `signoff sim` of the boost bench at tt and the droop bench at ff_hot, cell 
 
 ## Reference and trim
 
-RBLD carries the reference cell, whose storage gate sits at VDUM, fifteen idle read devices and wire that match RBL. The reference cell is one cell-size MS and one cell-size MR (design/gc3t_dummy.spice), so it loads RBLD as the selected cell loads RBL and the sense amplifier's tail step lifts both lines alike. An earlier reference of four MS and four MR halved the reference's threshold sigma but held more capacitance on RBLD, which moved the amplifier's decision threshold in the column by 30 mV or more (doc/failures.md), and its gates loaded RWLD. VDUM comes from eight taps of an rhigh ladder on the bench's copy of VDD, at 0.485 to 0.744 of VDD in steps of 3.7% (benches/vdum_ladder.spice), so a held code follows the supply. One code moves RBLD by about 40 mV at ff and 1.32 V.
+RBLD carries the reference cell, whose storage gate sits at VDUM, fifteen idle read devices and wire that match RBL. The reference cell is one cell-size MS and one cell-size MR (design/gc3t_dummy.spice), so it loads RBLD as the selected cell loads RBL and the sense amplifier's tail step lifts both lines alike. An earlier reference of four MS and four MR halved the reference's threshold sigma but held more capacitance on RBLD, which moved the amplifier's decision threshold in the column by 30 mV or more (doc/failures.md), and its gates loaded RWLD. VDUM comes from eight taps of an rhigh ladder on the bench's copy of VDD, at 0.400 to 0.659 of VDD in steps of 3.7% (benches/vdum_ladder.spice), so a held code follows the supply. One code moves RBLD by about 40 mV at ff and 1.32 V.
 
 ### VDUM pin
 
@@ -172,21 +184,21 @@ The column benches give the reference line the macro's surroundings: the other c
 
 The pattern figures and the access figure at ss_cold come from `.ci/run` on commit e03359a. The access bench runs at ss_cold alone in the sign-off run and was not run at ff_hot, sf_cold and fs_hot on this design; the pattern bench gives RBLD at SEN of 433.5 mV (ff_hot), 312.4 mV (sf_cold) and 395.2 mV (fs_hot).
 
-For each process corner the trim search (trim/trim_search.tcl) writes a '1' into row 0 and a '0' into row 1 of one extracted column at 27 C and that corner's own supply, reads the '0' at once and the '1' after 20 us of hold with WBL low, and keeps the code with the larger worse margin. The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run. The margins of every code, '0' / '1' after 20 us in mV, from the `make trim` run that wrote the table of commit 9fdc8e9 (extracted column, the macro's reference surroundings):
+For each process corner the trim search (trim/trim_search.tcl) writes a '1' into row 0 and a '0' into row 1 of one extracted column at 27 C and that corner's own supply, reads the '0' at once and the '1' after 20 us of hold with WBL low, and keeps the code that maximises the worse of the '0' margin and the '1' margin less a reserve of 180 mV. The choice is held at every temperature, and at 85 C a '1' of ff loses about 330 mV more of its margin by 112 us than it does in 20 us at 27 C while the '0' margin hardly moves, so the reserve hands that much of the '0' side to the '1'. The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run. The margins of every code, '0' / '1' after 20 us in mV, from the `make trim` run that wrote the present table (extracted column, the macro's reference surroundings):
 
 | process | supply | code 0 | code 1 | code 2 | code 3 | code 4 | code 5 | code 6 | code 7 | chosen |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.20 V | 202 / 483 | 239 / 447 | 275 / 410 | 311 / 373 | **348 / 335** | 385 / 298 | 422 / 260 | 458 / 223 | 4 |
-| ss | 1.08 V | 109 / 441 | 139 / 411 | 169 / 380 | 201 / 348 | 233 / 316 | **265 / 283** | 297 / 250 | 329 / 218 | 5 |
-| ff | 1.32 V | 299 / 390 | **339 / 349** | 381 / 307 | 422 / 265 | 464 / 223 | 505 / 181 | 546 / 139 | 588 / 97 | 1 |
-| sf | 1.08 V | 133 / 441 | 164 / 410 | 195 / 378 | 227 / 345 | 259 / 312 | **291 / 279** | 324 / 246 | 356 / 213 | 5 |
-| fs | 1.08 V | 185 / 417 | 217 / 384 | 250 / 351 | 282 / 318 | **315 / 285** | 347 / 252 | 380 / 218 | 413 / 185 | 4 |
+| tt | 1.20 V | 122 / 564 | 156 / 530 | 192 / 494 | 227 / 458 | **264 / 421** | 300 / 384 | 336 / 347 | 373 / 309 | 4 |
+| ss | 1.08 V | 46 / 502 | 72 / 478 | 100 / 450 | 129 / 421 | 159 / 390 | **190 / 358** | 222 / 326 | 254 / 294 | 5 |
+| ff | 1.32 V | 206 / 485 | **247 / 444** | 287 / 402 | 328 / 360 | 369 / 319 | 411 / 277 | 452 / 235 | 493 / 193 | 1 |
+| sf | 1.08 V | 67 / 506 | 94 / 479 | 124 / 450 | 154 / 419 | **185 / 388** | 217 / 355 | 249 / 322 | 281 / 290 | 4 |
+| fs | 1.08 V | 114 / 488 | 144 / 458 | 175 / 426 | **207 / 394** | 240 / 362 | 272 / 328 | 305 / 295 | 337 / 262 | 3 |
 
-Every chosen code has a code to spare at each end of the ladder and leads the next best by at least 14.4 mV, except at fs, where code 4 leads code 3 by 2.6 mV. That lead is above the trim's 1.5 mV numerical error, so the choice is stable, and either code leaves at least 282 mV of margin. On this design ss moved from code 6 to 5. Because the choice is made at 27 C, where a '1' droops far less than at 85 C, the ff code leaves about 300 mV of '0' margin unused at ff_hot.
+Every chosen code has a code to spare at each end of the ladder and leads the next best by 10.0 mV (sf) to 25.8 mV (fs), well above the trim's 1.5 mV numerical error. The ladder's taps were moved 2.3 steps lower for the reserve, so that the codes stay inside the ladder with those leads; ff now sits 2.3 steps (85 mV at 1.32 V) below its former tap, and the smallest worse margin at 27 C is ss's 178 mV.
 
 ![trim margins](trim_margins.png)
 
-The margins of every code at each process corner, with the chosen code marked (doc/plots/trim_margins.py, from the `make trim` runs of the table above, extracted column).
+The margins of every code at each process corner, with the chosen code marked (doc/plots/trim_margins.py, from the `make trim` runs of the table above, extracted column; the chosen code includes the 180 mV reserve on the '1' side).
 
 ## Sense amplifier and write driver
 
@@ -231,16 +243,18 @@ The periphery is one device wide, in bands of one device type down the column. T
 
 model/ascgaincellbuffer.sv is a real-number model of the macro with its ports, in which VDD, VWH, VDUM and VSS are real inputs. It runs a long record in seconds, where the whole macro on transistors takes about an hour for 67 cycles (1.3 us), and the refresh controller's testbench runs on it.
 
-Each cell holds a real storage level. A write or a writeback sets it to the corner's fresh level of its bit when the write window closes. In hold it moves as S(t) = S(0) - slope x ln(1 + t / knee), with WBL at the opposite level throughout: the storage gate's tunnelling grows exponentially with its voltage, so a '1' falls quickly at first and ever more slowly. A read turns the held level into the RBL level at SE through the column's read points, linearly between them, and compares it with RBLD. The read points come from reads of the extracted column, so they carry the lift that RWL gives a stored '1'. The bit is returned while the two differ by at least 40 mV, the specification's differential limit, and X inside that band, and Q follows SE by the sense time of the value read. The read access is therefore (SE - RWL 50%) plus the sense time. RE and WE together is a write. Q is X when SE rises more than 0.5 ns ahead of the corner's placement, and when VDD, VWH or VDUM differ from those of the parameter set by more than 20, 50 or 10 mV.
+Each cell holds a real storage level. A write or a writeback sets it to the corner's fresh level of its bit when the write window closes. In hold it moves as S(t) = S(0) - slope x ln(1 + t / knee), with WBL at the opposite level throughout: the storage gate's tunnelling grows exponentially with its voltage, so a '1' falls quickly at first and ever more slowly. A read turns the held level into the RBL level at SE through the column's read points, linearly between them, and compares it with RBLD. The read points come from reads of the extracted column, so they carry the lift that RWL gives a stored '1'. The bit is returned while the two differ by at least the amplifier's decision band (band_v), and X inside it. The band is what the threshold runs measure in the model bench's own column at the corner (the largest difference at which a read went wrong, after either previous decision), widened by one 6 mV step of those runs, because the band's edge lies somewhere between a wrong read and the next one. Q follows SE by the SE-to-SEN delay of the control's sense gate and driver (t_se_sen_ns) and the sense time of the value read. The read access is therefore (SE - RWL 50%) plus both. RE and WE together is a write. Q is X when SE rises more than 0.5 ns ahead of the corner's placement, t_rwl_ns + se_after_rwl_ns after CLK, and when VDD, VWH or VDUM differ from those of the parameter set by more than 20, 50 or 10 mV. t_rwl_ns is the macro's own CLK-to-RWL time, so SE placed 5.0 ns after the macro's RWL, as the datasheet asks, is on time.
 
-The parameters come from the model bench, benches/model.tcl, which runs three block simulations at the corner and then the model:
+The parameters come from the model bench, benches/model.tcl, which runs these simulations at the corner and then the model:
 
 | simulation | view | gives |
 |---|---|---|
 | a '1' with WBL low and a '0' with WBL high, written through the WWL driver and held, SN at 0, 1, 5, 10, 20 and 40 us | cell schematic | slope and knee of each value, fitted on 0, 20 and 40 us, and the fit's largest error |
 | a '1' and a '0' read alternately as in the access bench, then five rows preset to storage levels between them and read without writeback | extracted column | RBL and RBLD at SE against the storage level, the fresh levels, the RWL and SE times, the write-window end, the transistors' access and the highest boosted storage node |
+| two reads of the whole macro | extracted columns in the macro | CLK 50% to RWL 50% (t_rwl_ns) and SE 50% to SEN 50% (t_se_sen_ns), mean of the two reads |
+| the threshold bench's four runs of two columns with preset storage levels around the reference (Sense amplifier and write driver) | extracted column, nominal devices | the decision band |
 | the sense amplifier with the write driver on Q, its bit lines carrying the extracted wire capacitance, sixteen idle read devices and the predischarge, its inner nets and Q the extracted column's wire to ground, deciding each value after the other at the column's levels | schematic with extracted wire loads | sense time of each value, SEN 50% to Q 50% |
-| the model in Icarus (tb/model_tb.sv) | model | access on reads where Q changes, and retention: holds with the clock stopped, in 1 us steps to the first failure and then in 0.1 us steps |
+| the model in Icarus (tb/model_tb.sv) | model | access on reads where Q changes, 128 bits read with SE 5.0 ns after t_rwl_ns, and retention: holds with the clock stopped, in 1 us steps to the first failure and then in 0.1 us steps |
 
 | corner | model access | transistors' access | error | sense time '1' / '0' | '1' droop at the start of hold | '1' droop fit error | model retention |
 |---|---|---|---|---|---|---|---|
@@ -259,7 +273,7 @@ iverilog -g2012 -o run.vvp my_testbench.sv model/ascgaincellbuffer.sv
 vvp -n run.vvp +params=model/params/ff_hot.txt
 ```
 
-The testbench drives VDD, VWH and VDUM with the parameter set's own dut.vdd_v, dut.vwh_v and dut.vdum_v, VSS with 0, and SE dut.t_rwl_ns + dut.se_after_rwl_ns after each rising CLK (tb/model_tb.sv shows it). dut.retention_us gives the model's retention at that corner.
+The testbench drives VDD, VWH and VDUM with the parameter set's own dut.vdd_v, dut.vwh_v and dut.vdum_v, VSS with 0, and SE 5.0 ns after the macro's RWL, dut.t_rwl_ns + 5.0 after each rising CLK (tb/model_tb.sv shows it). dut.retention_us gives the model's retention at that corner.
 
 With the planted fault that draws MW as sg13_lv_nmos, in the layout script and the schematic alike, the model bench at ff_hot gives a '1' droop of 4.2 x 10^6 mV/us at the start of hold against 86 mV/us, and a retention of 0 us, so model_retention fails (`signoff sim` of the model bench at ff_hot on a patched copy of the working tree before commit f623446, and the faults check of `.ci/run` on commit aae7d5a).
 

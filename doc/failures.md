@@ -17,7 +17,7 @@ The gate share that sets the boost also sets the tunnelling droop, so the two pu
 | 3 | 0.3/0.4 | 2.5 um | 374 mV | 1.27 |
 | 4 | 0.3/0.3 | 2.5 um | 313 mV | 1.21 |
 
-Attempts 3 and 4 fail boost_ratio, a binding row. Attempt 2 meets it by 5% in a bare-cell sweep and would lose about 2% more to the bench's real WWL driver and buffers, which is too thin, so attempt 1 stands and the droop row stays pending with 416 mV. Attempt 1 is the committed cell under signoff (droop bench at ff_hot, boost bench at tt). Attempts 2 to 4 come from bare-cell sweeps in plain ngspice with the same devices, ideal drive and reltol=1e-4 (attempt 1 reads 1.44 there). The retention bench answers whether such a drooped '1' still reads: every sample reads right at 20 us, and half of them lose every '1' at 50 us.
+Attempts 3 and 4 fail boost_ratio, a binding row. Attempt 2 meets it by 5% in a bare-cell sweep and would lose about 2% more to the bench's real WWL driver and buffers, which is too thin, so attempt 1 stands and the droop row stays pending with 416 mV. Attempt 1 is the committed cell under signoff (droop bench at ff_hot, boost bench at tt). Attempts 2 to 4 come from bare-cell sweeps in plain ngspice with the same devices, ideal drive and reltol=1e-4 (attempt 1 reads 1.44 there). The retention bench answers whether such a drooped '1' still reads: at ff_hot every one of its eight mismatch samples reads right well past 20 us (the datasheet's retention sweep gives the figures).
 
 ## Supply current above 250 uA
 
@@ -201,3 +201,15 @@ With the smaller amplifier, make model on commit 9fdc8e9 gave model_agreement_co
 ## Fewer reads on time at 0.9 V
 
 On the periphery sized to its margin the stretch row pattern_low_voltage fell from 776 to 544: every writeback is still fresh, but only 32 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe (264 before). The cause was not analysed; the smaller amplifier and RWL falling a fixed delay after SE are the first suspects. The row stays a listed stretch miss.
+
+## Model at the macro's own timing
+
+The model took CLK to RWL from the column benches, whose row select rises at the latest corner's time (1.76 ns), so t_rwl_ns was 2.0 ns at tt where the macro's RWL reaches 50% 1.14 ns after CLK. A testbench that placed SE 5.0 ns after the macro's RWL was then 0.86 ns ahead of the model's placement, and the model returned X on every read. Its Q also followed SE by the sense time alone, without the 0.18 to 0.37 ns that SE takes through the control's sense gate and driver into sixteen columns, and it decided with the specification's 40 mV where the amplifier in the column resolves a few mV. The model bench now runs two reads of the whole macro and takes both delays from them, the band comes from the threshold runs in the bench's own column, and model_timed_reads counts the bits that the model returns X or wrong with SE 5.0 ns after the macro's RWL.
+
+## Refresh interval above the retention
+
+The controller applied any refresh_interval. At the all-ones code 63 a row waited 1008 cycles with no traffic and 1011 with waits, past the 1000 cycles of 20 us, and at 1 to 3 two requests merged while one still waited, so a row waited 64 cycles at interval 1 against the stated 19. The interval is now clamped to LONGEST_INTERVAL (62), the datasheet states the wait at every interval, and refresh_bench runs 0, 1, 2, 3, 62 and 63 and requires every run to reach its bound and never pass it.
+
+## Retention long at ff_hot
+
+The stretch row retention_long asks for 100 us at ff_hot over 8 samples. Attempts 1 to 3 at the former 80 us target are in "Retention below its 80 us target"; on the 5 um column, with the trim of that note, the worst sample read right at 90 us and failed at 112 us, with its '1' 10.2 mV below RBLD there while the '0' kept 390 mV. Attempt 4: the trim keeps a 180 mV reserve on the '1' side (trim/trim_search.tcl), since a '1' of ff loses about 330 mV more margin by 112 us at 85 C than in 20 us at 27 C, and the ladder's taps moved 2.3 steps lower so every code keeps a spare code at each end and a lead of at least 10 mV. ff sits 85 mV lower at 1.32 V. The worst of samples 1 and 2, which held the former worst sample, reads right to 175 us (`signoff sim` of the retention bench at ff_hot before commit), and the differential at ss_cold and sf_cold, where the '0' side lost most, is at least 133.8 mV over 16 samples with no wrong decision.
