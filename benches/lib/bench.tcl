@@ -70,9 +70,12 @@ proc bench::trim_code {process} {
 # several hundred ns to settle.
 # plates lists the inner nodes of the MIMs on VDUM, which need the same start. The used tap
 # takes VDUM's start through the 0 V source; a start of its own makes the run fail.
+# 1 kOhm parts the used tap's MIM from the macro's MIM on VDUM. Joined through the 0 V source
+# alone, their 55 mOhm series resistors closed a loop with a femtosecond time constant, which
+# stopped the pattern at sf_cold with "timestep too small" at the tap.
 proc bench::vdum_source {code {plates {}}} {
     set taps {}
-    set lines [list "vladder vdum_ref 0 \{vdd\}" "vvdum_sense vdum_tap$code vdum 0"]
+    set lines [list "vladder vdum_ref 0 \{vdd\}" "rvdum_sense vdum_tap$code vdum_sense 1k" "vvdum_sense vdum_sense vdum 0"]
     set starts {}
     for {set tap 0} {$tap < 8} {incr tap} {
         lappend taps vdum_tap$tap
@@ -124,7 +127,8 @@ proc bench::vdum_start {code} {
 # level there. At the start the MIM shares charge with the wire loads, and the ramp couples
 # into VDUM. Both shifts hardly depend on the start, so VDUM at the end of the pre-run is a
 # straight line of its start, and two runs 20 mV apart fix it. The settled level is VDUM plus
-# the tap's current times the tap's source resistance, the two ladder halves in parallel.
+# the tap's current times the tap's source resistance, the two ladder halves in parallel and
+# the 1 kOhm of bench::vdum_source.
 # The benches that place SE take their second run from the SE pre-run (bench::place_se).
 proc bench::settle_vdum {code {largest 1}} {
     variable settle_ns
@@ -158,7 +162,7 @@ proc bench::vdum_solve {code} {
         "meas tran ladder_top find v(vdum_ref) at=$at" \
         "meas tran ladder_current find i(vladder) at=$at" \
         "meas tran tap_current find i(vvdum_sense) at=$at" \
-        "let vdum_source_r = vdum_second * (ladder_top - vdum_second) / (-ladder_current * ladder_top)" \
+        "let vdum_source_r = vdum_second * (ladder_top - vdum_second) / (-ladder_current * ladder_top) + 1000" \
         "let vdum_settled = vdum_second + tap_current * vdum_source_r" \
         "let vdum_slope = (vdum_second - \$vdum_first) / 0.02" \
         "let vdum_begin = [vdum_start $code] + (vdum_settled - \$vdum_first) / vdum_slope" \

@@ -19,9 +19,9 @@ ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG1
 
 ## Operation
 
-A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles. The row decoder is predecoded: the two low address bits select one of four lines, and each group of four selects is gated by its own phase line, so a phase edge moves one group line and four selects. In a read cycle the predischarge (PRE) is released, and a buffer after PRE has fallen the read phase opens, so the selected RWL and the reference word line RWLD rise about 1.1 ns after the clock (1.8 ns at ss_cold). The bit line RBL of a '1' climbs while a '0' stays near 0.05 V, and the reference line RBLD settles in between. SE comes 5.0 ns after RWL 50%. Gated inside the macro by the registered RE, it fires the sense amplifiers through an and2 and a buf_4 that drive all sixteen columns, and an SR latch in each amplifier holds Q until the next sense.
+A, RE and WE are registered on every rising CLK edge. The data registers take D only when WE is high, through a kit clock gate, so DL keeps the last written word through reads and idle cycles. The row decoder is predecoded: the two low address bits select one of four lines, and the two high bits select one of four group lines ahead of the read phase, so a phase edge meets a nand2 and moves one group and four selects. A kit clock gate latches RE and not WE while CLK is low, so in a read cycle the predischarge (PRE) is released four gates after the rising edge, whatever the cycle before was. A buffer after PRE has fallen the read phase opens, and the selected RWL and the reference word line RWLD reach 50% about 0.86 ns after the clock at tt (1.40 ns at ss_cold, 1.84 ns at tt and 0.9 V). The bit line RBL of a '1' climbs while a '0' stays near 0.05 V, and the reference line RBLD settles in between. SE comes 5.0 ns after RWL 50%. Gated inside the macro by the registered RE, it fires the sense amplifiers through an and2 and a buf_4 that drive all sixteen columns, and an SR latch in each amplifier holds Q until the next sense.
 
-The read phase ends a fixed delay after SE has passed the sense gate (two dlygate4sd3 and a dlygate4sd1 into a latch that CLK low clears), so RWL and RWLD fall about 1.1 ns after SEN at tt and 1.6 ns at ss_cold, once the amplifier has decided, and no longer stay high until CLK falls. Without an SE the phase still ends one gate after CLK falls. The write window opens after CLK falls and closes on a timer that starts at the CLK fall: a 180 um rppd charges a 4 x 4 um MIM, and a long PMOS-heavy inverter senses it. An NMOS empties the MIM from the window's close to the next CLK fall, so every window starts from 0 V whatever the duty cycle or a clock stop before it. The write driver has no latch of its own. WBL follows the amplifier's Q while WB is high (reads and refresh) and DL otherwise (writes), and both hold still while WBL matters: Q from its sense to the next one, DL from the write cycle's clock edge. In the window WWL rises to VWH. PRE returns three dlygate4sd3 and a dlygate4sd1 after the window, once WWL is low.
+The read phase ends a fixed delay after SE has passed the sense gate (two dlygate4sd3 and a dlygate4sd1 into a latch that CLK low clears), so RWL and RWLD fall about 1.1 ns after SEN at tt and 1.6 ns at ss_cold, once the amplifier has decided, and no longer stay high until CLK falls. Without an SE the phase still ends when CLK falls, through the clock gate's output. The write window opens after CLK falls and closes on a timer that starts at the CLK fall: a 180 um rppd charges a 4 x 4 um MIM, and a long PMOS-heavy inverter senses it. An NMOS empties the MIM from the window's close to the next CLK fall, so every window starts from 0 V whatever the duty cycle or a clock stop before it. The write driver has no latch of its own. WBL follows the amplifier's Q while WB is high (reads and refresh) and DL otherwise (writes), and both hold still while WBL matters: Q from its sense to the next one, DL from the write cycle's clock edge. In the window WWL rises to VWH. PRE returns three dlygate4sd3 and a dlygate4sd1 after the window, once WWL is low.
 
 A read cycle with writeback at tt (times in ns after the rising clock edge):
 

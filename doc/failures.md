@@ -200,7 +200,7 @@ With the smaller amplifier, make model on commit 9fdc8e9 gave model_agreement_co
 
 ## Fewer reads on time at 0.9 V
 
-On the periphery sized to its margin the stretch row pattern_low_voltage fell from 776 to 544: every writeback is still fresh, but only 32 of 512 reads have Q within 10% of its rail at the 9.5 ns strobe (264 before). The cause was not analysed; the smaller amplifier and RWL falling a fixed delay after SE are the first suspects. The row stays a listed stretch miss.
+On the periphery sized to its margin the stretch row pattern_low_voltage fell from 776 to 544: every writeback was still fresh, but only 32 of 512 reads had Q within 10% of its rail at the 9.5 ns strobe (264 before). At 0.9 V the first read after any cycle that was not a read raised RWL 2.63 ns after CLK, 0.44 ns later than a read after a read, because PRE waited for the RE and WE flops and the read phase waits for PRE. SE is placed from that slowest read, so every read reached SEN 8.3 ns after the edge, and a '0', which goes through one more gate of the amplifier's NOR latch, reached 10% of VDD only at 10.0 ns. The control now releases PRE through a kit clock gate (sg13g2_lgcp_1) that latches RE and not WE while CLK is low, and the read groups are decoded from the address flops ahead of the phase, so the phase meets a nand2 instead of a four-high nand4. CLK to RWL at 0.9 V went from 2.67 to 1.84 ns (control_timing at tt and 0.9 V) at a cost of 1.7 uA in the control at tt and 1.2 V, and the pattern at 0.9 V gave 1024 of 1024 with every Q within 17 mV of its rail at the strobe (`signoff sim` of the pattern bench at tt and 0.9 V before commit).
 
 ## Model at the macro's own timing
 
@@ -213,3 +213,7 @@ The controller applied any refresh_interval. At the all-ones code 63 a row waite
 ## Retention long at ff_hot
 
 The stretch row retention_long asks for 100 us at ff_hot over 8 samples. Attempts 1 to 3 at the former 80 us target are in "Retention below its 80 us target"; on the 5 um column, with the trim of that note, the worst sample read right at 90 us and failed at 112 us, with its '1' 10.2 mV below RBLD there while the '0' kept 390 mV. Attempt 4: the trim keeps a 180 mV reserve on the '1' side (trim/trim_search.tcl), since a '1' of ff loses about 330 mV more margin by 112 us at 85 C than in 20 us at 27 C, and the ladder's taps moved 2.3 steps lower so every code keeps a spare code at each end and a lead of at least 10 mV. ff sits 85 mV lower at 1.32 V. The worst of samples 1 and 2, which held the former worst sample, reads right to 175 us (`signoff sim` of the retention bench at ff_hot before commit), and the differential at ss_cold and sf_cold, where the '0' side lost most, is at least 133.8 mV over 16 samples with no wrong decision.
+
+## Stiff loop at the used ladder tap
+
+In the CI run of commit 70c8a5f the pattern at sf_cold, the first run on code 4 of the lower ladder, stopped with "timestep too small" at vdum_tap4, in the VDUM pre-run at 11.8 ns and in the main run at 475 ns. The used tap's 2 x 2 um MIM and the macro's MIM on VDUM were joined by the 0 V source that measures the tap's current, and with their 55 mOhm series resistors the two made a loop with a femtosecond time constant. A 1 kOhm resistor between the tap and the source parts them (bench::vdum_source). The failing deck then ran past 510 ns in a run cut short at 520 ns, and so did the same deck without the used tap's MIM or with rshunt on every node. The 1 kOhm adds 2.7 uV to VDUM at the macro's mean 2.7 nA.
