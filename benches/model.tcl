@@ -192,14 +192,14 @@ set se_to_sen [expr {[tcl::mathop::+ {*}$sen_delays] / [llength $sen_delays]}]
 # decision band of the amplifier in its column
 # The threshold runs of the threshold bench on this corner's nominal devices. The band's
 # edge lies between a read that failed and the next target, so the model takes the band
-# one target step wider, and never less than 1 mV.
+# one target step wider.
 set context [dict create vdd $vdd half $half code $code netlist $netlist]
 set thresholds [threshold::measure model_threshold $context]
 set measured_band 0.0
 foreach column $threshold::columns {
     set measured_band [expr {max($measured_band, [dict get $thresholds $column band])}]
 }
-set model_band [expr {max(0.001, $measured_band + $threshold::step)}]
+set model_band [expr {$measured_band + $threshold::step}]
 
 # sense amplifier under its column load
 # Each amplifier first decides the other value, then the value it is timed on, with

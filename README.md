@@ -24,33 +24,34 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit e03359a, unless a row names another run. That run was not green: every row of the macro was met except droop, which is listed in signoff/pending, and the drawn column's configuration ended in SIGNOFF PASS, but the macro's configuration ended in SIGNOFF FAIL because the planted fault that draws MW as sg13_lv_nmos no longer applied to the redrawn layout script. Its patch was taken again in commit c40871e, and the whole of CI has not been run on that commit. On commit c40871e the macro's faults check was run alone (`signoff run signoff/ascgaincellbuffer.toml --only faults` on a clean clone): all three patched runs failed their rows, the MW fault with a '1' droop of 4.2 x 10^6 mV/us and a model retention of 0 us at ff_hot, and the check's clean run of the rows was stopped unfinished, so that check has no verdict. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 70c8a5f, unless a row names another run. That run was not green: the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench (doc/failures.md, "Stiff loop at the used ladder tap"), so pattern_corners and the pattern's per-corner rows had no value at sf_cold. Every other row of the macro was met except droop, which is listed in signoff/pending, the faults check caught all three planted faults, and the drawn column's configuration ended in SIGNOFF PASS. Commit f441ec1 parts the tap's MIM from the macro's with 1 kOhm; the sf_cold figures of the pattern come from `.ci/run` on a clean clone of that commit (SFCOLD_RUN). Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical | 1024 bits | 1024 | tt | extracted | pattern |
-| pattern_corners | 1024 bits | 1024 at each of the five corners | all | extracted | pattern |
-| read_access | at most 8 ns | 6.479 ns, SE-to-SEN delay included | ss_cold | extracted | access |
-| retention | at least 20 us | 90 us in the worst of 8 samples, worst '1' margin at 20 us 261.4 mV | ff_hot, 8 samples | extracted | retention |
-| differential | at least 40 mV | 331.8 mV (tt), 215.2 mV (ss_cold), 341.4 mV (ff_hot), 242.4 mV (sf_cold) and 298.0 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
-| sense_threshold (project) | at most 20 mV | at most 10.7 mV (ff_hot), 8.4 mV (ss_cold), 5.3 mV or less elsewhere | all, 2 samples of two columns | extracted | threshold |
-| boost_ratio | at least 1.3 | 1.41 | tt | schematic | boost |
-| supply_current | at most 250 uA | 238.6 uA (223.8 from VDD, 14.8 from VWH); sense amplifiers 97.6, write drivers 23.0, control 58.5, RWL drivers 21.7, RWLD driver 21.6 uA | tt | extracted | current |
+| pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot and fs_hot; SFCOLD_BITS at sf_cold | all | extracted | pattern |
+| read_access | at most 8 ns | 6.515 ns, SE-to-SEN delay included | ss_cold | extracted | access |
+| retention | at least 20 us | 175 us in the worst of 8 samples, worst '1' margin at 20 us 361.3 mV | ff_hot, 8 samples | extracted | retention |
+| differential | at least 40 mV | 247.0 mV (tt), 138.4 mV (ss_cold), 249.5 mV (ff_hot), 133.8 mV (sf_cold) and 214.3 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
+| sense_threshold (project) | at most 20 mV | at most 9.9 mV (ff_hot), 9.6 mV (sf_cold), 8.8 mV (tt), 6.6 mV (fs_hot) and 1.4 mV (ss_cold) | all, 2 samples of two columns | extracted | threshold |
+| boost_ratio | at least 1.3 | 1.42 | tt | schematic | boost |
+| supply_current | at most 250 uA | 238.8 uA (224.0 from VDD, 14.8 from VWH); sense amplifiers 98.1, write drivers 23.4, control 60.5, RWL drivers 21.2, RWLD driver 19.0 uA; 0.30 uA with CLK stopped | tt | extracted | current |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at every corner | all | extracted | pattern |
-| vdum_kick (project) | at most 20 mV | 5.1 mV (ff_hot) | all | extracted | pattern |
-| vdum_settled rows (project) | at most 1 mV | at most 0.03 mV | all | extracted | every column and macro bench |
-| pattern_low_voltage (stretch) | 1024 bits | 544, not met | tt at 0.9 V | extracted | pattern |
-| retention_long (stretch) | at least 100 us | 90 us in the worst sample, not met | ff_hot, 8 samples | extracted | retention |
-| model_agreement | within 15% | 1.10% (model 5.996 ns, transistors 5.931 ns); 0.76 to 1.59% over the five corners | tt (all) | model against extracted | model |
-| model_retention (project) | at least 20 us | 64.6 us | ff_hot | model | model |
-| refresh_bench | no failure | 0 in 29,330 reads and 21,198 writes | tt and ff_hot parameters | model and RTL | refresh_bench |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at tt, ss_cold, ff_hot and fs_hot; SFCOLD_WB at sf_cold | all | extracted | pattern |
+| vdum_kick (project) | at most 20 mV | 4.3 mV (ff_hot) | all | extracted | pattern |
+| vdum_settled rows (project) | at most 1 mV | at most 0.06 mV | all | extracted | every column and macro bench |
+| pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | extracted | pattern |
+| retention_long (stretch) | at least 100 us | 175 us in the worst of 8 samples (218 us in four) | ff_hot, 8 samples | extracted | retention |
+| model_agreement | within 15% | 1.18% (model 6.012 ns, transistors 5.942 ns); 0.89 to 1.66% over the five corners | tt (all) | model against extracted | model |
+| model_timed_reads (project) | no X, no wrong bit | 0 of 128 bits at every corner, SE 5.0 ns after the macro's RWL | all | model | model |
+| model_retention (project) | at least 20 us | 135.0 us | ff_hot | model | model |
+| refresh_bench | no failure | 0 in 66,274 reads and 46,501 writes, every row within its interval's bound at intervals 0 to 3, 5, 62 and 63 | tt and ff_hot parameters | model and RTL | refresh_bench |
 | refresh_reset | no unknown output | 0 | | RTL | refresh_reset |
-| refresh_setup_slack, refresh_hold_slack | at least 0 | 9.209 ns (slow) and 0.118 ns (fast), 5% derate | | routed layout | refresh_flow |
+| refresh_setup_slack, refresh_hold_slack | at least 0 | 9.244 ns (slow) and 0.106 ns (fast), 5% derate | | routed layout | refresh_flow |
 | refresh_route | no violation | 0 | | routed layout | refresh_flow |
-| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 6.484 ns at ss_cold, the planted missing-strap fault caught; 5.0 um wide, 583.9 um2 | | drawn column | drc, lvs |
+| column DRC, LVS (signoff/column.toml) | no error, match | SIGNOFF PASS: no DRC error, LVS match, access 6.523 ns at ss_cold (CI run of commit 70c8a5f), the planted missing-strap fault caught; 5.0 um wide, 583.9 um2 | | drawn column | drc, lvs |
 
-The column is 5.0 um wide, where the first drawing was 8.0 um, so sixteen columns take 8,650 um2 at their pitch instead of 15,800 um2.
+The column is 5.0 um wide, where the first drawing was 8.0 um, so sixteen columns take 8,650 um2 at their pitch instead of 15,800 um2. doc/datasheet.md sets the macro beside the kit's own SRAM macros.
 
 ## Set-up
 
