@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - CR2
      - The trim balanced fresh margins, so at ff_hot a '1' ran out after 20 to 50 us while the '0' kept 460 mV, and the retention bench's first two hold points were 20 and 50 us.
      - retention margin unknown
-     - The trim keeps the code that maximises the worse of the '0' margin and the margin of a '1' read after 20 us of hold with WBL low, at 27 C (trim/trim_search.tcl). The retention bench holds at 20, 25, 31, 38, 47, 58, 72, 90, 112, 140, 175 and 218 us and prints the worst '1' margin at 20 us. make retention sweeps in 4 us steps around the first failure of each sample.
+     - The trim keeps the code that maximises the worse of the '0' margin and the margin of a '1' read after 20 us of hold with WBL low less a 180 mV reserve for the hot droop, at 27 C (trim/trim_search.tcl). The retention bench holds at 20, 25, 31, 38, 47, 58, 72, 90, 112, 140, 175 and 218 us and prints the worst '1' margin at 20 us. make retention sweeps in 4 us steps around the first failure of each sample.
      - retention and retention_long rows; make retention record in doc/datasheet.md
    * - CR3
      - The ladder was too narrow: ss sat on the top code and ff one code above the bottom.

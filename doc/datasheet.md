@@ -244,7 +244,7 @@ The periphery is one device wide, in bands of one device type down the column. T
 
 ## Model
 
-model/ascgaincellbuffer.sv is a real-number model of the macro with its ports, in which VDD, VWH, VDUM and VSS are real inputs. It runs a long record in seconds, where the whole macro on transistors takes about an hour for 67 cycles (1.3 us), and the refresh controller's testbench runs on it.
+model/ascgaincellbuffer.sv is a real-number model of the macro with its ports, in which VDD, VWH, VDUM and VSS are real inputs. It runs a long record in seconds, where the whole macro on transistors takes about 40 minutes for 67 cycles (1.3 us), and the refresh controller's testbench runs on it.
 
 Each cell holds a real storage level. A write or a writeback sets it to the corner's fresh level of its bit when the write window closes. In hold it moves as S(t) = S(0) - slope x ln(1 + t / knee), with WBL at the opposite level throughout: the storage gate's tunnelling grows exponentially with its voltage, so a '1' falls quickly at first and ever more slowly. A read turns the held level into the RBL level at SE through the column's read points, linearly between them, and compares it with RBLD. The read points come from reads of the extracted column, so they carry the lift that RWL gives a stored '1'. The bit is returned while the two differ by at least the amplifier's decision band (band_v), and X inside it. The band is what the threshold runs measure in the model bench's own column at the corner (the largest difference at which a read went wrong, after either previous decision), widened by one 6 mV step of those runs, because the band's edge lies somewhere between a wrong read and the next one. Q follows SE by the SE-to-SEN delay of the control's sense gate and driver (t_se_sen_ns) and the sense time of the value read. The read access is therefore (SE - RWL 50%) plus both. RE and WE together is a write. Q is X when SE rises more than 0.5 ns ahead of the corner's placement, t_rwl_ns + se_after_rwl_ns after CLK, and when VDD, VWH or VDUM differ from those of the parameter set by more than 20, 50 or 10 mV. t_rwl_ns is the macro's own CLK-to-RWL time, so SE placed 5.0 ns after the macro's RWL, as the datasheet asks, is on time.
 
@@ -267,7 +267,7 @@ The parameters come from the model bench, benches/model.tcl, which runs these si
 | sf_cold | 1.076 ns | 0.299 ns | 6.274 ns | 6.171 ns | 1.66% | 0.694 / 0.976 ns | 8.9 mV (2.9) | 1.1 mV/us | 0.1 mV | 1893.7 us |
 | fs_hot | 1.107 ns | 0.310 ns | 6.315 ns | 6.214 ns | 1.62% | 0.806 / 1.005 ns | 6.9 mV (0.9) | 10.6 mV/us | 0.5 mV | 292.8 us |
 
-The figures come from the model bench in `.ci/run` on commit 70c8a5f (model against the extracted column, CLK to RWL and SE to SEN from the whole macro). At every corner the model returns no X and no wrong bit in the 128 bits that it reads with SE 5.0 ns after the macro's RWL (model_timed_reads). Before the model took CLK to RWL from the macro it used the column benches' row select, 2.0 ns at tt against the macro's 1.14 ns (0.86 ns since the early PRE release), and returned X on every read timed from the macro's RWL. The model reads 0.05 to 0.11 ns slow at every corner, since the column bench lets RWL fall at the earliest corner's time after SE, which the model does not. Without the extracted column's wire on the amplifier's inner nets the lone amplifier decided 0.2 to 0.5 ns faster than the one in the column, and the model read up to 6.3% fast. Its retention at ff_hot, 135.0 us, is shorter than the 175 to 218 us that the extracted column keeps over eight mismatch samples (Results), since the model waits for its band where the transistors of most samples still decide right below it, and the lone cell's schematic droops a little faster than the drawn one. Its band is that of the nominal devices and does not cover mismatch, which moves the threshold by up to 9.9 mV (Sense amplifier and write driver).
+The figures come from the model bench in `.ci/run` on commit 70c8a5f (model against the extracted column, CLK to RWL and SE to SEN from the whole macro). At every corner the model returns no X and no wrong bit in the 128 bits that it reads with SE 5.0 ns after the macro's RWL (model_timed_reads). Before the model took CLK to RWL from the macro it used the column benches' row select, 2.0 ns at tt against the macro's 1.14 ns (0.86 ns since the early PRE release), and returned X on every read timed from the macro's RWL. The model reads 0.05 to 0.11 ns slow at every corner. The column bench also lets RWL fall at the earliest corner's time after SE, which the model does not. Without the extracted column's wire on the amplifier's inner nets the lone amplifier decided 0.2 to 0.5 ns faster than the one in the column, and the model read up to 6.3% fast. Its retention at ff_hot, 135.0 us, is shorter than the 175 to 218 us that the extracted column keeps over eight mismatch samples (Results), since the model waits for its band where the transistors of most samples still decide right below it, and the lone cell's schematic droops a little faster than the drawn one. Its band is that of the nominal devices and does not cover mismatch, which moves the threshold by up to 9.9 mV (Sense amplifier and write driver).
 
 `make model` runs the bench at every corner and copies the parameters to model/params/CORNER.txt, which are committed; every sign-off run compares a fresh set with them, read points included (model_parameters). To use the model:
 
@@ -388,7 +388,7 @@ The kit ships SRAM macros (sg13g2_sram) down to 1,408 bits. The table below sets
 
 Our figures come from `.ci/run` on commit 70c8a5f at tt. The area is that of the drawn columns alone, since the control, the 33 row drivers and the VDUM MIM are not drawn. CLK to Q is the model bench's CLK-to-RWL time from the whole macro plus the column's read access from RWL (access bench). The energy is the current bench's mean supply current in continuous read-writeback at 50 MHz, 224.0 uA from VDD at 1.2 V and 14.8 uA from VWH at 2.5 V, times the 20 ns cycle. The standby figure is the current bench's supply current with CLK stopped after the last cycle. A gain cell keeps its data only while it is refreshed, and the refresh controller reads each of the 16 rows once in 20 us (the specification's retention at ff_hot), which costs 16 such reads in 20 us at any temperature.
 
-Per bit our columns alone take about four times the area of the kit's single-port 256 x 8 macro, because a 256-bit macro spends most of its area on the sense amplifier and write driver of each of its 16 columns, where the kit's macros share them among many more bits. A read costs 30 to 60% of the kit's energy per bit. The access is more than twice the kit's, set by the 5.0 ns that the benches leave between RWL and SE, and the refresh costs about 200 times the kit's typical leakage.
+Per bit our columns alone take about four times the area of the kit's single-port 256 x 8 macro. Nearly half of each column's height (50.3 of 108.1 um) is its sense amplifier, write driver and predischarge, which the kit's macros share among many more bits, and the cell itself, 5.0 x 3.4 um with its MIM, takes twice the kit macro's whole area per bit. A read costs 30 to 60% of the kit's energy per bit. The access is more than twice the kit's, set by the 5.0 ns that the benches leave between RWL and SE, and the refresh costs about 200 times the kit's typical leakage.
 
 ## Corners, mismatch and crossed corners
 
