@@ -24,12 +24,12 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 70c8a5f, unless a row names another run. That run was not green: the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench (doc/failures.md, "Stiff loop at the used ladder tap"), so pattern_corners and the pattern's per-corner rows had no value at sf_cold. Every other row of the macro was met except droop, which is listed in signoff/pending, the faults check caught all three planted faults, and the drawn column's configuration ended in SIGNOFF PASS. Commit f441ec1 parts the tap's MIM from the macro's with 1 kOhm; the sf_cold figures of the pattern come from `.ci/run` on a clean clone of that commit (SFCOLD_RUN). Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 70c8a5f, unless a row names another run. That run was not green: the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench (doc/failures.md, "Stiff loop at the used ladder tap"), so pattern_corners and the pattern's per-corner rows had no value at sf_cold. Every other row of the macro was met except droop, which is listed in signoff/pending, the faults check caught all three planted faults, and the drawn column's configuration ended in SIGNOFF PASS. Commit f441ec1 parts the tap's MIM from the macro's with 1 kOhm; the sf_cold figures of the pattern come from `.ci/run` on a clean clone of that commit. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|
 | pattern_typical | 1024 bits | 1024 | tt | extracted | pattern |
-| pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot and fs_hot; SFCOLD_BITS at sf_cold | all | extracted | pattern |
+| pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot and fs_hot; 1024 at sf_cold (commit f441ec1) | all | extracted | pattern |
 | read_access | at most 8 ns | 6.515 ns, SE-to-SEN delay included | ss_cold | extracted | access |
 | retention | at least 20 us | 175 us in the worst of 8 samples, worst '1' margin at 20 us 361.3 mV | ff_hot, 8 samples | extracted | retention |
 | differential | at least 40 mV | 247.0 mV (tt), 138.4 mV (ss_cold), 249.5 mV (ff_hot), 133.8 mV (sf_cold) and 214.3 mV (fs_hot), no wrong decision | all, 16 samples each | extracted | differential |
@@ -37,7 +37,7 @@ The figures come from `.ci/run` (the project's own tests, then `make check`) on 
 | boost_ratio | at least 1.3 | 1.42 | tt | schematic | boost |
 | supply_current | at most 250 uA | 238.8 uA (224.0 from VDD, 14.8 from VWH); sense amplifiers 98.1, write drivers 23.4, control 60.5, RWL drivers 21.2, RWLD driver 19.0 uA; 0.30 uA with CLK stopped | tt | extracted | current |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at tt, ss_cold, ff_hot and fs_hot; SFCOLD_WB at sf_cold | all | extracted | pattern |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at tt, ss_cold, ff_hot and fs_hot; 16 of 16 at sf_cold (commit f441ec1) | all | extracted | pattern |
 | vdum_kick (project) | at most 20 mV | 4.3 mV (ff_hot) | all | extracted | pattern |
 | vdum_settled rows (project) | at most 1 mV | at most 0.06 mV | all | extracted | every column and macro bench |
 | pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | extracted | pattern |
@@ -75,25 +75,27 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-`.ci/run` on a clean clone of commit e03359a took 83.4 minutes on this machine with 8 cores, with one ngspice thread a run and nothing else on the machine; the longest run took 43.4 minutes. Its runs added up to 641 CPU-minutes, as the runs' folders time them (from the first file a run writes to the last):
+`.ci/run` on a clean clone of commit f441ec1 took CI_WALL minutes on this machine with 8 cores, with one ngspice thread a run; the longest run, a pattern, took 38.6 minutes. The clean-clone run of commit 70c8a5f took 82.5 minutes, with one pattern run stopped early (Results). The runs add up to about 600 CPU-minutes, as the runs' folders time them (from the first file a run writes to the last; the pattern runs from commit f441ec1, the others from commit 70c8a5f):
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|
-| pattern (whole macro with extracted columns, 67 cycles and the pre-runs) | 6 | 38.7 to 43.4 | 245 |
-| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.2 to 1.8 | 123 |
-| retention (two extracted columns, 218 us, 12 hold points) | 8 | 12.7 to 14.8 | 107 |
-| threshold (two extracted columns, four runs of 18 cycles, 2 samples at 5 corners) | 10 | 4.9 to 6.2 | 57 |
-| control_timing (control block, 22 cycles) | 5 | 9.1 to 10.4 | 50 |
-| trim (8 codes of a short column run, tight tolerances) | 5 | 6.4 to 7.6 | 36 |
-| current (whole macro, 15 cycles) | 1 | 12.3 | 12 |
-| model (cell hold, column read and sense amplifier, then Icarus) | 5 | 0.7 to 0.9 | 4 |
-| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 3.6 | 4 |
-| access, sense_amp, refresh_bench, refresh_reset, boost, droop, wwl_driver, wwl_powerup | 24 | under 0.5 | 5 |
+| pattern (whole macro with extracted columns, 67 cycles and the pre-runs) | 6 | 34.2 to 38.6 | 221 |
+| differential (two extracted columns, 16 samples at 5 corners) | 80 | 1.1 to 1.6 | 102 |
+| retention (two extracted columns, 218 us, 12 hold points) | 8 | 11.2 to 13.3 | 100 |
+| threshold (two extracted columns, four runs of 18 cycles, 2 samples at 5 corners) | 10 | 5.4 to 5.8 | 56 |
+| model (two macro reads, the threshold runs, cell hold, column read and sense amplifier, then Icarus) | 5 | 7.4 to 8.4 | 39 |
+| control_timing (control block, 22 cycles) | 5 | 7.0 to 7.9 | 37 |
+| trim (8 codes of a short column run, tight tolerances) | 5 | 4.9 to 5.4 | 26 |
+| current (whole macro, 15 cycles and a stopped clock) | 1 | 11.6 | 12 |
+| refresh_flow (the stock OpenROAD flow on 3 cores) | 1 | 2.7 | 3 |
+| refresh_bench (eight cases, three at once) | 1 | 1.0 | 1 |
+| access, sense_amp, refresh_reset, boost, droop, wwl_driver, wwl_powerup | 23 | under 0.6 | 4 |
+| faults check (the four planted faults and the clean rows) | 1 | about 7 | 7 |
 | column configuration (DRC, LVS, extraction, access, the planted fault) | 1 | under 1 | 1 |
 
-The six pattern runs start first and set the critical path: they end after about 50 minutes, and the differential, retention, control, trim and threshold runs then fill the machine to the end. The smaller periphery made every column and macro cycle cheaper, which pays for the threshold runs: the run of commit 4ef4cd2 took 96.1 minutes and 711 CPU-minutes.
+The six pattern runs start first and set the critical path: they end after about 40 minutes, and the differential, retention, control, trim, model and threshold runs then fill the machine to the end. The model bench now runs two whole-macro reads and the threshold runs in its own column, about 35 CPU-minutes more than before.
 
-On a machine of this kind with 2 cores, 641 CPU-minutes take at least 5.3 hours, and the six pattern runs alone would take about 2 hours, so CI does not fit its 120 minutes there. The runs that cost the most are the six pattern runs (38% of the sum), the 80 differential samples (19%) and the 8 retention samples (17%). signoff/pending lists it (ci-two-cores).
+On a machine of this kind with 2 cores, 600 CPU-minutes take at least 5 hours, and the six pattern runs alone would take about 2 hours, so CI does not fit its 120 minutes there. The runs that cost the most are the six pattern runs (36% of the sum), the 80 differential samples (17%) and the 8 retention samples (16%). signoff/pending lists it (ci-two-cores).
 
 ## Layout of the repository
 

@@ -171,7 +171,7 @@ All sixteen reference cells hang on VDUM, and every read couples RWLD's rise thr
 | tt | 3.6 mV | 2.2 nA |
 | ss_cold | 2.5 mV | 1.4 nA |
 | ff_hot | 4.3 mV | 2.1 nA |
-| sf_cold | SFCOLD_KICK | SFCOLD_LOAD |
+| sf_cold | 2.7 mV | 1.6 nA |
 | fs_hot | 3.2 mV | 2.0 nA |
 | tt at 0.9 V | 2.3 mV | 1.7 nA |
 
@@ -184,7 +184,7 @@ The column benches give the reference line the macro's surroundings: the other c
 | tt | 326.5 mV | 319.8 mV (318.0 to 323.1) |
 | ss_cold | 206.9 mV | 204.7 mV (203.1 to 207.8) |
 | ff_hot | 343.9 mV | 338.6 mV (336.8 to 341.9) |
-| sf_cold | 202.4 mV | SFCOLD_RBLD |
+| sf_cold | 202.4 mV | 200.2 mV (199.0 to 203.6), commit f441ec1 |
 | fs_hot | 289.6 mV | 285.4 mV (283.3 to 289.3) |
 
 For each process corner the trim search (trim/trim_search.tcl) writes a '1' into row 0 and a '0' into row 1 of one extracted column at 27 C and that corner's own supply, reads the '0' at once and the '1' after 20 us of hold with WBL low, and keeps the code that maximises the worse of the '0' margin and the '1' margin less a reserve of 180 mV. The choice is held at every temperature, and at 85 C a '1' of ff loses about 330 mV more of its margin by 112 us than it does in 20 us at 27 C while the '0' margin hardly moves, so the reserve hands that much of the '0' side to the '1'. The trim runs at reltol=1e-4 and chgtol=1e-16, within 1.5 mV of a run at 1e-5. The table, trim/vdum_trim.txt, is written by trim/write_table.tcl and compared with a fresh search in every sign-off run. The margins of every code, '0' / '1' after 20 us in mV, from the `make trim` run that wrote the present table (extracted column, the macro's reference surroundings):
@@ -301,11 +301,11 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 70c8a5f, unless a row names another run. That run ended in SIGNOFF FAIL for the macro only because the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench that commit f441ec1 mends (doc/failures.md, "Stiff loop at the used ladder tap"); the pattern's sf_cold figures come from `.ci/run` on a clean clone of commit f441ec1 (SFCOLD_RUN). Every other row was met except droop, which is on signoff/pending, the four planted faults were caught, and the drawn column's configuration ended in SIGNOFF PASS. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
+The figures come from `.ci/run` on a clean clone of commit 70c8a5f, unless a row names another run. That run ended in SIGNOFF FAIL for the macro only because the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench that commit f441ec1 mends (doc/failures.md, "Stiff loop at the used ladder tap"); the pattern's sf_cold figures come from `.ci/run` on a clean clone of commit f441ec1. Every other row was met except droop, which is on signoff/pending, the four planted faults were caught, and the drawn column's configuration ended in SIGNOFF PASS. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
 
 | row | limit | figure | corners | view | bench |
 |---|---|---|---|---|---|
-| pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot and fs_hot; SFCOLD_BITS at sf_cold | all | extracted | pattern |
+| pattern_typical, pattern_corners | 1024 bits | 1024 at tt, ss_cold, ff_hot and fs_hot; 1024 at sf_cold (commit f441ec1) | all | extracted | pattern |
 | read_access | at most 8 ns | 6.515 ns, SE-to-SEN delay included | ss_cold | extracted | access |
 | retention | at least 20 us | 175 us in the worst of 8 samples (218 us in four), worst '1' margin at 20 us 361.3 mV | ff_hot, 8 samples | extracted | retention |
 | differential | at least 40 mV | 247.0 mV (tt), 138.4 mV (ss_cold), 249.5 mV (ff_hot), 133.8 mV (sf_cold) and 214.3 mV (fs_hot) | tt, ss_cold, ff_hot, sf_cold, fs_hot, 16 samples each | extracted | differential |
@@ -317,7 +317,7 @@ The figures come from `.ci/run` on a clean clone of commit 70c8a5f, unless a row
 | supply_current | at most 250 uA | 238.8 uA (224.0 from VDD, 14.8 from VWH); 128 of 128 reads right; by block in Supply current below | tt | extracted | current |
 | trim_table (project) | fresh search equals the table | equal at every process | all, at 27 C | extracted | trim |
 | droop (project) | at most 300 mV | 416 mV, not met | ff_hot | schematic | droop |
-| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at tt, ss_cold, ff_hot and fs_hot; SFCOLD_WB at sf_cold | all | extracted | pattern |
+| writeback_restore, writeback_read (project) | 16 cells | 16 of 16 at tt, ss_cold, ff_hot and fs_hot; 16 of 16 at sf_cold (commit f441ec1) | all | extracted | pattern |
 | pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 175 us in the worst of 8 samples | ff_hot, 8 samples | extracted | retention |
 | control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
