@@ -24,7 +24,7 @@ The macro is designed at transistor level and simulated in ngspice. One column (
 
 ## Results
 
-The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 70c8a5f, unless a row names another run. That run was not green: the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench (doc/failures.md, "Stiff loop at the used ladder tap"), so pattern_corners and the pattern's per-corner rows had no value at sf_cold. Every other row of the macro was met except droop, which is listed in signoff/pending, the faults check caught all three planted faults, and the drawn column's configuration ended in SIGNOFF PASS. Commit f441ec1 parts the tap's MIM from the macro's with 1 kOhm; the sf_cold figures of the pattern come from `.ci/run` on a clean clone of that commit. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
+The figures come from `.ci/run` (the project's own tests, then `make check`) on a clean clone of commit 70c8a5f, unless a row names another run. That run was not green: the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench (doc/failures.md, "Stiff loop at the used ladder tap"), so pattern_corners and the pattern's per-corner rows had no value at sf_cold. Every other row of the macro was met except droop, which is listed in signoff/pending, the faults check caught all three planted faults, and the drawn column's configuration ended in SIGNOFF PASS. Commit f441ec1 parts the tap's MIM from the macro's with 1 kOhm; the sf_cold figures of the pattern come from `.ci/run` on a clean clone of that commit, which was green: the macro's configuration ended in SIGNOFF OPEN with every row met but droop, every planted fault caught, and the column's in SIGNOFF PASS. Its other figures differ from those below by at most 0.02 in their last digits, except supply_current at 239.1 uA. Rows marked extracted simulate the drawn column's extracted netlist, inside the whole macro or in a column bench; the control, the row drivers and the cell and block benches are schematics. The full table is in doc/datasheet.md.
 
 | row | limit | figure | where | view | bench |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-`.ci/run` on a clean clone of commit f441ec1 took CI_WALL minutes on this machine with 8 cores, with one ngspice thread a run; the longest run, a pattern, took 38.6 minutes. The clean-clone run of commit 70c8a5f took 82.5 minutes, with one pattern run stopped early (Results). The runs add up to about 600 CPU-minutes, as the runs' folders time them (from the first file a run writes to the last; the pattern runs from commit f441ec1, the others from commit 70c8a5f):
+`.ci/run` on a clean clone of commit f441ec1 took 90.4 minutes on this machine with 8 cores, with one ngspice thread a run; the longest run, a pattern, took 38.6 minutes. The clean-clone run of commit 70c8a5f took 82.5 minutes, with one pattern run stopped early (Results). The runs add up to about 600 CPU-minutes, as the runs' folders time them (from the first file a run writes to the last; the pattern runs from commit f441ec1, the others from commit 70c8a5f):
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|

@@ -301,7 +301,7 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of commit 70c8a5f, unless a row names another run. That run ended in SIGNOFF FAIL for the macro only because the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench that commit f441ec1 mends (doc/failures.md, "Stiff loop at the used ladder tap"); the pattern's sf_cold figures come from `.ci/run` on a clean clone of commit f441ec1. Every other row was met except droop, which is on signoff/pending, the four planted faults were caught, and the drawn column's configuration ended in SIGNOFF PASS. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
+The figures come from `.ci/run` on a clean clone of commit 70c8a5f, unless a row names another run. That run ended in SIGNOFF FAIL for the macro only because the pattern at sf_cold stopped with "timestep too small" at the bench's VDUM ladder tap, a numerical fault of the bench that commit f441ec1 mends (doc/failures.md, "Stiff loop at the used ladder tap"); the pattern's sf_cold figures come from `.ci/run` on a clean clone of commit f441ec1. That run was green (SIGNOFF OPEN for the macro with droop its one open row, SIGNOFF PASS for the column), and its other figures differ from these by at most 0.02 in their last digits, except supply_current at 239.1 uA. Every other row was met except droop, which is on signoff/pending, the four planted faults were caught, and the drawn column's configuration ended in SIGNOFF PASS. "Extracted" means the drawn column's extracted netlist inside the bench (the whole macro, or one or two columns); the control, the row drivers and the cell and block benches are schematics with estimated wire loads.
 
 | row | limit | figure | corners | view | bench |
 |---|---|---|---|---|---|
