@@ -216,4 +216,4 @@ The stretch row retention_long asks for 100 us at ff_hot over 8 samples. Attempt
 
 ## Stiff loop at the used ladder tap
 
-In the CI run of commit 70c8a5f the pattern at sf_cold, the first run on code 4 of the lower ladder, stopped with "timestep too small" at vdum_tap4, in the VDUM pre-run at 11.8 ns and in the main run at 475 ns. The used tap's 2 x 2 um MIM and the macro's MIM on VDUM were joined by the 0 V source that measures the tap's current, and with their 55 mOhm series resistors the two made a loop with a femtosecond time constant. A 1 kOhm resistor between the tap and the source parts them (bench::vdum_source). The failing deck then ran past 510 ns in a run cut short at 520 ns, and so did the same deck without the used tap's MIM or with rshunt on every node. The 1 kOhm adds 2.7 uV to VDUM at the macro's mean 2.7 nA. In the CI run of commit f441ec1 the pattern at sf_cold read 1024 of 1024, with 16 of 16 drooped cells restored.
+In the CI run of commit 70c8a5f the pattern at sf_cold, the first run on code 4 of the lower ladder, stopped with "timestep too small" at vdum_tap4, in the VDUM pre-run at 11.8 ns and in the main run at 475 ns. The used tap's 2 x 2 um MIM and the macro's MIM on VDUM were joined by the 0 V source that measures the tap's current, and with their 55 mOhm series resistors the two made a loop with a femtosecond time constant. A 1 kOhm resistor between the tap and the source parts them (bench::vdum_source). The failing deck then ran past 510 ns in a run cut short at 520 ns, and so did the same deck without the used tap's MIM or with rshunt on every node. The 1 kOhm lowers VDUM by at most 2.2 uV at the macro's largest mean current of 2.2 nA. In the CI run of commit f441ec1 the pattern at sf_cold read 1024 of 1024, with 16 of 16 drooped cells restored.
