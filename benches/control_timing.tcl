@@ -1,6 +1,7 @@
-# Control block timing with its row drivers, at three duty cycles and after a clock stop
+# Control block timing with its row drivers, at three duty cycles and after a clock stop, and its
+# commands with A, RE, WE and D changing at the setup and hold limits of the input window
 set here [file dirname [file normalize [info script]]]
-foreach library {bench sequence macro} {
+foreach library {bench sequence macro measure} {
     source [file join $here lib $library.tcl]
 }
 
@@ -11,8 +12,32 @@ set low [format %.4f [expr {0.1 * $vdd}]]
 set high_level [format %.4f [expr {0.9 * $vdd}]]
 set wwl_low [format %.4f [expr {0.1 * $vwh}]]
 
+# Input window of the datasheet's Ports section: setup and hold of each input group at the pins,
+# ns from CLK 50% to the input's 50%
+set input_window {
+    a {setup 0.2 hold 0.2}
+    re {setup 0.4 hold 0.2}
+    we {setup 0.4 hold 0.2}
+    d {setup 0.2 hold 0.4}
+}
+# The inputs' buf_1 reach 50% at their pins up to 0.04 ns sooner after their sources change than
+# CLK's buf_4 does, so each change of the window case comes that much and a little more inside
+# its limit. An edge placed at the pin beyond its limit, or more than window_slack inside it, is
+# an error.
+set pin_allowance {setup 0.05 hold 0.01}
+set window_slack 0.1
+
 # cycles: case, CLK high time and period in ns, operation
 # The stop holds CLK high for 100 ns, and its low phase is the shortest of the duty range.
+# In the window case every input takes its cycle's level at its setup limit before the edge,
+# leaves it for the opposite level at its hold limit after the edge and comes back halfway to
+# the next edge, so every cycle has each input's hold edge, and the setup edges are the command
+# changes alone. The command pairs give RE rising and falling alone, WE rising and falling alone
+# with RE low and with RE high, RE and WE rising and falling together, RE and WE moving in
+# opposite directions, D in a write after a write, and every address bit in both directions. Each
+# write stores the complement of the last written word, so a write of the old DL is seen in every
+# bit. The case ends with a read of row 14, so the four reads of the current figure follow the
+# same read as they do without it.
 set cycles {
     {duty50 10 20 idle}
     {duty50 10 20 idle}
@@ -31,6 +56,17 @@ set cycles {
     {duty55 11 20 {write_re 9 0x0F0F}}
     {restart 100 109 {read 9}}
     {duty55 11 20 {read 14}}
+    {window 10 20 idle}
+    {window 10 20 {write 12 0xF0F0}}
+    {window 10 20 {write 3 0x0F0F}}
+    {window 10 20 idle}
+    {window 10 20 {write_re 10 0xF0F0}}
+    {window 10 20 idle}
+    {window 10 20 {read 5}}
+    {window 10 20 {write_re 6 0x0F0F}}
+    {window 10 20 {read 9}}
+    {window 10 20 {write 6 0xF0F0}}
+    {window 10 20 {read 14}}
     {duty50 10 20 {read 0}}
     {duty50 10 20 {read 1}}
     {duty50 10 20 {read 2}}
@@ -71,19 +107,65 @@ proc row {k} {
 }
 proc reading {k} { expr {[kind $k] eq "read"} }
 proc active {k} { expr {[kind $k] ne "idle"} }
+proc windowed {k} { expr {$k < $::count && [lindex $::cycles $k 0] eq "window"} }
 
-# inputs change 1 ns after the rising edge before their cycle
-proc level_intervals {bits} {
-    set intervals {}
-    set k 0
-    foreach bit $bits {
-        if {$bit} {
-            set start [expr {$k == 0 ? 1.0 : [rise [expr {$k - 1}]] + 1.0}]
-            lappend intervals [list $start [expr {[rise $k] + 1.0}]]
-        }
-        incr k
+# the window cycles, from the first one's rising edge to the rising edge after the last
+set block_start Inf
+set block_end -Inf
+for {set k 0} {$k < $count} {incr k} {
+    if {[windowed $k]} {
+        set block_start [expr {min($block_start, [rise $k])}]
+        set block_end [expr {max($block_end, [rise [expr {$k + 1}]])}]
     }
-    return [sequence::merge $intervals]
+}
+
+# An input's level from cycle k to cycle k + 1, as the {bit until} segments of
+# sequence::held_levels, and its edges at the window limits, as {from side edge}: from is the time
+# after which the edge is the input's first crossing, side is setup or hold, and edge the cycle
+# whose limit it is. Between two window cycles the input leaves cycle k's level at its hold limit,
+# comes back halfway and takes cycle k + 1's level at its setup limit. Into a window cycle it
+# changes at the setup limit, out of one at the hold limit, and elsewhere 1 ns after cycle k's
+# rising edge.
+proc group {name} { regsub {[0-9]+$} $name {} }
+proc boundary {k name bits} {
+    set next [expr {$k + 1}]
+    set limits [dict get $::input_window [group $name]]
+    set bit [lindex $bits $k]
+    set changes [expr {$next < $::count && $bit != [lindex $bits $next]}]
+    set setup [expr {[dict get $limits setup] - [dict get $::pin_allowance setup]}]
+    set hold [expr {[dict get $limits hold] - [dict get $::pin_allowance hold]}]
+    set leave [expr {[rise $k] + $hold}]
+    # A hold edge is searched from halfway between its cycle's setup and hold changes, a setup
+    # edge from 0.5 ns before its change.
+    set hold_edge [list [expr {[rise $k] + 0.5 * ($hold - $setup)}] hold $k]
+    if {$next < $::count} {
+        set arrive [expr {[rise $next] - $setup}]
+        set setup_edge [list [expr {$arrive - 0.5}] setup $next]
+    }
+    if {[windowed $k] && [windowed $next]} {
+        set back [expr {0.5 * ($leave + $arrive)}]
+        set segments [list [list $bit $leave] [list [expr {1 - $bit}] $back] [list $bit $arrive]]
+        set edges [list $hold_edge]
+        if {$changes} {
+            lappend edges $setup_edge
+        }
+        return [list $segments $edges]
+    }
+    if {[windowed $k]} {
+        set edges {}
+        if {$changes} {
+            set edges [list $hold_edge]
+        }
+        return [list [list [list $bit $leave]] $edges]
+    }
+    if {[windowed $next]} {
+        set edges {}
+        if {$changes} {
+            set edges [list $setup_edge]
+        }
+        return [list [list [list $bit $arrive]] $edges]
+    }
+    return [list [list [list $bit [expr {[rise $k] + 1.0}]]] {}]
 }
 
 # sources
@@ -101,8 +183,27 @@ for {set k 0} {$k < $count} {incr k} {
 }
 lappend lines [sequence::driven_input clk $clock_high sg13g2_buf_4]
 set levels [macro::inputs $operations]
+# In the window case D carries the complement of the last written word outside writes, so a data
+# register clocked in a cycle that is not a write changes DL.
+for {set k 0} {$k < $count} {incr k} {
+    if {[windowed $k] && [kind $k] ni {write write_re}} {
+        for {set bit 0} {$bit < 16} {incr bit} {
+            dict set levels d$bit [lreplace [dict get $levels d$bit] $k $k [expr {1 - [lindex [dict get $levels d$bit] $k]}]]
+        }
+    }
+}
+set window_edges {}
 foreach name [dict keys $levels] {
-    lappend lines [sequence::driven_input $name [level_intervals [dict get $levels $name]]]
+    set bits [dict get $levels $name]
+    set held {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [boundary $k $name $bits] segments edges
+        lappend held {*}$segments
+        foreach edge $edges {
+            lappend window_edges [list $name {*}$edge]
+        }
+    }
+    lappend lines [sequence::driven_input $name [sequence::held_levels 1.0 $held]]
 }
 lappend lines [sequence::driven_input se $sense_high sg13g2_buf_4]
 
@@ -152,8 +253,17 @@ proc measure {name text} {
 for {set k 0} {$k < $count} {incr k} {
     measure clock_rise$k "when v(clk)=$half rise=1 td=[expr {[rise $k] - 1.0}]n"
 }
+# input edges at the window limits
+set index 0
+foreach edge $window_edges {
+    lassign $edge name from
+    measure input_edge$index "when v($name)=$half cross=1 td=${from}n"
+    incr index
+}
+# The window cycles are judged by their strobes alone, so a command that goes wrong there fails
+# its own row and leaves the timing figures to the other cases.
 for {set k 0} {$k < $count} {incr k} {
-    if {![active $k]} continue
+    if {![active $k] || [windowed $k]} continue
     set row [row $k]
     set td [fall $k]n
     measure wsel_rise$k "when v(wsel$row)=$half rise=1 td=$td"
@@ -202,6 +312,19 @@ foreach node [concat [lmap row $rows {set row rsel$row}] rseld [lmap row $rows {
         lappend glitch_windows [list $node $start $stop]
     }
 }
+# Windows are cut where the window cycles begin and end, so each piece counts for its own row.
+set pieces {}
+foreach window $glitch_windows {
+    lassign $window node from to
+    foreach cut [list $block_start $block_end] {
+        if {$from < $cut && $cut < $to} {
+            lappend pieces [list $node $from $cut]
+            set from $cut
+        }
+    }
+    lappend pieces [list $node $from $to]
+}
+set glitch_windows $pieces
 set index 0
 foreach window $glitch_windows {
     lassign $window node from to
@@ -209,33 +332,39 @@ foreach window $glitch_windows {
     incr index
 }
 
-# strobes: node, time, expected level
+# strobes: node, time, expected level, cycle
+# The window cycles also strobe every RWL and WWL, so a read must raise its RWL and write back,
+# an idle cycle must do neither, and a write must raise its WWL with its own D on DL.
+# strobe takes the cycle from the loop's k.
 set strobes {}
+proc strobe {node time expected} { lappend ::strobes [list $node $time $expected $::k] }
 set written {}
 for {set k 0} {$k < $count} {incr k} {
     set start [rise $k]
     set read [reading $k]
+    set window [expr {[fall $k] + $write_strobe}]
     foreach row $rows {
-        lappend strobes [list rsel$row [expr {$start + $read_strobe}] [expr {$read && $row == [row $k]}]]
+        strobe rsel$row [expr {$start + $read_strobe}] [expr {$read && $row == [row $k]}]
+        strobe wsel$row $window [expr {[active $k] && $row == [row $k]}]
+        if {[windowed $k]} {
+            strobe rwl$row [expr {$start + $read_strobe}] [expr {$read && $row == [row $k]}]
+            strobe wwl$row $window [expr {[active $k] && $row == [row $k]}]
+        }
     }
-    lappend strobes [list rseld [expr {$start + $read_strobe}] $read]
-    lappend strobes [list pre [expr {$start + $read_strobe}] [expr {!$read}]]
-    lappend strobes [list wb [expr {$start + $read_strobe}] $read]
-    lappend strobes [list sen [expr {$start + $sense_strobe}] $read]
+    strobe rseld [expr {$start + $read_strobe}] $read
+    strobe pre [expr {$start + $read_strobe}] [expr {!$read}]
+    strobe wb [expr {$start + $read_strobe}] $read
+    strobe sen [expr {$start + $sense_strobe}] $read
     # DL takes D only in write cycles and holds it through the others
     if {[kind $k] in {write write_re}} {
         set written [lindex $operations $k 2]
     }
     if {$written ne ""} {
         foreach bit $rows {
-            lappend strobes [list dl$bit [expr {$start + $read_strobe}] [expr {($written >> $bit) & 1}]]
+            strobe dl$bit [expr {$start + $read_strobe}] [expr {($written >> $bit) & 1}]
         }
     }
-    set window [expr {[fall $k] + $write_strobe}]
-    foreach row $rows {
-        lappend strobes [list wsel$row $window [expr {[active $k] && $row == [row $k]}]]
-    }
-    lappend strobes [list pre [expr {[rise [expr {$k + 1}]] - 0.5}] 1]
+    strobe pre [expr {[rise [expr {$k + 1}]] - 0.5}] 1
 }
 set index 0
 foreach strobe $strobes {
@@ -249,6 +378,7 @@ foreach supply {vdd_control vdd_rwl vdd_rwld} {
 }
 
 set saves {v(clk) v(se) v(pre) v(wb) v(sen) v(rseld) v(rwld) i(vdd_control) i(vdd_rwl) i(vdd_rwld)}
+lappend saves {*}[lmap name [dict keys $levels] {set name v($name)}]
 foreach row $rows {
     lappend saves v(rsel$row) v(wsel$row) v(rwl$row) v(wwl$row) v(dl$row)
 }
@@ -282,7 +412,7 @@ set predischarge Inf
 set wsel_rises {}
 set wsel_falls {}
 for {set k 0} {$k < $count} {incr k} {
-    if {![active $k]} continue
+    if {![active $k] || [windowed $k]} continue
     set case [lindex $cycles $k 0]
     set next [expr {$k + 1}]
     set rise_time [result wsel_rise$k]
@@ -310,19 +440,54 @@ for {set k 0} {$k < $count} {incr k} {
     }
 }
 
+# wrong selects and strobes, counted apart for the window cycles
 set wrong 0
+set window_wrong 0
 set glitch 0.0
 for {set index 0} {$index < [llength $glitch_windows]} {incr index} {
+    lassign [lindex $glitch_windows $index] node from to
     set peak [bench::get $results glitch$index]
-    set glitch [expr {max($glitch, $peak)}]
-    incr wrong [expr {$peak > $half}]
+    set failed [expr {$peak > $half}]
+    if {$from >= $block_start && $to <= $block_end} {
+        incr window_wrong $failed
+    } else {
+        set glitch [expr {max($glitch, $peak)}]
+        incr wrong $failed
+    }
 }
 set index 0
 foreach strobe $strobes {
+    lassign $strobe node time expected k
     set level [bench::get $results strobe$index]
-    set expected [lindex $strobe 2]
-    incr wrong [expr {$expected ? $level < $half : $level > $half}]
+    set threshold [expr {[string match wwl* $node] ? 0.5 * $vwh : $half}]
+    set failed [expr {$expected ? $level < $threshold : $level > $threshold}]
+    if {[windowed $k]} {
+        incr window_wrong $failed
+        if {$failed} {
+            puts "window case: $node at [format %.2f $time] ns is [format %.3f $level] V in cycle $k ([lindex $operations $k])"
+        }
+    } else {
+        incr wrong $failed
+    }
     incr index
+}
+
+# placement of the window edges at the pins, by input group
+set placements {}
+foreach group [dict keys $input_window] {
+    set edges {}
+    set index 0
+    foreach edge $window_edges {
+        lassign $edge name from side k
+        if {[group $name] eq $group} {
+            lappend edges [list $side [result clock_rise$k] [result input_edge$index]]
+        }
+        incr index
+    }
+    set limits [dict get $input_window $group]
+    set placed [measure::window_placement $edges [dict get $limits setup] [dict get $limits hold] $window_slack]
+    dict set placements $group $placed
+    incr window_wrong [dict get $placed misplaced]
 }
 
 proc worst_of {name} {
@@ -356,6 +521,12 @@ bench::figure pre_after_wwl_ns [ns $pre_after_wwl]
 bench::figure pre_lead_ns [ns $pre_lead]
 bench::figure predischarge_ns [ns $predischarge]
 bench::figure select_glitch_v [format %.3f $glitch]
+bench::figure input_window_errors $window_wrong
+foreach group [dict keys $placements] {
+    foreach side {setup hold} {
+        bench::figure input_${side}_${group}_ns [ns [dict get $placements $group $side]]
+    }
+}
 
 # mean supply currents over the reads in a row
 proc microamps {supply} {

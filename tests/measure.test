@@ -277,6 +277,42 @@ test pwl-2 "overlapping intervals are an error" -body {
 test pwl-3 "touching intervals merge" {
     sequence::merge {{37 57} {17 37}}
 } {{17 57}}
+test held-1 "a level holds from the previous change to its own, and is low after the last" {
+    sequence::held_levels 1.0 {{0 21} {1 40.6} {1 61} {0 80.4} {1 101}}
+} {{21 61} {80.4 101}}
+test held-2 "a change that does not follow the previous one is an error" -body {
+    sequence::held_levels 1.0 {{1 21} {0 20.9}}
+} -returnCodes error -match glob -result "*does not follow*"
+test held-3 "a garbled level or time is an error" -body {
+    list [catch {sequence::held_levels 1.0 {{2 21}}}] [catch {sequence::held_levels 1.0 {{1 x}}}] \
+        [catch {sequence::held_levels 1.0 {{1}}}]
+} -result {1 1 1}
+
+# input window placement
+test placement-1 "setup is clock minus input, hold is input minus clock" {
+    set placed [measure::window_placement {{setup 100.0 99.62} {hold 120.0 120.37}} 0.4 0.4 0.1]
+    list [format %.3f [dict get $placed setup]] [format %.3f [dict get $placed hold]] [dict get $placed misplaced]
+} {0.380 0.370 0}
+test placement-2 "the loosest edge of each side, in either order" {
+    set one [measure::window_placement {{setup 100 99.7} {setup 120 119.65} {hold 100 100.2} {hold 120 120.28}} 0.4 0.3 0.2]
+    set two [measure::window_placement {{hold 120 120.28} {setup 120 119.65} {hold 100 100.2} {setup 100 99.7}} 0.4 0.3 0.2]
+    list [format %.2f [dict get $one setup]] [format %.2f [dict get $one hold]] \
+        [format %.2f [dict get $two setup]] [format %.2f [dict get $two hold]]
+} {0.35 0.28 0.35 0.28}
+test placement-3 "an edge beyond its limit or far inside it is misplaced; a swapped side is seen" {
+    list [dict get [measure::window_placement {{setup 100 99.55} {hold 100 100.3}} 0.4 0.4 0.1] misplaced] \
+        [dict get [measure::window_placement {{setup 100 99.9} {hold 100 100.35}} 0.4 0.4 0.1] misplaced] \
+        [dict get [measure::window_placement {{hold 100 99.62} {setup 100 100.38}} 0.4 0.4 0.1] misplaced]
+} {2 1 2}
+test placement-4 "a side without edges is an error, never a zero" -body {
+    measure::window_placement {{setup 100 99.62}} 0.4 0.4 0.1
+} -returnCodes error -match glob -result "*no hold edge*"
+test placement-5 "a garbled edge, side or time is an error" -body {
+    list [catch {measure::window_placement {{setup 100} {hold 100 100.4}} 0.4 0.4 0.1}] \
+        [catch {measure::window_placement {{late 100 99.6} {hold 100 100.4}} 0.4 0.4 0.1}] \
+        [catch {measure::window_placement {{setup 100 failed} {hold 100 100.4}} 0.4 0.4 0.1}] \
+        [catch {measure::window_placement {{setup 100 99.6} {hold 100 100.4}} x 0.4 0.1}]
+} -result {1 1 1 1}
 
 # VDUM settling, kick and spread
 test settle-1 "10 nA still flowing into VDUM behind 32 kOhm puts it 0.32 mV low" {

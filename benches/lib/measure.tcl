@@ -423,3 +423,42 @@ proc measure::levels_for {map targets window} {
     }
     return $levels
 }
+
+# Placement of input edges around the rising clock edge, at the pins. Each edge is
+# {side clock input}: side is setup for an input that arrives before the edge and hold for one
+# that leaves after it, clock and input are the 50% times of CLK and of the input, ns. The
+# placement is clock - input for a setup edge and input - clock for a hold edge. The result is
+# {setup largest hold largest misplaced count}: the largest placement of each side, which is
+# the loosest the case gave, and the edges placed beyond their limit or more than slack inside it.
+# Both sides must have edges.
+proc measure::window_placement {edges setup hold slack} {
+    number $setup "setup limit"
+    number $hold "hold limit"
+    number $slack "slack"
+    set largest [dict create setup -Inf hold -Inf]
+    set limits [dict create setup $setup hold $hold]
+    set misplaced 0
+    foreach edge $edges {
+        if {[llength $edge] != 3} {
+            error "edge '$edge' is not {side clock input}"
+        }
+        lassign $edge side clock input
+        if {$side ni {setup hold}} {
+            error "edge side '$side' is not setup or hold"
+        }
+        number $clock "clock time"
+        number $input "input time"
+        set placed [expr {$side eq "setup" ? $clock - $input : $input - $clock}]
+        set limit [dict get $limits $side]
+        if {$placed > $limit || $placed < $limit - $slack} {
+            incr misplaced
+        }
+        dict set largest $side [expr {max([dict get $largest $side], $placed)}]
+    }
+    foreach side {setup hold} {
+        if {[dict get $largest $side] == -Inf} {
+            error "no $side edge"
+        }
+    }
+    return [list setup [dict get $largest setup] hold [dict get $largest hold] misplaced $misplaced]
+}

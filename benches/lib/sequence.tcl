@@ -55,6 +55,35 @@ proc sequence::merge {intervals} {
     return $merged
 }
 
+# A level input from a list of segments {bit change}: the input holds each segment's bit from
+# the previous segment's change (the first from start) to its own change, ns, and is low after
+# the last. Changes must be in order and apart by more than two edges.
+proc sequence::held_levels {start segments} {
+    variable edge
+    set intervals {}
+    set from $start
+    foreach segment $segments {
+        if {[llength $segment] != 2} {
+            error "segment '$segment' is not {bit change}"
+        }
+        lassign $segment bit change
+        if {$bit ni {0 1}} {
+            error "level '$bit' is not 0 or 1"
+        }
+        if {![string is double -strict $change]} {
+            error "change time '$change' is not a number"
+        }
+        if {$change <= $from + 2 * $edge} {
+            error "change at $change ns does not follow the one at $from ns"
+        }
+        if {$bit} {
+            lappend intervals [list $from $change]
+        }
+        set from $change
+    }
+    return [merge $intervals]
+}
+
 # A data input that holds each cycle's bit from its set-up time to the next
 # cycle's set-up time.
 proc sequence::data_intervals {bits} {
