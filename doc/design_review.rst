@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below names its failing case, how serious it was, what changed, and the bench or run that covers it now. A later review of the plan added WB1, a review of the first circuit as built added CR1 to CR11, and a review of the drawn column added the DC rows.
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below names its failing case, how serious it was, what changed, and the bench or run that covers it now. A later review of the plan added WB1, a review of the first circuit as built added CR1 to CR11, a review of the drawn column added the DC rows, and a review of the periphery sized to its margin added RV2.
 
 .. list-table::
    :header-rows: 1
@@ -187,4 +187,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - a read with the certified 40 mV could be wrong, and retention was cut short by the amplifier
      - A threshold bench presets storage levels around the reference in two columns, reads them upwards after a '1', downwards after a '0' and alternating, and prints the band outside which every read is right. The causes were the reference's heavier load on RBLD (a cell-size reference now), the input pair's drains keeping the last decision's levels (now shorted while idle), and, in the first 5 um drawing, SN's coupling to WBL (now shielded) (doc/failures.md).
      - sense_threshold (at most 20 mV) at every corner over mismatch
-
+   * - RV2
+     - RE and WE are each taken twice; an edge between the two wrote an unread row or the old word.
+     - a marginal input edge corrupts a row
+     - Circuit unchanged; the datasheet states setup and hold.
+     - control_input_window, every corner

@@ -22,7 +22,6 @@ set_input_delay -min 0.0 -clock clk [all_inputs -no_clocks]
 set_output_delay -max [expr {0.3 * $period}] -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]
 
-# The macro clocks its input registers through a buf_2, and D through a clock gate and a buf_2. By the
-# kit's Liberty, without wire, that asks for about 0.31 ns of hold at the slow corner, so A, RE, WE and D
-# hold for 0.4 ns.
+# The macro's input window (datasheet, Ports) asks A, RE and WE to hold for 0.2 ns and D for 0.4 ns past
+# the edge at its pins, so all four hold for 0.4 ns.
 set_output_delay -min -0.4 -clock clk [get_ports {A[*] RE WE D[*]}]

@@ -6,7 +6,7 @@ ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG1
 
 | port | direction | description |
 |---|---|---|
-| CLK | in | clock, 50 MHz, duty 45 to 55%, registers capture on the rising edge |
+| CLK | in | clock, 50 MHz, duty 45 to 55%; A, RE, WE and D are taken at the rising edge within the input window below |
 | A[3:0] | in | row address |
 | RE | in | read with writeback, also used for refresh |
 | WE | in | write of D into row A; RE and WE high together is a write |
@@ -16,6 +16,21 @@ ascgaincellbuffer stores 16 words of 16 bits in boosted 3T gain cells on IHP SG1
 | VDUM | in | reference-cell gate bias, one of eight taps of a ladder on VDD, from a source of at most 100 kOhm |
 | VWH | supply | write word-line supply, 2.5 V |
 | VDD, VSS | supply | 1.08 to 1.32 V, and ground |
+
+### Input window
+
+Each input must hold its level from its setup before the rising CLK edge to its hold after it, both from CLK's 50% point at its pin to the input's at its pin. Outside that window an input may take any level.
+
+| input | setup | hold | loosest setup edge of the case | loosest hold edge of the case |
+|---|---|---|---|---|
+| A[3:0] | 0.2 ns | 0.2 ns | 0.178 to 0.189 ns | 0.162 to 0.171 ns |
+| RE | 0.4 ns | 0.2 ns | 0.370 to 0.379 ns | 0.168 to 0.176 ns |
+| WE | 0.4 ns | 0.2 ns | 0.363 to 0.370 ns | 0.178 to 0.185 ns |
+| D[15:0] | 0.2 ns | 0.4 ns | 0.178 to 0.189 ns | 0.360 to 0.372 ns |
+
+An RE inside its setup can write a row without reading it, and a WE inside its setup writes the previous word. Both are taken twice, by the read clock gate at the CLK pin and by their flip-flops behind the clock buffer, so an edge that falls between the two gives a cycle that is neither command: an RE the gate misses raises no RWL while the amplifiers still sense and the write window writes their decision back, and a WE the data clock gate misses leaves the old DL to be written. D is taken by flip-flops behind the data clock gate and a buf_2, so it needs the longest hold.
+
+The window holds at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold and fs_hot), with CLK driven by a kit buf_4 and every other input by a buf_1, both on a supply at VDD. The window case of the control_timing bench (project row control_input_window) checks it on the control schematic with its row drivers and lumped loads: in eleven cycles every input leaves its level for the opposite one at its hold limit and comes back halfway to the next edge, every change of command reaches the pins at its setup limit, RE and WE change alone, together and in opposite directions, and each cycle must do its command. A read raises its RWL and writes back, an idle cycle raises no select, RWL or WWL and keeps PRE high, and a write raises its WWL with its own D on DL, where D carries the complement of DL outside writes. The bench measures every input edge at the pins, and one placed beyond its limit or more than 0.1 ns inside it counts as an error. At every corner the case gave no error (`signoff sim` of control_timing at the five corners on commit d12975f); the table's last two columns give the loosest edge of each input that the case placed at the pins, over the five corners. At tt and 0.9 V the same case gave 121 errors: every write of the case left 8 bits of DL wrong, and every read and write raised a wrong row (`signoff sim` of control_timing at tt and 0.9 V, same commit), so the window is stated for 1.08 to 1.32 V only. The refresh controller holds A, RE, WE and D 0.4 ns past the edge and settles them 6 ns before it (Refresh), which covers the window.
 
 ## Operation
 
@@ -98,7 +113,7 @@ The short intervals protect a row no better under load than an interval of 4 to 
 
 The controller's testbench (tb/refresh_tb.sv, `make refresh`) runs it around the real-number model in Icarus with a scoreboard of every word. It runs March C- over all rows, 20,000 random requests, a 30 us burst of reads only and one of writes only, back-to-back writes to the row that is due, and a stretch of three retention times in which rows 8 to 15 are kept by refresh alone. It runs with the tt parameters at an interval of 5, so refreshes meet traffic often, and with the ff_hot parameters at the longest interval. It also runs with the ff_hot parameters and 4,000 random requests at intervals 0, 1, 2, 3, 62 and 63. A final sequence reads the due row once and afterwards only rows that are not due, so every refresh waits as long as it can and that row comes round at exactly the bound, and a run whose longest wait falls short of the bound counts as a failure. It counts as a failure every read that does not return the last written word, every row that goes longer than the model's retention, than 1000 cycles or than the bound above without a refresh, read or write, every request stalled for more than 8 cycles, every write lost or reordered on its way to the macro, and any unknown value on an output after reset. A reset test (tb/refresh_reset_tb.sv) counts the output bits that are X or Z during and after reset.
 
-The controller goes through the kit's stock OpenROAD flow (flow/refresh_flow.tcl, flow/config.mk) from synthesis to a routed layout, repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once, with a 5% derate on cell and net delays. After the flow the script times the final layout with its extracted parasitics, one corner at a time, and reads the router's violation count. The client's inputs and every output get 30% of the 20 ns period, Q from the macro gets half of it, since it settles about 8 ns after the edge at ss_cold, and A, RE, WE and D are held 0.4 ns past the edge for the macro's clocked input registers.
+The controller goes through the kit's stock OpenROAD flow (flow/refresh_flow.tcl, flow/config.mk) from synthesis to a routed layout, repaired at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners at once, with a 5% derate on cell and net delays. After the flow the script times the final layout with its extracted parasitics, one corner at a time, and reads the router's violation count. The client's inputs and every output get 30% of the 20 ns period, Q from the macro gets half of it, since it settles about 8 ns after the edge at ss_cold, and A, RE, WE and D are held 0.4 ns past the edge, the longest hold of the macro's input window (Ports).
 
 | figure | value |
 |---|---|
@@ -293,7 +308,7 @@ Every bench powers up from an all-zero start with its supplies ramped in 15 ns, 
 | retention | Two columns hold all '1' (WBL low) and all '0' (WBL high), read without writeback at 20, 25, 31, 38, 47, 58, 72, 90, 112, 140, 175 and 218 us after the write. The figure is the last hold at which all 32 reads were right, 0 if the first fails, and the bench prints the worst '1' margin at 20 us. |
 | current | Whole macro, eight read-writeback cycles of checkerboard rows at 50 MHz, charge from VDD and VWH over those cycles. A copy of the top netlist in the run folder gives each block its own VDD pin, and each pin its own source with the same ramp, so the bench prints each block's current beside the total. A copy of the column's netlist splits its VDD between the sense amplifier and the write driver: each device on VDD goes to the block of its other nets, which the extracted netlist names after the schematic (xs_ and xw_ nets, and WBL). |
 | boost | Boosted and conventional cell written through the real WWL driver, RWL ramped through a kit buffer with RBL held at 100 mV, currents 15 ns later. |
-| control_timing | Control block alone with its row drivers and column loads, at 50%, 45% and 55% clock duty and on the first cycle after CLK was held high for 100 ns. |
+| control_timing | Control block alone with its row drivers and column loads, at 50%, 45% and 55% clock duty, on the first cycle after CLK was held high for 100 ns, and with A, RE, WE and D at the limits of the input window (Ports). |
 | trim | The trim search at 27 C and each process corner's supply, compared with the table. |
 | model | Cell hold, column read and sense amplifier at the corner, the model's parameters, then the model in Icarus (see Model). |
 | refresh_bench, refresh_reset | The refresh controller around the model in Icarus, and its reset test (see Refresh). |
@@ -321,6 +336,7 @@ The figures come from `.ci/run` on a clean clone of commit 70c8a5f, unless a row
 | pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 175 us in the worst of 8 samples | ff_hot, 8 samples | extracted | retention |
 | control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
+| control_input_window (project) | no wrong command, no edge outside the window | 0 errors at every corner (`signoff sim` on commit d12975f) | all | schematic | control_timing |
 | wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | no wrong decision, resolve at most 1.38 ns (ss_cold); the WWL driver rows met with 34 fF of row wire | all | schematic | wwl_driver, wwl_powerup, sense_amp |
 | model_agreement | within 15% | 1.18% (model 6.012 ns, transistors 5.942 ns) | tt | model against extracted | model |
 | model_agreement_corners (project) | within 5% | 0.89 to 1.66%, the largest at sf_cold | all | model against extracted | model |
