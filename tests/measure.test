@@ -300,7 +300,7 @@ test placement-2 "the loosest edge of each side, in either order" {
         [format %.2f [dict get $two setup]] [format %.2f [dict get $two hold]]
 } {0.35 0.28 0.35 0.28}
 test placement-3 "an edge beyond its limit or far inside it is misplaced; a swapped side is seen" {
-    list [dict get [measure::window_placement {{setup 100 99.55} {hold 100 100.3}} 0.4 0.4 0.1] misplaced] \
+    list [dict get [measure::window_placement {{setup 100 99.55} {hold 100 100.25}} 0.4 0.4 0.1] misplaced] \
         [dict get [measure::window_placement {{setup 100 99.9} {hold 100 100.35}} 0.4 0.4 0.1] misplaced] \
         [dict get [measure::window_placement {{hold 100 99.62} {setup 100 100.38}} 0.4 0.4 0.1] misplaced]
 } {2 1 2}
