@@ -75,7 +75,7 @@ make check      # the project's own tests, then signoff run on every configurati
 
 ## Run times
 
-`.ci/run` on a clean clone of commit f441ec1 took 90.4 minutes on this machine with 8 cores, with one ngspice thread a run; the longest run, a pattern, took 38.6 minutes. The clean-clone run of commit 70c8a5f took 82.5 minutes, with one pattern run stopped early (Results). The runs add up to about 600 CPU-minutes, as the runs' folders time them (from the first file a run writes to the last; the pattern runs from commit f441ec1, the others from commit 70c8a5f):
+`.ci/run` on a clean clone of commit f441ec1 took 90.4 minutes on this machine with 8 cores, with one ngspice thread a run; the longest run, a pattern, took 38.6 minutes. The clean-clone run of commit 70c8a5f took 82.5 minutes, with one pattern run stopped early (Results). The runs add up to about 600 CPU-minutes, as the runs' folders time them (from the first file a run writes to the last; the pattern runs from commit f441ec1, the others from commit 70c8a5f). The clean-clone run of commit 6776269, which adds the input-window case to control_timing, took 100.5 minutes, and its control_timing runs 12.3 to 14.4 minutes each, about 30 CPU-minutes more than the table gives:
 
 | bench | runs | minutes a run | minutes in all |
 |---|---|---|---|

@@ -30,7 +30,7 @@ Each input must hold its level from its setup before the rising CLK edge to its 
 
 An RE inside its setup can write a row without reading it, and a WE inside its setup writes the previous word. Both are taken twice, by the read clock gate at the CLK pin and by their flip-flops behind the clock buffer, so an edge that falls between the two gives a cycle that is neither command: an RE the gate misses raises no RWL while the amplifiers still sense and the write window writes their decision back, and a WE the data clock gate misses leaves the old DL to be written. D is taken by flip-flops behind the data clock gate and a buf_2, so it needs the longest hold.
 
-The window holds at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold and fs_hot), with CLK driven by a kit buf_4 and every other input by a buf_1, both on a supply at VDD. The window case of the control_timing bench (project row control_input_window) checks it on the control schematic with its row drivers and lumped loads: in eleven cycles every input leaves its level for the opposite one at its hold limit and comes back halfway to the next edge, every change of command reaches the pins at its setup limit, RE and WE change alone, together and in opposite directions, and each cycle must do its command. A read raises its RWL and writes back, an idle cycle raises no select, RWL or WWL and keeps PRE high, and a write raises its WWL with its own D on DL, where D carries the complement of DL outside writes. The bench measures every input edge at the pins, and one placed beyond its limit or more than 0.1 ns inside it counts as an error. At every corner the case gave no error (`signoff sim` of control_timing at the five corners on commit d12975f); the table's last two columns give the loosest edge of each input that the case placed at the pins, over the five corners. At tt and 0.9 V the same case gave 121 errors: every write of the case left 8 bits of DL wrong, and every read and write raised a wrong row (`signoff sim` of control_timing at tt and 0.9 V, same commit), so the window is stated for 1.08 to 1.32 V only. The refresh controller holds A, RE, WE and D 0.4 ns past the edge and settles them 6 ns before it (Refresh), which covers the window.
+The window holds at the five corners of the specification (tt, ss_cold, ff_hot, sf_cold and fs_hot), with CLK driven by a kit buf_4 and every other input by a buf_1, both on a supply at VDD. The window case of the control_timing bench (project row control_input_window) checks it on the control schematic with its row drivers and lumped loads: in eleven cycles every input leaves its level for the opposite one at its hold limit and comes back halfway to the next edge, every change of command reaches the pins at its setup limit, RE and WE change alone, together and in opposite directions, and each cycle must do its command. A read raises its RWL and writes back, an idle cycle raises no select, RWL or WWL and keeps PRE high, and a write raises its WWL with its own D on DL, where D carries the complement of DL outside writes. The bench measures every input edge at the window's limits at the pins, and one placed beyond its limit or more than 0.1 ns inside it counts as an error. At every corner the case gave no error (`signoff sim` of control_timing at the five corners on commit d12975f); the table's last two columns give the loosest edge of each input that the case placed at the pins, over the five corners. At tt and 0.9 V the same case gave 121 errors: every write of the case left 8 bits of DL wrong, and every read and write raised a wrong row (`signoff sim` of control_timing at tt and 0.9 V, same commit), so the window is stated for 1.08 to 1.32 V only. The refresh controller holds A, RE, WE and D 0.4 ns past the edge and settles them 6 ns before it (Refresh), which covers the window.
 
 ## Operation
 
@@ -336,7 +336,7 @@ The figures come from `.ci/run` on a clean clone of commit 70c8a5f, unless a row
 | pattern_low_voltage (stretch) | 1024 bits | 1024 | tt at 0.9 V | extracted | pattern |
 | retention_long (stretch) | at least 100 us | 175 us in the worst of 8 samples | ff_hot, 8 samples | extracted | retention |
 | control rows (project) | see signoff/ascgaincellbuffer.toml | see the control timing table above | all | schematic | control_timing |
-| control_input_window (project) | no wrong command, no edge outside the window | 0 errors at every corner (`signoff sim` on commit d12975f) | all | schematic | control_timing |
+| control_input_window (project) | no wrong command, no edge outside the window | 0 errors at every corner (`signoff sim` on commit d12975f, and the same in the clean-clone CI run of commit 6776269) | all | schematic | control_timing |
 | wwl_rise, wwl_fall, wwl_powerup, sense_amp_decisions, sense_amp_resolve (project) | see signoff/ascgaincellbuffer.toml | no wrong decision, resolve at most 1.38 ns (ss_cold); the WWL driver rows met with 34 fF of row wire | all | schematic | wwl_driver, wwl_powerup, sense_amp |
 | model_agreement | within 15% | 1.18% (model 6.012 ns, transistors 5.942 ns) | tt | model against extracted | model |
 | model_agreement_corners (project) | within 5% | 0.89 to 1.66%, the largest at sf_cold | all | model against extracted | model |
