@@ -29,10 +29,10 @@ set window_slack 0.1
 
 # cycles: case, CLK high time and period in ns, operation
 # The stop holds CLK high for 100 ns, and its low phase is the shortest of the duty range.
-# In the window case every input takes its cycle's level at its setup limit before the edge,
-# leaves it for the opposite level at its hold limit after the edge and comes back halfway to
-# the next edge, so every cycle has each input's hold edge, and the setup edges are the command
-# changes alone. The command pairs give RE rising and falling alone, WE rising and falling alone
+# In the window case every input leaves its level for the opposite one at its hold limit after
+# the edge and comes back halfway to the next edge, and every input that the next command changes
+# takes its new level at its setup limit, so every cycle has each input's hold edge, and the setup
+# edges are the command changes alone. The command pairs give RE rising and falling alone, WE rising and falling alone
 # with RE low and with RE high, RE and WE rising and falling together, RE and WE moving in
 # opposite directions, D in a write after a write, and every address bit in both directions. Each
 # write stores the complement of the last written word, so a write of the old DL is seen in every
